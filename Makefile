@@ -1,0 +1,38 @@
+# Mesta build and sign-off
+PYTHON ?= python3
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+LAYOUT_CELLS := diffpair_cc_a mirror_ratio_a guard_ring_a via_strap_a gm_cell
+
+.PHONY: all layouts netlists signoff test gmid sizes check-sizes pending clean
+
+all: signoff
+
+layouts:
+	$(PYTHON) -m mesta.layout.build $(LAYOUT_CELLS)
+
+netlists:
+	$(PYTHON) -m mesta.netlist.primitives --all
+	$(PYTHON) -m mesta.schematic netlist gm_cell
+
+signoff: layouts netlists
+	signoff run signoff/bpdsm.toml
+
+test:
+	$(PYTHON) -m pytest -q
+
+gmid:
+	$(PYTHON) -m mesta.gmid build
+
+sizes:
+	$(PYTHON) -m mesta.schematic sizes
+
+check-sizes:
+	$(PYTHON) -m mesta.schematic check
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,55 @@
+* gm_cell testbench: transconductance, output conductance, linear range, output common mode
+.param vcm=0.6 ibias=10u vod=20m
+.csparam vodc={vod}
+
+* dut with held outputs: Gm sweep, phase and supply current
+vsup vdd 0 {vdd}
+ib vdd ibias dc {ibias}
+vref vcm 0 {vcm}
+vd vid 0 dc 0 ac 1
+eip inp cmin vid 0 0.5
+ein inn cmin vid 0 -0.5
+vcmin cmin 0 {vcm}
+vop outp 0 {vcm}
+von outn 0 {vcm}
+xdut inp inn outp outn vcm ibias vdd 0 gm_cell
+
+* copy with outputs offset: output conductance
+vsupg vddg 0 {vdd}
+ibg vddg ibiasg dc {ibias}
+vcing ing 0 {vcm}
+vgop outpg 0 {vcm+vod/2}
+vgon outng 0 {vcm-vod/2}
+xgout ing ing outpg outng vcm ibiasg vddg 0 gm_cell
+
+* copy in unity feedback: output common mode
+vsupf vddf 0 {vdd}
+ibf vddf ibiasf dc {ibias}
+xfb fbn fbp fbp fbn vcm ibiasf vddf 0 gm_cell
+
+.control
+op
+let idd_ua = -i(vsup)*1e6
+let gout_us = -(i(vgop) - i(vgon))/2/vodc*1e6
+let vocm_v = (v(fbp) + v(fbn))/2
+print idd_ua gout_us vocm_v
+
+dc vd -0.32 0.32 0.005
+let iout = (i(vop) - i(von))/2
+let gin = deriv(iout)
+meas dc gin_zero find gin at=0
+let err = abs(gin/gin_zero - 1)*100
+meas dc err_peak max err from=-0.3 to=0.3
+let gm_us = gin_zero*1e6
+let gm_lin_err_pct = err_peak
+print gm_us gm_lin_err_pct
+
+ac lin 1 25meg 25meg
+let iac = (i(vop) - i(von))/2
+let gm_phase_deg = ph(iac)*180/pi
+print gm_phase_deg
+
+let q_intrinsic = dc1.gm_us/(3*op1.gout_us)
+print q_intrinsic
+.endc
+.end

@@ -1,0 +1,64 @@
+# Mesta
+
+Mesta is a second-order Gm-C bandpass delta-sigma modulator for a 25 MHz IF on IHP SG13G2 at 1.2 V. It is clocked at fs = 100 MHz, so the centre frequency is fs/4, and it delivers a one-bit stream whose quantisation noise is shaped away from a 200 kHz band around 25 MHz. The loop follows the second-order bandpass column of Table I in Shoaie and Snelgrove, "Design and Implementation of a Tunable 40 MHz-70 MHz Gm-C Bandpass Delta-Sigma Modulator" (Section II), with NTF(z) = 1 + z^-2, and its filter is the five-transconductor biquad of Section IV built fully differential.
+
+The modulator is drawn from compact Python layout primitives (`mesta/layout`), which write Magic Tcl, one cell per file. Every device comes from Magic's generators for the kit or is painted directly. Schematics are xschem, benches are ngspice decks, and the sizes come from hand equations in `mesta/sizing.py` with a gm/Id table built from the kit models.
+
+## The transconductor
+
+`gm_cell` is the fully differential transconductor that every integrator of the loop filter is made of. It is a folded cascode with an NMOS input pair, split tails and an rppd resistor between the two sources for a linear range of +/-0.3 V differential. A small MIM capacitor across the degeneration resistor cancels the phase lag of the folding nodes at 25 MHz. PMOS and NMOS cascodes give the output resistance for the resonator's intrinsic Q, and a common-mode feedback made of two NMOS pairs senses the outputs on their gates, so it does not load them differentially.
+
+| port | direction | description |
+|---|---|---|
+| `inp`, `inn` | input | differential input, common mode 0.6 V |
+| `outp`, `outn` | output | differential output current; positive for inp > inn |
+| `vcm` | input | common-mode reference of the outputs, 0.6 V |
+| `ibias` | input | 10 uA bias current into a diode-connected NMOS |
+| `vdd`, `vss` | supply | 1.2 V and ground |
+
+The cell's own figures are measured by the `gm` bench (`benches/gm.sp`) on the extracted netlist at the five corners and held by the `gm_cell_*` rows of `signoff/bpdsm.toml`.
+
+## Running it
+
+On a fresh machine of the project's kind, two commands do everything:
+
+| command | what it does |
+|---|---|
+| `make` | builds every layout and netlist from source and runs `signoff run signoff/bpdsm.toml` |
+| `make test` | runs the unit tests (`python3 -m pytest`) |
+
+`.ci/run` installs the Python packages of `requirements.txt`, runs both and prints `signoff/pending`. Other targets are `make gmid` (rebuilds the committed gm/Id table `data/gmid_sg13_lv.csv` with ngspice), `make sizes` (writes the sizes of `mesta/sizing.py` into the xschem schematics) and `make check-sizes`.
+
+## Sign-off
+
+The project needs the `signoff` command of its machine, which judges DRC, LVS, extraction and the specification rows at every corner. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every row, cell and fault of the specification that is not built or not met yet. The specification table is the locked file `signoff/bpdsm.limits.toml`, which is never edited.
+
+## Tools
+
+| tool | version |
+|---|---|
+| IHP SG13G2 open PDK | 0.3.0, under `$PDK_ROOT/ihp-sg13g2` |
+| ngspice | 45 |
+| Magic | 8.3.629 |
+| Netgen | 1.5.321 |
+| KLayout | 0.30.8 (Python module 0.30.12) |
+| xschem | 3.4.7 |
+| signoff | 1.6c |
+| Python | 3.11, with numpy 2.4.6, scipy 1.17.1, sympy 1.14.0, pytest 9.2.0, jinja2 3.1.6, matplotlib 3.11.2 |
+
+Every Python package named in the plan is served by the registry, so no substitute is used.
+
+## Repository
+
+| path | content |
+|---|---|
+| `mesta/sizing.py` | hand equations |
+| `mesta/gmid.py` | gm/Id table generator and lookup |
+| `mesta/layout` | Tcl writer, primitives, cell floorplans, Magic runner |
+| `mesta/netlist` | schematics of the primitive test cells, written from their parameters |
+| `mesta/schematic.py` | sizes into xschem, netlisting |
+| `xschem/` | schematics and symbols |
+| `benches/` | ngspice testbenches |
+| `signoff/` | configuration, locked limits, pending list |
+| `tests/` | unit tests, with own inputs in `tests/cases` |
+| `doc/` | design review, CI budget |
