@@ -3,7 +3,8 @@ PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-LAYOUT_CELLS := diffpair_cc_a mirror_ratio_a guard_ring_a via_strap_a gm_cell
+LAYOUT_CELLS := diffpair_cc_a diffpair_cc_b diffpair_cc_c mirror_ratio_a mirror_ratio_b mirror_ratio_c \
+	guard_ring_a guard_ring_b guard_ring_c via_strap_a via_strap_b via_strap_c gm_cell
 
 .PHONY: all layouts netlists signoff test gmid sizes check-sizes pending clean
 

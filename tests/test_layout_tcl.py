@@ -106,3 +106,12 @@ def test_placing_moves_shapes_and_terminals():
     assert block.shapes[0].box == Box(1000, 0, 2000, 300)
     assert placed["x_d"][0].box == Box(1000, 0, 2000, 300)
     assert block.bbox == Box(1000, 0, 2000, 300)
+
+
+def test_instances_are_placed_and_named(tmp_path):
+    block = Layout("block")
+    block.instance("part", "x1", Transform(1000, -500, "v"), outline=Box(0, 0, 2000, 1000))
+    script = block.tcl(tmp_path, tmp_path / "block.gds")
+    assert "getcell part child 0 0 parent 1.000um -0.500um v" in script
+    assert "identify x1" in script
+    assert block.bbox == Box(1000, -1500, 3000, -500)

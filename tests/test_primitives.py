@@ -46,22 +46,34 @@ def test_pair_counts_fingers_and_dummies_from_parameters():
     assert pair.ring.parameters["kind"] == "nwell"
 
 
-def test_dummies_are_tied_to_the_source_beside_them():
-    pair = diffpair_cc("sg13_lv_nmos", 1.0, 0.5, 4, sources="separate")
-    row = pair.rows[0]
+def test_dummies_are_tied_to_the_shared_source_beside_them():
+    row = diffpair_cc("sg13_lv_nmos", 1.0, 0.5, 4).rows[0]
     for dummy, neighbour in ((row.fingers[0], row.fingers[1]), (row.fingers[-1], row.fingers[-2])):
-        assert dummy.gate == dummy.left == dummy.right
-        assert dummy.gate in (neighbour.left, neighbour.right)
+        assert dummy.gate == dummy.left == dummy.right == "s"
+        assert "s" in (neighbour.left, neighbour.right)
+    assert len(row.islands) == 1
 
 
-def test_separate_sources_break_the_diffusion_between_sides():
+def test_separate_sources_break_the_diffusion_and_tie_dummies_to_bulk():
     pair = diffpair_cc("sg13_lv_nmos", 2.0, 1.0, 4, sources="separate")
     row = pair.rows[0]
-    assert len(row.islands) == 3
+    assert len(row.islands) == 5
     for island in row.islands:
         nets = {net for centre, net in row.strips if island.x0 < centre < island.x1}
-        assert not {"sa", "sb"} <= nets
+        assert len(nets & {"sa", "sb", "bulk"}) == 1
+    assert all(f.gate == "bulk" for f in (row.fingers[0], row.fingers[-1]))
+    assert "bulk" not in row.tracks
+    ring = pair.ring.sides
+    links = [shape.box for shape in pair.layout.shapes if shape.layer == "m1"]
+    for end, side in (("left", ring["left"]), ("right", ring["right"])):
+        tie = row.ties[end]
+        assert any(box.overlaps(tie) and box.overlaps(side) for box in links)
     assert set(pair.terminals) == {"ga", "gb", "da", "db", "sa", "sb", "bulk"}
+
+
+def test_separate_sources_without_ring_leave_the_ties_to_the_block():
+    pair = diffpair_cc("sg13_lv_nmos", 2.0, 1.0, 4, sources="separate", ring=False)
+    assert [t.box for t in pair.terminals["bulk"]] == [pair.rows[0].ties["left"], pair.rows[0].ties["right"]]
 
 
 def test_shared_source_keeps_one_diffusion():
@@ -239,12 +251,28 @@ def test_via_strap_refuses_bad_parameters(parameters, message):
         via_strap(**parameters)
 
 
+# Limits, each met and just missed
+
+@pytest.mark.parametrize("make, good, bad", [
+    (lambda w: diffpair_cc("sg13_lv_nmos", w, 0.5, 4), 0.3, 0.295),
+    (lambda l: diffpair_cc("sg13_lv_nmos", 1.0, l, 4), 0.13, 0.125),
+    (lambda w: generated_rppd(w, 2.0), 0.5, 0.495),
+    (lambda side: guard_ring("nwell", (0.0, 0.0, side, side)), 0.3, 0.295),
+    (lambda height: via_strap("m1", "m2", (0.0, 0.0, 0.3, height)), 0.48, 0.475),
+    (lambda side: via_strap("m1", "m2", (0.0, 0.0, side, 1.0)), 0.3, 0.295),
+])
+def test_limits(make, good, bad):
+    make(good)
+    with pytest.raises(ValueError):
+        make(bad)
+
+
 # Single generated devices
 
 def test_generated_devices_refuse_bad_input():
     with pytest.raises(ValueError, match="unknown device"):
         generated_mos("nokit_nmos", 1.0, 0.5)
-    with pytest.raises(ValueError, match="0.5 and 10"):
+    with pytest.raises(ValueError, match="Rppd.a"):
         generated_rppd(0.3, 4.0)
     with pytest.raises(ValueError, match="positive"):
         rppd_length(-10e3, 0.5)
@@ -315,9 +343,10 @@ def test_build_fails_when_magic_goes_wrong(tmp_path, monkeypatch, body, message)
         build.build("via_strap_a", root=tmp_path)
 
 
-def test_build_refuses_unknown_cells():
-    with pytest.raises(build.BuildError, match="unknown test cell"):
-        build.draw("nokit_cell")
+@pytest.mark.parametrize("cell", ["nokit_cell", "../nokit"])
+def test_build_refuses_unknown_cells(cell):
+    with pytest.raises(build.BuildError, match="unknown cell"):
+        build.draw(cell)
 
 
 def test_extblock_covers_the_resistor_and_its_heads(tmp_path):

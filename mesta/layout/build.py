@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import argparse
+import importlib
 import os
 import re
 import shutil
@@ -42,9 +43,12 @@ class BuildError(Exception):
 
 
 def draw(cell):
-    """The test cell's layout with its ports labelled on metal, from its parameter set."""
+    """The cell's layout: a test cell from its parameter set, with its ports labelled on metal, or a block.
+
+    A block is a module mesta.layout.blocks.CELL whose draw() returns the Layout of CELL.
+    """
     if cell not in CELLS:
-        raise BuildError(f"unknown test cell {cell!r}; known cells: {', '.join(CELLS)}")
+        return draw_block(cell)
     entry = CELLS[cell]
     kind, parameters = entry["primitive"], dict(entry["parameters"])
     top = Layout(cell)
@@ -66,6 +70,22 @@ def draw(cell):
         terminal = terminals[role][0]
         top.label(port, terminal.layer, terminal.box, port=index)
     return top
+
+
+def draw_block(cell):
+    if not cell.replace("_", "").isalnum():
+        raise BuildError(f"unknown cell {cell!r}")
+    try:
+        module = importlib.import_module(f"mesta.layout.blocks.{cell}")
+    except ModuleNotFoundError as error:
+        if error.name not in ("mesta.layout.blocks", f"mesta.layout.blocks.{cell}"):
+            raise
+        raise BuildError(f"unknown cell {cell!r}: it is no test cell ({', '.join(CELLS)}) "
+                         f"and there is no block module mesta.layout.blocks.{cell}") from None
+    layout = module.draw()
+    if not isinstance(layout, Layout) or layout.name != cell:
+        raise BuildError(f"mesta.layout.blocks.{cell}.draw() must return the Layout of {cell}")
+    return layout
 
 
 def draw_ring_cell(top, entry):
@@ -174,11 +194,11 @@ def run_magic(script, log, magicrc, cell):
         raise BuildError(f"{cell}: magic stopped before the end of its script (exit {result.returncode}, log {log})")
 
 
-def build(cell, root=ROOT):
-    """Write the cell's Tcl, run Magic on it and finish its GDS. Returns the GDS path."""
+def build(cell, root=None):
+    """Write the cell's Tcl, run Magic on it and finish its GDS under root (the project). Returns the GDS path."""
     magicrc = pdk_root()
     layout = draw(cell)
-    folders = {name: Path(root) / "build" / name for name in ("layout", "mag", "gds")}
+    folders = {name: Path(ROOT if root is None else root) / "build" / name for name in ("layout", "mag", "gds")}
     for folder in folders.values():
         folder.mkdir(parents=True, exist_ok=True)
     script = folders["layout"] / f"{cell}.tcl"

@@ -22,6 +22,7 @@ POLY_AROUND = 70         # Cnt.d
 METAL_ENDCAP = 50        # M1.c1, V1.c1, M2.c1
 M1_SPACE = 180           # M1.b
 MIN_LENGTH = 130         # Gat.a
+MIN_RPPD_WIDTH = 500     # Rppd.a
 MIN_WIDTH = CONTACT + 2 * ACTIVE_AROUND
 
 # Drawn sizes of the row, in nm
@@ -34,6 +35,11 @@ TRACK_SPACE = 240
 STRIP_PITCH = 2 * CONTACT_TO_GATE + CONTACT
 END_STRIP = CONTACT_TO_GATE + CONTACT + ACTIVE_AROUND
 HALF = CONTACT // 2
+
+# Offsets that the kit's generators draw with, in nm
+GATE_TO_POLY_CONTACT = 220   # diffusion edge to gate contact centre
+RPPD_CONTACT = 280           # rppd body end to contact centre
+RPPD_HEAD = 430              # rppd body end to the end of its contact head
 
 # rppd sheet resistance, ohm per square
 RPPD_SHEET = 260.0
@@ -81,6 +87,7 @@ class Row:
     islands: list        # diffusion boxes
     tracks: dict         # net -> Metal2 box
     straps: dict         # gate net -> Metal1 box
+    ties: dict           # end -> Metal1 tie link
     width: int
     length: int
 
@@ -89,8 +96,9 @@ def mos_row(device, w_nm, l_nm, fingers, track_order=None, name="row"):
     """Paint a row of fingers on one diffusion line, broken where neighbours differ in net.
 
     Each source or drain net gets a Metal2 track over the row, each gate net a Metal1 strap on the side of
-    its contacts. End fingers whose gate and outer diffusion share a net are tied by a Metal1 link.
-    A strip whose net is a strapped gate net (a diode) is joined to that strap.
+    its contacts. End fingers whose gate and diffusion share the outer strip's net are tied by a Metal1
+    link; a net found only under them gets no track, and its link is its terminal. A strip whose net is
+    a strapped gate net (a diode) is joined to that strap.
     """
     check_mos(device, w_nm, l_nm)
     if not fingers:
@@ -102,45 +110,28 @@ def mos_row(device, w_nm, l_nm, fingers, track_order=None, name="row"):
     layout = Layout(name)
 
     # Place gates and contact strips from left to right
-    gates, strips, islands = [], [], []
+    gates, strips, islands, sides_of = [], [], [], []
     island_start = 0
     strips.append((ACTIVE_AROUND + HALF, fingers[0].left))
     x = END_STRIP
     for index, finger in enumerate(fingers):
         gates.append((x, x + l_nm))
         after = x + l_nm
+        sides_of.append((len(strips) - 1, len(strips)))
+        strips.append((after + CONTACT_TO_GATE + HALF, finger.right))
         if index == len(fingers) - 1:
-            strips.append((after + CONTACT_TO_GATE + HALF, finger.right))
             islands.append((island_start, after + END_STRIP))
             break
         following = fingers[index + 1]
         if finger.right == following.left:
-            strips.append((after + CONTACT_TO_GATE + HALF, finger.right))
             x = after + STRIP_PITCH
         else:
-            strips.append((after + CONTACT_TO_GATE + HALF, finger.right))
             islands.append((island_start, after + END_STRIP))
             island_start = after + END_STRIP + ACTIVE_SPACE
             strips.append((island_start + ACTIVE_AROUND + HALF, following.left))
             x = island_start + END_STRIP
 
-    # Order the tracks
-    nets = list(dict.fromkeys(net for _, net in strips))
-    order = list(track_order) if track_order is not None else nets
-    if sorted(order) != sorted(nets):
-        raise ValueError(f"track order {order} must name each strip net once: {nets}")
-
-    # Stack the tracks on the middle of the diffusion
-    pitch = TRACK + TRACK_SPACE
-    zone = len(order) * TRACK + (len(order) - 1) * TRACK_SPACE
-    first = snap_down((w_nm - zone) // 2) + TRACK // 2
-    centres = {net: first + index * pitch for index, net in enumerate(order)}
-    reach = VIA // 2 + METAL_ENDCAP - 5
-    bar_low = min(ACTIVE_AROUND - METAL_ENDCAP, first - reach)
-    bar_high = max(w_nm - ACTIVE_AROUND + METAL_ENDCAP, centres[order[-1]] + reach)
-    pad_y = {"top": bar_high + M1_SPACE + STRAP // 2, "bottom": bar_low - M1_SPACE - STRAP // 2}
-
-    # Find the tied fingers at each end
+    # Find the tied fingers at each end and the strips that they cover
     tied = {"left": [], "right": []}
     for end, indices, outer in (("left", range(len(fingers)), fingers[0].left),
                                 ("right", range(len(fingers) - 1, -1, -1), fingers[-1].right)):
@@ -152,6 +143,28 @@ def mos_row(device, w_nm, l_nm, fingers, track_order=None, name="row"):
     if set(tied["left"]) & set(tied["right"]):
         raise ValueError("every finger of the row is tied off")
     tied_all = set(tied["left"]) | set(tied["right"])
+    tied_strips = {end: {strip for index in indices for strip in sides_of[index]} for end, indices in tied.items()}
+
+    # Nets found only under tied fingers need no track: their tie link joins them
+    nets = list(dict.fromkeys(net for _, net in strips))
+    covered = tied_strips["left"] | tied_strips["right"]
+    tie_only = {net for net in nets if all(position in covered for position, (_, strip_net) in enumerate(strips) if strip_net == net)}
+    tracked = [net for net in nets if net not in tie_only]
+
+    # Order the tracks
+    order = list(track_order) if track_order is not None else tracked
+    if sorted(order) != sorted(tracked):
+        raise ValueError(f"track order {order} must name each strip net once: {tracked}")
+
+    # Stack the tracks on the middle of the diffusion
+    pitch = TRACK + TRACK_SPACE
+    zone = len(order) * TRACK + (len(order) - 1) * TRACK_SPACE
+    first = snap_down((w_nm - zone) // 2) + TRACK // 2
+    centres = {net: first + index * pitch for index, net in enumerate(order)}
+    reach = VIA // 2 + METAL_ENDCAP - 5
+    bar_low = min(ACTIVE_AROUND - METAL_ENDCAP, first - reach)
+    bar_high = max(w_nm - ACTIVE_AROUND + METAL_ENDCAP, centres[order[-1]] + reach if order else 0)
+    pad_y = {"top": bar_high + M1_SPACE + STRAP // 2, "bottom": bar_low - M1_SPACE - STRAP // 2}
 
     # Group the other gates into straps
     straps = {}
@@ -163,30 +176,33 @@ def mos_row(device, w_nm, l_nm, fingers, track_order=None, name="row"):
         if side != finger.pad:
             raise ValueError(f"gate net {finger.gate} has contacts on both sides of the row")
         straps[finger.gate] = (side, min(low, centre), max(high, centre))
-    if set(straps) & set(nets):
-        for net in set(straps) & set(nets):
-            side, low, high = straps[net]
-            for centre, strip_net in strips:
-                if strip_net == net and not low < centre < high:
-                    raise ValueError(f"strip of {net} at {centre / 1000} um lies outside its gate strap")
+    for net in set(straps) & set(nets):
+        side, low, high = straps[net]
+        for centre, strip_net in strips:
+            if strip_net == net and not low < centre < high:
+                raise ValueError(f"strip of {net} at {centre / 1000} um lies outside its gate strap")
 
-    # Metal1 spans on each side must keep apart
-    spans = {"top": [], "bottom": []}
-    for net, (side, low, high) in straps.items():
-        spans[side].append((low - HALF, high + HALF, net))
-    ends = {}
+    # Span each tie link from the outer strip over its pads and its own strips
+    ends, linked = {}, set()
     for end, indices in tied.items():
         if not indices:
             continue
         sides = {fingers[index].pad for index in indices}
         if len(sides) > 1:
             raise ValueError(f"the tied fingers at the {end} end have gate contacts on both sides")
-        inner = (gates[indices[-1]][0] + gates[indices[-1]][1]) // 2
-        if end == "left":
-            low, high = strips[0][0] - BAR // 2, inner + HALF
-        else:
-            low, high = inner - HALF, strips[-1][0] + BAR // 2
+        own = {position for position in tied_strips[end] if strips[position][1] in tie_only}
+        own.add(0 if end == "left" else len(strips) - 1)
+        linked |= own
+        centres_x = [strips[position][0] for position in own]
+        pads = [(gates[index][0] + gates[index][1]) // 2 for index in indices]
+        low = min(min(centres_x) - BAR // 2, min(pads) - HALF)
+        high = max(max(centres_x) + BAR // 2, max(pads) + HALF)
         ends[(end, sides.pop())] = (low, high)
+
+    # Metal1 spans on each side must keep apart
+    spans = {"top": [], "bottom": []}
+    for net, (side, low, high) in straps.items():
+        spans[side].append((low - HALF, high + HALF, net))
     for (end, side), (low, high) in ends.items():
         spans[side].append((low, high, f"tie {end}"))
     for side, items in spans.items():
@@ -219,11 +235,12 @@ def mos_row(device, w_nm, l_nm, fingers, track_order=None, name="row"):
             side = diode[net]
             low, high = (low, pad_y["top"] + STRAP // 2) if side == "top" else (pad_y["bottom"] - STRAP // 2, high)
         for (end, side) in ends:
-            if (end == "left" and position == 0) or (end == "right" and position == len(strips) - 1):
+            if position in linked and position in tied_strips[end] | {0 if end == "left" else len(strips) - 1}:
                 low, high = (low, pad_y["top"] + STRAP // 2) if side == "top" else (pad_y["bottom"] - STRAP // 2, high)
         layout.paint("m1", Box(centre - BAR // 2, low, centre + BAR // 2, high))
-        track = centres[net]
-        layout.paint("via1", Box(centre - VIA // 2, track - VIA // 2, centre + VIA // 2, track + VIA // 2))
+        if net in centres:
+            track = centres[net]
+            layout.paint("via1", Box(centre - VIA // 2, track - VIA // 2, centre + VIA // 2, track + VIA // 2))
 
     # Paint gate straps and tie links
     strap_boxes = {}
@@ -234,9 +251,13 @@ def mos_row(device, w_nm, l_nm, fingers, track_order=None, name="row"):
             x0, x1 = low - 175, high + 175
         strap_boxes[net] = layout.paint("m1", Box(x0, y - STRAP // 2, x1, y + STRAP // 2))
         layout.terminal(net, "m1", strap_boxes[net])
+    ties = {}
     for (end, side), (low, high) in ends.items():
         y = pad_y[side]
-        layout.paint("m1", Box(low, y - STRAP // 2, high, y + STRAP // 2))
+        ties[end] = layout.paint("m1", Box(low, y - STRAP // 2, high, y + STRAP // 2))
+        for net in tie_only:
+            if any(strips[position][1] == net for position in tied_strips[end]):
+                layout.terminal(net, "m1", ties[end])
 
     # Paint tracks
     track_boxes = {}
@@ -246,15 +267,16 @@ def mos_row(device, w_nm, l_nm, fingers, track_order=None, name="row"):
         track_boxes[net] = layout.paint("m2", box)
         layout.terminal(net, "m2", box)
 
-    return Row(layout, list(fingers), gates, strips, island_boxes, track_boxes, strap_boxes, w_nm, l_nm)
+    return Row(layout, list(fingers), gates, strips, island_boxes, track_boxes, strap_boxes, ties, w_nm, l_nm)
 
 
 def generated_mos(device, w, l, name="mos"):
     """One kit MOS from Magic's generator, centred on the origin, with Metal1 pads for d, g and s.
 
     The generator's vias are turned off: its gate via leaves a Metal2 stub under M2.d (0.144 um2)
-    and its source and drain vias do the same on narrow devices. Its gate contact alone is under M1.d
-    (0.09 um2), so a Metal1 pad is added over it.
+    and its source and drain vias do the same on narrow devices. Its gate contact, and on narrow devices its
+    source and drain contacts, are under M1.d (0.09 um2), so Metal1 pads are added over them; the source and
+    drain pads grow downwards, away from the gate contact.
     """
     w_nm, l_nm = positive_um("w", w), positive_um("l", l)
     check_mos(device, w_nm, l_nm)
@@ -269,13 +291,14 @@ def generated_mos(device, w, l, name="mos"):
 
     # Metal1 pads over the generator's contacts. The generator centres its whole outline on the origin,
     # so with the gate contact on top only the diffusion sits below the origin.
-    gate_above = 220 + PAD // 2
-    shift = -(gate_above - POLY_ENDCAP) // 2
+    shift = -(GATE_TO_POLY_CONTACT + PAD // 2 - POLY_ENDCAP) // 2
     column = l_nm // 2 + CONTACT_TO_GATE + HALF
     contact_top = w_nm // 2 - ACTIVE_AROUND
-    gate_y = w_nm // 2 + 220 + shift
-    layout.terminal("d", "m1", Box(-column - HALF, -contact_top + shift, -column + HALF, contact_top + shift))
-    layout.terminal("s", "m1", Box(column - HALF, -contact_top + shift, column + HALF, contact_top + shift))
+    gate_y = w_nm // 2 + GATE_TO_POLY_CONTACT + shift
+    pad_bottom = min(-contact_top, contact_top - 350) + shift
+    for terminal, x in (("d", -column), ("s", column)):
+        pad = layout.paint("m1", Box(x - BAR // 2, pad_bottom, x + BAR // 2, contact_top + shift))
+        layout.terminal(terminal, "m1", pad)
     gate = Box(-150, gate_y - HALF, 150, gate_y + HALF + 170)
     layout.paint("m1", gate)
     layout.terminal("g", "m1", gate)
@@ -283,7 +306,7 @@ def generated_mos(device, w, l, name="mos"):
     # Outline of what the generator draws
     diffusion_half = column + HALF + ACTIVE_AROUND
     well = 310 if MOS[device]["well"] else 0
-    layout.outline(Box(-diffusion_half - well, -w_nm // 2 + shift - max(POLY_ENDCAP, well),
+    layout.outline(Box(-diffusion_half - well, min(-w_nm // 2 + shift - max(POLY_ENDCAP, well), pad_bottom),
                        diffusion_half + well, max(gate.y1, w_nm // 2 + shift + well)))
     return layout
 
@@ -303,8 +326,8 @@ def generated_rppd(w, l, name="rppd", orientation="0"):
     under M2.d. Metal1 pads a (top end) and b (bottom end) are added over the contacts for M1.d.
     """
     w_nm, l_nm = positive_um("w", w), positive_um("l", l)
-    if w_nm < 500 or w_nm > 10000:
-        raise ValueError(f"rppd width {w} um must lie between 0.5 and 10 um (Rppd.a)")
+    if w_nm < MIN_RPPD_WIDTH:
+        raise ValueError(f"rppd width {w} um is below {MIN_RPPD_WIDTH / 1000} um (Rppd.a)")
     if l_nm < 500:
         raise ValueError(f"rppd length {l} um is below 0.5 um")
     parameters = {"w": w_nm / 1000, "l": l_nm / 1000, "m": 1, "nx": 1, "guard": 0, "bar": 0, "vias": 0,
@@ -312,12 +335,12 @@ def generated_rppd(w, l, name="rppd", orientation="0"):
     layout = Layout(name)
     transform = Transform(0, 0, orientation)
     layout.generate("rppd", parameters, transform)
-    end = l_nm // 2 + 280
+    end = l_nm // 2 + RPPD_CONTACT
     half = max(w_nm // 2 - 20, 200)
     for terminal, y in (("a", end), ("b", -end)):
         pad = transform.box(Box(-half, y - 130, half, y + 130))
         layout.paint("m1", pad)
         layout.terminal(terminal, "m1", pad)
-    head = l_nm // 2 + 430
+    head = l_nm // 2 + RPPD_HEAD
     layout.outline(transform.box(Box(-w_nm // 2 - 180, -head - 180, w_nm // 2 + 180, head + 180)))
     return layout

@@ -297,7 +297,7 @@ class Layout:
                 "box values 0 0 0 0",
                 f"set parameters [dict merge [sg13g2::{device.device}_defaults] {{{parameters}}}]",
                 f"sg13g2::{device.device}_draw $parameters",
-                f"property parameters $parameters",
+                "property parameters $parameters",
                 f"save {device.cell}",
             ]
         lines.append(f"load {self.name} -silent")

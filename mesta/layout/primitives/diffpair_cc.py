@@ -26,10 +26,11 @@ def diffpair_cc(device=None, w=None, l=None, fingers=None, dummies=1, sources="s
     """A differential pair in one common-centroid ABBA row with dummy gates at both ends.
 
     w and l are per finger in um, fingers is per side (a multiple of 4). sources 'shared' gives one source
-    net s; 'separate' gives sa and sb, with a diffusion break between units of different sides, and
-    resistor=(w, l) in um then places an rppd below the row from sa to sb. Dummies are tied to the source
-    beside them. With ring=True the primitive draws its own guard ring (substrate for NMOS, n-well for
-    PMOS) as terminal 'bulk'.
+    net s, and the dummies are tied to it. 'separate' gives sa and sb, with a diffusion break between units
+    of different sides, dummies tied to bulk, and resistor=(w, l) in um then places an rppd below the row
+    from sa to sb. With ring=True the primitive draws its own guard ring (substrate for NMOS, n-well for
+    PMOS) as terminal 'bulk'; without it, 'bulk' is the dummies' tie links, which the block must join to
+    its own ring.
 
     Terminals: ga, gb (Metal1 gate straps, ga above the row and gb below), da, db and the source nets
     (Metal2 tracks across the row), bulk.
@@ -54,13 +55,14 @@ def diffpair_cc(device=None, w=None, l=None, fingers=None, dummies=1, sources="s
     drain = {"A": "da", "B": "db"}
     gate = {"A": "ga", "B": "gb"}
     pad = {"A": "top", "B": "bottom"}
-    row_fingers = []
-    first, last = source[pattern[0]], source[pattern[-1]]
-    row_fingers += [Finger(first, first, first, "top", dummy=True) for _ in range(dummies)]
+    # Tie the dummies to the shared source, or with separate sources to bulk on their own diffusion,
+    # because both ends of an ABBA row hold side A and would load sa alone.
+    tie = "s" if sources == "shared" else "bulk"
+    row_fingers = [Finger(tie, tie, tie, "top", dummy=True) for _ in range(dummies)]
     for side in pattern:
         row_fingers.append(Finger(gate[side], source[side], drain[side], pad[side], unit=side))
         row_fingers.append(Finger(gate[side], drain[side], source[side], pad[side], unit=side))
-    row_fingers += [Finger(last, last, last, "top", dummy=True) for _ in range(dummies)]
+    row_fingers += [Finger(tie, tie, tie, "top", dummy=True) for _ in range(dummies)]
     order = ["da", "s", "db"] if sources == "shared" else ["da", "sa", "sb", "db"]
     row = mos_row(device, w_nm, l_nm, row_fingers, order, name=f"{name}_row")
 
@@ -97,8 +99,16 @@ def diffpair_cc(device=None, w=None, l=None, fingers=None, dummies=1, sources="s
         layout.place(ring_part.layout)
         for terminal in ring_part.terminals["bulk"]:
             layout.terminal("bulk", terminal.layer, terminal.box)
-    elif MOS[device]["well"]:
-        layout.paint("nwell", content.grown(RING_CLEARANCE))
+        if tie == "bulk":
+            left, right = ring_part.sides["left"], ring_part.sides["right"]
+            layout.paint("m1", Box(left.x0, row.ties["left"].y0, row.ties["left"].x1, row.ties["left"].y1))
+            layout.paint("m1", Box(row.ties["right"].x0, row.ties["right"].y0, right.x1, row.ties["right"].y1))
+    else:
+        if MOS[device]["well"]:
+            layout.paint("nwell", content.grown(RING_CLEARANCE))
+        if tie == "bulk":
+            for terminal in row.layout.terminals["bulk"]:
+                layout.terminal("bulk", terminal.layer, terminal.box)
 
     for net in ("ga", "gb", "da", "db", *dict.fromkeys(source.values())):
         for terminal in row.layout.terminals[net]:

@@ -4,8 +4,7 @@ from __future__ import annotations
 
 from mesta.layout.devices import MOS, Finger, check_mos, mos_row, positive_um
 from mesta.layout.primitives import Primitive, whole
-from mesta.layout.primitives.guard_ring import RING, guard_ring
-from mesta.layout.primitives.via_strap import via_stack
+from mesta.layout.primitives.guard_ring import guard_ring
 from mesta.layout.tcl import Box, Layout
 
 RING_CLEARANCE = 500
