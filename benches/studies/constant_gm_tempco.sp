@@ -1,0 +1,19 @@
+* constant-gm reference alone: its current over temperature at tt
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+XMA na na 0 0 sg13_lv_nmos w=5u l=1u ng=1 m=1
+XMB nbd na nr 0 sg13_lv_nmos w=5u l=1u ng=1 m=4
+XRB nr 0 0 rppd w=0.5u l=20u b=0
+vmb vdd nbd 0
+vdd vdd 0 1.2
+* equal branch currents forced by an ideal mirror, bench only
+fa vdd na vmb 1
+.nodeset v(na)=0.35
+.control
+foreach t -40 27 125
+  set temp = $t
+  op
+  print i(vmb)
+end
+.endc
+.end
