@@ -1,6 +1,8 @@
 * gm_cell testbench: transconductance, output conductance, linear range, output common mode
 .param vcm=0.6 ibias=10u vod=20m
 .csparam vodc={vod}
+.csparam vodneg={-vod/2}
+.csparam vodpos={vod/2}
 
 * dut with held outputs: Gm sweep, phase and supply current
 vsup vdd 0 {vdd}
@@ -14,12 +16,14 @@ vop outp 0 {vcm}
 von outn 0 {vcm}
 xdut inp inn outp outn vcm ibias vdd 0 gm_cell
 
-* copy with outputs offset: output conductance
+* copy with outputs swept about vcm: output conductance
 vsupg vddg 0 {vdd}
 ibg vddg ibiasg dc {ibias}
 vcing ing 0 {vcm}
-vgop outpg 0 {vcm+vod/2}
-vgon outng 0 {vcm-vod/2}
+vo vod 0 dc 0
+vcmo cmo 0 {vcm}
+egop outpg cmo vod 0 0.5
+egon outng cmo vod 0 -0.5
 xgout ing ing outpg outng vcm ibiasg vddg 0 gm_cell
 
 * copy in unity feedback: output common mode
@@ -30,9 +34,14 @@ xfb fbn fbp fbp fbn vcm ibiasf vddf 0 gm_cell
 .control
 op
 let idd_ua = -i(vsup)*1e6
-let gout_us = -(i(vgop) - i(vgon))/2/vodc*1e6
 let vocm_v = (v(fbp) + v(fbn))/2
-print idd_ua gout_us vocm_v
+print idd_ua vocm_v
+
+* take the slope between -vod and +vod, so that an offset current does not count
+dc vo $&vodneg $&vodpos $&vodc
+let igo = (i(egop) - i(egon))/2
+let gout_us = -(igo[1] - igo[0])/vodc*1e6
+print gout_us
 
 dc vd -0.32 0.32 0.005
 let iout = (i(vop) - i(von))/2
@@ -49,7 +58,7 @@ let iac = (i(vop) - i(von))/2
 let gm_phase_deg = ph(iac)*180/pi
 print gm_phase_deg
 
-let q_intrinsic = dc1.gm_us/(3*op1.gout_us)
+let q_intrinsic = dc2.gm_us/(3*dc1.gout_us)
 print q_intrinsic
 .endc
 .end

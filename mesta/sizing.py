@@ -25,6 +25,10 @@ LAG_DEG = 3.2
 # equation leaves out the rise of the top sources' gds near saturation.
 GM_SCALE = 0.968
 
+# series wiring between the rppd heads and the pair's sources, both sides,
+# from the extracted gm_cell
+R_WIRE = 117.0
+
 # rppd, as the kit's model gives it for a straight bar with two heads
 RPPD_SHEET = 260.0
 RPPD_DW = 0.006
@@ -147,11 +151,11 @@ def gm_cell(gm_target=None):
     g_top = point_pu["gds_id"] * (i_tail + i_out)
     gm_pc = gm_id_casc * i_out
     alpha = gm_pc / (gm_pc + g_top)
-    r_deg = GM_SCALE * alpha / gm_target - 2 / gm_in
+    r_deg = GM_SCALE * alpha / gm_target - 2 / gm_in - R_WIRE
     w_r = 0.5
     l_r = snap(rppd_length(r_deg, w_r), 0.1)
     r_deg = rppd_resistance(l_r, w_r)
-    n_deg = gm_in * r_deg / 2
+    n_deg = gm_in * (r_deg + R_WIRE) / 2
     ratio = degenerated_ratio(x, n_deg)
 
     # lead capacitor across the degeneration, set by simulation of the folding lag at tt
@@ -175,7 +179,7 @@ def gm_cell(gm_target=None):
     gm_nc = gm_id_casc * i_out
     g_down = point_nc["gds_id"] * i_out * g_sink / gm_nc
     g_out = (g_up + g_down) / 2
-    gm_hand = GM_SCALE * alpha / (r_deg + 2 / gm_in)
+    gm_hand = GM_SCALE * alpha / (r_deg + R_WIRE + 2 / gm_in)
 
     hand.update({
         "i_tail": i_tail, "i_out": i_out, "i_peak": i_peak, "split": x, "n_deg": n_deg,

@@ -247,7 +247,7 @@ C {devices/lab_pin.sym} 1480 20 0 1 {name=l39 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 1480 140 0 1 {name=l40 sig_type=std_logic lab=s2}
 C {sg13g2_pr/rppd.sym} 1480 80 0 0 {name=XRD
 w=0.5u
-l=18.2u
+l=18u
 model=rppd
 body=vss
 spiceprefix=""

@@ -344,3 +344,50 @@ def generated_rppd(w, l, name="rppd", orientation="0"):
     head = l_nm // 2 + RPPD_HEAD
     layout.outline(transform.box(Box(-w_nm // 2 - 180, -head - 180, w_nm // 2 + 180, head + 180)))
     return layout
+
+
+# Offsets of the kit's cap_cmim and via generators, in nm
+CMIM_CONTACT_INSET = 200     # cap_surround: MIM edge to the edge of its TopVia1 field
+CMIM_BOTTOM_AROUND = 600     # bot_surround: Metal5 plate around the MIM (MIM.c)
+CMIM_MIN = 2000              # lmin and wmin of the generator
+CMIM_MAX = 30000             # lmax and wmax
+TOP_VIA_METAL5 = 620         # Metal5 square under one TopVia1 from sg13g2::via_draw
+TOP_VIA_METAL6 = 1640        # TopMetal1 square over it (TM1.a)
+PLATE_TO_ISLAND = 600        # bottom plate to the TopVia1 island on Metal5: Mn.f, as a plate may pass 10 um
+TOP_PLATE_OVERLAP = 300      # TopMetal1 of the top plate over the island's TopMetal1
+
+
+def generated_cmim(w, l, name="cmim"):
+    """One cap_cmim from Magic's generator, MIM centred on the origin, with both plates reachable on Metal5.
+
+    The top plate (TopMetal1) is grown past the bottom plate on every side through the generator's
+    top_surround, and a TopVia1 from the kit's via generator takes it down to a Metal5 island left of the
+    bottom plate. Terminals: 'top' (the island) and 'bottom' (the Metal5 bottom plate), both on m5.
+    """
+    w_nm, l_nm = positive_um("w", w), positive_um("l", l)
+    for label, value in (("w", w_nm), ("l", l_nm)):
+        if not CMIM_MIN <= value <= CMIM_MAX:
+            raise ValueError(f"cap_cmim {label} of {value / 1000} um is outside {CMIM_MIN / 1000} to {CMIM_MAX / 1000} um")
+        if value % 10:
+            raise ValueError(f"cap_cmim {label} of {value / 1000} um must be a multiple of 10 nm")
+    plate_x, plate_y = w_nm // 2 + CMIM_BOTTOM_AROUND, l_nm // 2 + CMIM_BOTTOM_AROUND
+    island_x = -(plate_x + PLATE_TO_ISLAND + TOP_VIA_METAL5 // 2)
+    reach = -island_x - w_nm // 2 + CMIM_CONTACT_INSET - TOP_VIA_METAL6 // 2 + TOP_PLATE_OVERLAP
+    parameters = {"w": w_nm / 1000, "l": l_nm / 1000, "nx": 1, "ny": 1, "dummy": 0, "square": 0, "upcontact": 0,
+                  "bconnect": 0, "tconnect": 0, "ccov": 100, "doports": 0, "top_surround": reach / 1000}
+    layout = Layout(name)
+    layout.generate("cap_cmim", parameters)
+    layout.generate("via", {"metalbot": "metal5", "metaltop": "metal6", "nxcuts": 1, "nycuts": 1},
+                    Transform(island_x, 0))
+
+    # Terminals on Metal5
+    half = TOP_VIA_METAL5 // 2
+    layout.terminal("top", "m5", Box(island_x - half, -half, island_x + half, half))
+    layout.terminal("bottom", "m5", Box(-plate_x, -plate_y, plate_x, plate_y))
+
+    # Outline of what the generators draw
+    top_x = w_nm // 2 - CMIM_CONTACT_INSET + reach
+    top_y = l_nm // 2 - CMIM_CONTACT_INSET + reach
+    layout.outline(Box(-max(top_x, -island_x + TOP_VIA_METAL6 // 2), -max(top_y, plate_y), max(top_x, plate_x),
+                       max(top_y, plate_y)))
+    return layout
