@@ -77,12 +77,12 @@ Second review of the plan
      - H(0) and H(-1) are both +1/2, so with the output stuck the comparator keeps its decision unless the tone at W exceeds the DC offset. At Q of 15 to 30 a -40 dBFS tone cannot free the loop, and the pattern 1010 carries no signal but toggles fastest. The SNR row reads only -12 to -3 dBFS and passes.
      - high
      - The ``mod`` bench must fail unless the -40 dBFS tone appears in its FFT at its expected level at every corner. Dither at the comparator or a higher minimum Q are the candidate fixes.
-     - The case holds in the discrete loop (``python3 benches/studies/idle_lock.py``, 2048-point record after 6144 settling clocks, seed 1). The output locks at all ones with no tone at -40 dBFS for Q of 15 and 30 and at -26 dBFS for Q of 15. At Q = 100 it toggles at 1021 of 2047 clocks but the -40 dBFS tone reads 0.39 of its level. The modulator is not built yet, and the rule is listed as ``mesta:modulator:small_signal`` in ``signoff/pending``.
+     - The case holds in the discrete loop (``python3 benches/studies/idle_lock.py``, 2048-point record after 6144 settling clocks, seed 1). The output locks at all ones with no tone at -40 dBFS for Q of 15 and 30 and at -26 dBFS for Q of 15. At Q = 100 it toggles at 1021 of 2047 clocks but the -40 dBFS tone reads 0.39 of its level. The modulator is not built yet, and the rule is listed under the ``snr`` row in ``signoff/pending``.
    * - 2
      - The DAC current follows the constant-gm bias, which rises with temperature, so V_FS in volts moves by 4.6 dB or more between -40 and 125 C. Levels scaled to each corner's V_FS hide it.
      - high
      - I_DAC is derived from a replica feed-in cell driven by a fixed reference voltage, so that I_DAC/Gm holds. V_FS is stated in volts and used at every corner.
-     - The case holds for a constant-gm reference of kit devices with a 20 um rppd and an ideal mirror (``benches/studies/constant_gm_tempco.sp`` at tt). Its current is 6.35, 8.18 and 11.18 uA at -40, 27 and 125 C, a ratio of 1.76 (4.9 dB) that V_FS would follow. The bias and DAC are not built yet, and the rule is listed as ``mesta:modulator:full_scale_tempco`` in ``signoff/pending``.
+     - The case holds for a constant-gm reference of kit devices with a 20 um rppd and an ideal mirror (``benches/studies/constant_gm_tempco.sp`` at tt). Its current is 6.35, 8.18 and 11.18 uA at -40, 27 and 125 C, a ratio of 1.76 (4.9 dB) that V_FS would follow. The bias and DAC are not built yet, and the rule is listed under the ``dac`` cell in ``signoff/pending``.
 
 Findings of the cell design
 ---------------------------
