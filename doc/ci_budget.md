@@ -1,0 +1,36 @@
+# CI budget
+
+CI must end within 60 minutes on the project's machine, which has 8 cores now and may have 2 later, so the budget is kept in core-minutes (user plus system time). The figures below were measured on 2026-12-19 on the 8-core machine at commit 5fae10a, each step run alone with `/usr/bin/time` from the project's root after a full build.
+
+## Measured steps
+
+| step | command | wall time | core-minutes | plan budget |
+|---|---|---|---|---|
+| Python packages | `python3 -m pip install -r requirements.txt` | 2.9 s with the packages already installed | 0.05 | 5, with the unit tests |
+| unit tests | `make test` (297 tests) | 12.2 s | 0.21 | (above) |
+| layouts | `make layouts` (12 primitive test cells and gm_cell) | 10.0 s | 0.18 | 4, with the netlists |
+| netlists | `make netlists` | 0.9 s | 0.03 | (above) |
+| sign-off | `signoff run signoff/bpdsm.toml` | 63 s | 3.86 | 10 for DRC, LVS and extraction, 15 for the AC runs |
+
+The sign-off run splits as follows (wall time from its own log, with its work spread over the cores):
+
+| check | wall time |
+|---|---|
+| drc, 13 cells | 16 s |
+| lvs, 13 cells | 3 s |
+| pex, 13 cells | 5 s |
+| spec, the `gm` bench at five corners | 52 s |
+| faults, `primitive_unit_dropped` | 6 s |
+
+## Bench runs
+
+| bench | netlist | one corner, wall | one corner, core-minutes |
+|---|---|---|---|
+| `gm` | extracted gm_cell with R and C | 36 s at tt, 44 s at ff_cold | 0.62 at tt, 0.75 at ff_cold |
+| `gm` | schematic | about 1 s | under 0.05 |
+
+The `gm` bench holds three copies of the cell (held outputs, swept outputs and unity feedback) and runs an operating point, two DC sweeps and one AC point. Almost all of its time goes into the 129-point DC sweep of the extracted netlist.
+
+## Whole run
+
+With the packages installed, the whole of `.ci/run` takes about 4.3 core-minutes, so about 1.5 minutes of wall time on 8 cores and about 2.5 minutes on 2. A fresh machine also downloads the Python packages, which was not measured here. The transient benches of the modulator (`mod`, `mod_im3`, `mod_image` and the DAC-polarity fault) are not built yet, and the first extracted modulator transient must be timed before their content is fixed.
