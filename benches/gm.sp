@@ -49,9 +49,15 @@ let gin = deriv(iout)
 meas dc gin_zero find gin at=0
 let err = abs(gin/gin_zero - 1)*100
 meas dc err_peak max err from=-0.3 to=0.3
+meas dc iout_zero find iout at=0
+meas dc iout_high find iout at=0.3
+meas dc iout_low find iout at=-0.3
+let ls_high = abs((iout_high - iout_zero)/(0.3*gin_zero) - 1)*100
+let ls_low = abs((iout_low - iout_zero)/(-0.3*gin_zero) - 1)*100
 let gm_us = gin_zero*1e6
 let gm_lin_err_pct = err_peak
-print gm_us gm_lin_err_pct
+let gm_ls_err_pct = (ls_high + ls_low)/2 + abs(ls_high - ls_low)/2
+print gm_us gm_lin_err_pct gm_ls_err_pct
 
 ac lin 1 25meg 25meg
 let iac = (i(vop) - i(von))/2

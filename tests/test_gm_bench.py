@@ -1,0 +1,100 @@
+"""gm bench figures on an ideal cell"""
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "benches" / "gm.sp"
+IDEAL = ROOT / "tests" / "cases" / "ideal_gm_cell.spice"
+FIGURES = ("idd_ua", "vocm_v", "gout_us", "gm_us", "gm_lin_err_pct", "gm_ls_err_pct", "gm_phase_deg", "q_intrinsic")
+
+
+def run_bench(folder, cell_text, parameters=""):
+    if shutil.which("ngspice") is None:
+        raise RuntimeError("ngspice is not on PATH")
+    lines = BENCH.read_text().splitlines()
+    deck = [lines[0], ".param vdd=1.2", parameters, cell_text, *lines[1:]]
+    (folder / "gm.sp").write_text("\n".join(deck) + "\n")
+    result = subprocess.run(["ngspice", "-b", "gm.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    output = result.stdout + result.stderr
+    if result.returncode != 0 or re.search(r"(?im)^\s*error", output):
+        raise RuntimeError(f"ngspice failed:\n{output[-2000:]}")
+    figures = {}
+    for name in FIGURES:
+        found = re.findall(rf"(?m)^{name} = (\S+)$", result.stdout)
+        if len(found) != 1:
+            raise RuntimeError(f"{name} not printed once")
+        figures[name] = float(found[0])
+    return figures
+
+
+@pytest.fixture(scope="module")
+def ideal(tmp_path_factory):
+    return run_bench(tmp_path_factory.mktemp("ideal"), IDEAL.read_text())
+
+
+def test_gm(ideal):
+    assert math.isclose(ideal["gm_us"], 79.0, rel_tol=1e-3)
+
+
+def test_incremental_deviation(ideal):
+    expected = (1 - 1 / math.cosh(0.3) ** 2) * 100
+    assert math.isclose(ideal["gm_lin_err_pct"], expected, rel_tol=0.01)
+
+
+def test_secant_deviation(ideal):
+    expected = (1 - math.tanh(0.3) / 0.3) * 100
+    assert math.isclose(ideal["gm_ls_err_pct"], expected, rel_tol=0.01)
+
+
+def test_output_conductance_and_q(ideal):
+    assert math.isclose(ideal["gout_us"], 1.0, rel_tol=1e-3)
+    assert math.isclose(ideal["q_intrinsic"], 79.0 / 3.0, rel_tol=2e-3)
+
+
+def test_common_mode_supply_and_phase(ideal):
+    assert math.isclose(ideal["vocm_v"], 0.6, abs_tol=1e-6)
+    assert math.isclose(ideal["idd_ua"], 1.2 / 12e3 * 1e6 + 10.0, rel_tol=1e-3)
+    assert abs(ideal["gm_phase_deg"]) < 1e-3
+
+
+def test_offset_current_is_not_conductance(tmp_path):
+    figures = run_bench(tmp_path, IDEAL.read_text(), ".param ioff_known=30n")
+    assert math.isclose(figures["gout_us"], 1.0, rel_tol=1e-3)
+
+
+def test_secant_deviation_picks_the_worse_side(tmp_path):
+    # an offset in the transfer makes the two sides unequal, in both orders
+    for sign in (1, -1):
+        cell = IDEAL.read_text().replace("tanh((v(inp) - v(inn))/{vlin_known})",
+                                         f"tanh((v(inp) - v(inn) + {sign * 0.05})/{{vlin_known}})")
+        figures = run_bench(tmp_path, cell)
+        both = []
+        for v in (0.3, -0.3):
+            gain = 79e-6 / math.cosh(0.05 * sign) ** 2
+            current = 79e-6 * (math.tanh(v + 0.05 * sign) - math.tanh(0.05 * sign))
+            both.append(abs(current / (v * gain) - 1) * 100)
+        assert math.isclose(figures["gm_ls_err_pct"], max(both), rel_tol=0.02)
+
+
+def test_missing_cell_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        run_bench(tmp_path, "* no cell")
+
+
+def test_garbled_cell_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        run_bench(tmp_path, IDEAL.read_text().replace("rd outp outn {rd_known}", "rd outp outn {rd_unknown}"))
+
+
+def test_phase_lag_reads_negative(tmp_path):
+    # a 250 MHz pole in the control path lags by atan(0.1) at 25 MHz
+    cell = IDEAL.read_text().replace("(v(inp) - v(inn))", "v(lag)")
+    cell = cell.replace("rd outp outn", "elag inlag vss inp inn 1\nrlag inlag lag 1k\nclag lag vss 0.63662p\nrd outp outn")
+    figures = run_bench(tmp_path, cell)
+    assert math.isclose(figures["gm_phase_deg"], -math.degrees(math.atan(0.1)), rel_tol=1e-3)
+    assert math.isclose(figures["gm_us"], 79.0, rel_tol=1e-3)
