@@ -18,7 +18,7 @@ LIN_ERROR = 0.10
 PEAK_STATE = 1.9
 I_UNIT = 10e-6
 
-# phase lag of the uncompensated cell at f0, from its AC run at tt
+# phase lag at f0 of the schematic without its lead capacitor, from an AC run at tt
 LAG_DEG = 3.2
 
 # schematic Gm over the hand value at tt, from the gm bench. The hand

@@ -16,14 +16,15 @@ The modulator is drawn from compact Python layout primitives (`mesta/layout`), w
 | `ibias` | input | 10 uA bias current into a diode-connected NMOS |
 | `vdd`, `vss` | supply | 1.2 V and ground |
 
-The cell's own figures are measured by the `gm` bench (`benches/gm.sp`) on the extracted netlist at the five corners and held by the `gm_cell_*` rows of `signoff/bpdsm.toml`. The bench feeds the cell a fixed 10 uA bias current. The figures below come from `signoff run signoff/bpdsm.toml` at commit 5fae10a (the phase and the output conductance from the same run's logs).
+The cell's own figures are measured by the `gm` bench (`benches/gm.sp`) on the extracted netlist at the five corners and held by the `gm_cell_*` rows of `signoff/bpdsm.toml`. The bench feeds the cell a fixed 10 uA bias current. The figures below come from the `signoff run signoff/bpdsm.toml` of `.ci/run` on a clean clone at commit d88814e, read from the bench logs of that run.
 
 | figure | tt | ff_cold | ff_hot | ss_cold | ss_hot | row |
 |---|---|---|---|---|---|---|
 | Gm (uS) | 78.10 | 83.17 | 71.84 | 82.20 | 71.05 | 77.0 to 80.1 at tt, 59.0 to 101.9 everywhere |
 | largest incremental Gm deviation over +/-0.3 V (%) | 5.68 | 6.54 | 4.62 | 1.46 | 3.75 | at most 10 |
+| secant Gm error at +/-0.3 V (%) | 1.83 | 2.02 | 1.48 | 0.45 | 1.19 | |
 | output conductance, differential (uS) | 0.891 | 0.904 | 0.911 | 0.989 | 0.924 | |
-| intrinsic Q, Gm / 3 g_out | 29.2 | | | | | at least 18 at tt |
+| intrinsic Q, Gm / 3 g_out | 29.2 | 30.7 | 26.3 | 27.7 | 25.6 | at least 18 at tt |
 | Gm phase at 25 MHz (degrees) | +0.05 | +0.44 | -0.79 | +0.77 | -0.62 | |
 | output common mode (V) | 0.600 | 0.612 | 0.586 | 0.608 | 0.580 | 0.55 to 0.65 |
 | supply current with the bias (uA) | 228.2 | 233.7 | 247.0 | 210.6 | 227.2 | at most 280 |

@@ -7,7 +7,7 @@ CI must end within 60 minutes on the project's machine, which has 8 cores now an
 | step | command | wall time | core-minutes | plan budget |
 |---|---|---|---|---|
 | Python packages | `python3 -m pip install -r requirements.txt` | 2.9 s with the packages already installed | 0.05 | 5, with the unit tests |
-| unit tests | `make test` (297 tests) | 12.2 s | 0.21 | (above) |
+| unit tests | `make test` (297 tests at that commit) | 12.2 s | 0.21 | (above) |
 | layouts | `make layouts` (12 primitive test cells and gm_cell) | 10.0 s | 0.18 | 4, with the netlists |
 | netlists | `make netlists` | 0.9 s | 0.03 | (above) |
 | sign-off | `signoff run signoff/bpdsm.toml` | 63 s | 3.86 | 10 for DRC, LVS and extraction, 15 for the AC runs |
@@ -33,4 +33,4 @@ The `gm` bench holds three copies of the cell (held outputs, swept outputs and u
 
 ## Whole run
 
-With the packages installed, the whole of `.ci/run` takes about 4.3 core-minutes, so about 1.5 minutes of wall time on 8 cores and about 2.5 minutes on 2. A fresh machine also downloads the Python packages, which was not measured here. The transient benches of the modulator (`mod`, `mod_im3`, `mod_image` and the DAC-polarity fault) are not built yet, and the first extracted modulator transient must be timed before their content is fixed.
+With the packages installed, the whole of `.ci/run` takes about 4.3 core-minutes, so about 1.5 minutes of wall time on 8 cores and about 2.5 minutes on 2. The run of `.ci/run` on a clean clone at commit d88814e (307 tests) took 82 s of wall time on 8 cores. A fresh machine also downloads the Python packages, which was not measured here. The transient benches of the modulator (`mod`, `mod_im3`, `mod_image` and the DAC-polarity fault) are not built yet, and the first extracted modulator transient must be timed before their content is fixed.
