@@ -1,11 +1,10 @@
 """gm bench figures on an ideal cell"""
 import math
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from tests.spice_run import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "gm.sp"
@@ -14,22 +13,10 @@ FIGURES = ("idd_ua", "vocm_v", "gout_us", "gm_us", "gm_lin_err_pct", "gm_ls_err_
 
 
 def run_bench(folder, cell_text, parameters=""):
-    if shutil.which("ngspice") is None:
-        raise RuntimeError("ngspice is not on PATH")
     lines = BENCH.read_text().splitlines()
     deck = [lines[0], ".param vdd=1.2", parameters, cell_text, *lines[1:]]
     (folder / "gm.sp").write_text("\n".join(deck) + "\n")
-    result = subprocess.run(["ngspice", "-b", "gm.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
-    output = result.stdout + result.stderr
-    if result.returncode != 0 or re.search(r"(?im)^\s*error", output):
-        raise RuntimeError(f"ngspice failed:\n{output[-2000:]}")
-    figures = {}
-    for name in FIGURES:
-        found = re.findall(rf"(?m)^{name} = (\S+)$", result.stdout)
-        if len(found) != 1:
-            raise RuntimeError(f"{name} not printed once")
-        figures[name] = float(found[0])
-    return figures
+    return run_deck(folder, "gm.sp", FIGURES, timeout=120)
 
 
 @pytest.fixture(scope="module")

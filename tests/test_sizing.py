@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from mesta import gmid, sizing
+from tests.spice_run import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT_NGSPICE = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
@@ -140,8 +141,6 @@ print gm_us
 
 
 def schematic_operating_point(netlist, folder):
-    if shutil.which("ngspice") is None:
-        raise RuntimeError("ngspice is not on PATH")
     text = Path(netlist).read_text()
     text, count = re.subn(r"(?m)^XMT1 s1 ", "vtail s1 s1_tail 0\nXMT1 s1_tail ", text)
     if count != 1:
@@ -149,18 +148,7 @@ def schematic_operating_point(netlist, folder):
     (folder / "gm_cell_probed.spice").write_text(text)
     shutil.copy(KIT_NGSPICE / ".spiceinit", folder / ".spiceinit")
     (folder / "op.cir").write_text(OP_DECK)
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", "op.cir"], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=300)
-    if result.returncode != 0 or re.search(r"(?im)^\s*error", result.stdout + result.stderr):
-        raise RuntimeError(f"ngspice failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-    figures = {}
-    for name in ("tail_ua", "gm_us"):
-        found = re.findall(rf"(?m)^{name} = (\S+)$", result.stdout)
-        if len(found) != 1:
-            raise RuntimeError(f"{name} not printed once by ngspice")
-        figures[name] = float(found[0])
-    return figures
+    return run_deck(folder, "op.cir", ("tail_ua", "gm_us"))
 
 
 @pytest.fixture(scope="module")
