@@ -6,9 +6,12 @@ export PDK := ihp-sg13g2
 LAYOUT_CELLS := diffpair_cc_a diffpair_cc_b diffpair_cc_c mirror_ratio_a mirror_ratio_b mirror_ratio_c \
 	guard_ring_a guard_ring_b guard_ring_c via_strap_a via_strap_b via_strap_c gm_cell
 
-.PHONY: all layouts netlists signoff test gmid sizes check-sizes pending clean
+.PHONY: all install layouts netlists signoff test gmid sizes check-sizes pending clean
 
 all: signoff
+
+install:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 layouts:
 	$(PYTHON) -m mesta.layout.build $(LAYOUT_CELLS)
@@ -17,10 +20,10 @@ netlists:
 	$(PYTHON) -m mesta.netlist.primitives --all
 	$(PYTHON) -m mesta.schematic netlist gm_cell
 
-signoff: layouts netlists
+signoff: install layouts netlists
 	signoff run signoff/bpdsm.toml
 
-test:
+test: install
 	$(PYTHON) -m pytest -q
 
 gmid:

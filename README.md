@@ -40,7 +40,7 @@ On a fresh machine of the project's kind, two commands do everything:
 | `make` | builds every layout and netlist from source and runs `signoff run signoff/bpdsm.toml` |
 | `make test` | runs the unit tests (`python3 -m pytest`) |
 
-`.ci/run` installs the Python packages of `requirements.txt`, runs both and prints `signoff/pending`. Other targets are `make gmid` (rebuilds the committed gm/Id table `data/gmid_sg13_lv.csv` with ngspice), `make sizes` (writes the sizes of `mesta/sizing.py` into the xschem schematics) and `make check-sizes`.
+Both install the Python packages of `requirements.txt` first (`make install`). `.ci/run` checks that the machine's tools are there, runs both and prints `signoff/pending`. Other targets are `make gmid` (rebuilds the committed gm/Id table `data/gmid_sg13_lv.csv` with ngspice), `make sizes` (writes the sizes of `mesta/sizing.py` into the xschem schematics) and `make check-sizes`.
 
 ## Sign-off
 
