@@ -6,7 +6,7 @@ CI must end within 60 minutes on the project's machine, which has 8 cores now an
 
 | step | command | wall time | core-minutes | plan budget |
 |---|---|---|---|---|
-| Python packages | `python3 -m pip install -r requirements.txt` | 2.9 s with the packages already installed | 0.05 | 5, with the unit tests |
+| Python packages | `make install` (a prerequisite of `make test` and `make`) | 2.9 s with the packages already installed | 0.05 | 5, with the unit tests |
 | unit tests | `make test` (297 tests at that commit) | 12.2 s | 0.21 | (above) |
 | layouts | `make layouts` (12 primitive test cells and gm_cell) | 10.0 s | 0.18 | 4, with the netlists |
 | netlists | `make netlists` | 0.9 s | 0.03 | (above) |
