@@ -6,7 +6,7 @@ export PDK := ihp-sg13g2
 LAYOUT_CELLS := diffpair_cc_a diffpair_cc_b diffpair_cc_c mirror_ratio_a mirror_ratio_b mirror_ratio_c \
 	guard_ring_a guard_ring_b guard_ring_c via_strap_a via_strap_b via_strap_c gm_cell
 
-.PHONY: all install layouts netlists signoff test gmid sizes check-sizes pending clean
+.PHONY: all install layouts netlists signoff test gmid sizes check-sizes loop-docs pending clean
 
 all: signoff
 
@@ -23,8 +23,9 @@ netlists:
 signoff: install layouts netlists
 	signoff run signoff/bpdsm.toml
 
+# one BLAS thread, so that the tests' numpy work stays on one core
 test: install
-	$(PYTHON) -m pytest -q
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q
 
 gmid:
 	$(PYTHON) -m mesta.gmid build
@@ -34,6 +35,11 @@ sizes:
 
 check-sizes:
 	$(PYTHON) -m mesta.schematic check
+
+loop-docs:
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m mesta.loop.printed
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m mesta.loop.paper_snr
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m mesta.loop.snr_statistics
 
 pending:
 	@cat signoff/pending

@@ -31,6 +31,22 @@ The cell's own figures are measured by the `gm` bench (`benches/gm.sp`) on the e
 
 The layout is 69.8 um by 24.8 um (1727 um2 as signoff measures it). The Gm phase has no row of its own, and its spread of about +/-0.8 degrees over the corners acts on the resonator like a change of its damping by up to 0.028, which the Q rows of the loop filter will have to hold.
 
+## Loop design in z and s
+
+The loop is designed in z and mapped to s by the pulse-invariant transform of Shoaie and Snelgrove (Section II). `mesta/loop/transform.py` maps a discrete loop H(z) to the continuous filter H(s) for NRZ, RZ and HZ DAC pulses and for any rectangular pulse within the clock period, with single and repeated poles. The clock period is normalised to T = 1. Every result is checked by sampling its pulse response at t = nT against h(n) of H(z) for n up to 64, to 1e-9. `mesta/loop/biquad.py` holds the node equations of the biquad with the sign convention of the transconductor table, and its tests show that the NRZ-sampled response at W is 0, 1, 0, -1 and that the damping changes sign where gQ reaches g1 + g2.
+
+`mesta/loop/modulator.py` is the behavioural modulator: the discrete loop, the biquad integrated exactly between clock edges (its bitstream equals the discrete loop's over 4096 samples), and a general rational H(s) loop. It takes finite Q, detune, excess loop delay, DAC imbalance, noise at X and W and a transconductor's large-signal curve from a table. It stops a run and flags it as `stalled` or `overloaded` after 256 clocks, as the `mod` bench will. `mesta/measure/spectrum.py` takes the 2048-point coherent FFT, the in-band SNR (bins 510 to 514, tone at bin 513) and the best of several levels.
+
+Three generated pages record what the module found. You regenerate all three with `make loop-docs`.
+
+| page | generator | content |
+|---|---|---|
+| `doc/loop/printed_coefficients.md` | `python3 -m mesta.loop.printed` | every printed coefficient of the paper against the recomputed one, with the disagreements; the signal gain at f0, pi/(2 sqrt 2) |
+| `doc/loop/paper_snr.md` | `python3 -m mesta.loop.paper_snr` | the paper's SNRs of Section II against the behavioural modulator |
+| `doc/loop/snr_statistics.md` | `python3 -m mesta.loop.snr_statistics` | the spread of one SNR reading, of the best of three levels and of fitted SNR-against-level curves |
+
+Two results of the statistics page bear on the `mod` bench that is still to be written. With a rectangular window, leakage of the shaped out-of-band noise sets an in-band floor that caps the reading near 46 to 50 dB as soon as the loop carries noise. At -40 dBFS a loop with Q of 15 to 100 can settle into a pattern with no power in band, held at one level or alternating every clock, so a toggle count alone does not show that the tone passes.
+
 ## Running it
 
 On a fresh machine of the project's kind, two commands do everything:
@@ -40,7 +56,7 @@ On a fresh machine of the project's kind, two commands do everything:
 | `make` | builds every layout and netlist from source and runs `signoff run signoff/bpdsm.toml` |
 | `make test` | runs the unit tests (`python3 -m pytest`) |
 
-Both install the Python packages of `requirements.txt` first (`make install`). `.ci/run` checks that the machine's tools are there, runs both and prints `signoff/pending`. Other targets are `make gmid` (rebuilds the committed gm/Id table `data/gmid_sg13_lv.csv` with ngspice), `make sizes` (writes the sizes of `mesta/sizing.py` into the xschem schematics) and `make check-sizes`.
+Both install the Python packages of `requirements.txt` first (`make install`). `.ci/run` checks that the machine's tools are there, runs both and prints `signoff/pending`. Other targets are `make loop-docs` (regenerates the pages of the loop module), `make gmid` (rebuilds the committed gm/Id table `data/gmid_sg13_lv.csv` with ngspice), `make sizes` (writes the sizes of `mesta/sizing.py` into the xschem schematics) and `make check-sizes`.
 
 ## Sign-off
 
@@ -67,6 +83,8 @@ Every Python package named in the plan is served by the registry, so no substitu
 |---|---|
 | `mesta/sizing.py` | hand equations |
 | `mesta/gmid.py` | gm/Id table generator and lookup |
+| `mesta/loop` | pulse-invariant transform, biquad node equations, behavioural modulator, generators of the loop pages |
+| `mesta/measure` | coherent FFT and SNR |
 | `mesta/layout` | Tcl writer, primitives, cell floorplans, Magic runner |
 | `mesta/netlist` | schematics of the primitive test cells, written from their parameters |
 | `mesta/schematic.py` | sizes into xschem, netlisting |
@@ -74,4 +92,4 @@ Every Python package named in the plan is served by the registry, so no substitu
 | `benches/` | ngspice testbenches |
 | `signoff/` | configuration, locked limits, pending list |
 | `tests/` | unit tests, with own inputs in `tests/cases` |
-| `doc/` | design review, CI budget |
+| `doc/` | design review, CI budget, loop pages (`doc/loop`, generated) |
