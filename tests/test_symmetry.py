@@ -161,11 +161,22 @@ def test_inner_net_with_double_underscore():
     assert reading.totals["bias__tap"] == pytest.approx(5e-15, rel=1e-12)
 
 
-@pytest.mark.xfail(strict=True, reason="the body of an rppd, which Magic extracts as a node with only capacitors, "
-                                       "is counted as a floating net")
 def test_resistor_body_is_not_floating():
     reading = reading_of("resistor_body.spice")
     assert reading.floating == ()
+    assert reading.bodies == (("X0", ("net_49_38_9_495",)),)
+
+
+def test_one_body_to_a_resistor():
+    reading = reading_of("resistor_two_bodies.spice")
+    assert [group for _, group in reading.bodies] == [("net_body_a",)]
+    assert reading.floating == (("net_body_b",),)
+
+
+def test_metal_beside_one_terminal_stays_floating():
+    reading = reading_of("resistor_stray_metal.spice")
+    assert reading.bodies == ()
+    assert reading.floating == (("net_stray",),)
 
 
 def test_cell_chosen_by_name():

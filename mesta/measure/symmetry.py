@@ -29,6 +29,10 @@ STEP = Decimal("0.0001")
 DIGITS = 9
 
 
+# resistor models whose body Magic extracts as a node of its own
+BODY_MODELS = frozenset({"rppd", "rhigh", "rsil"})
+
+
 class SymmetryError(Exception):
     pass
 
@@ -39,6 +43,7 @@ class Reading:
     floating: tuple
     nets: frozenset
     capacitors: int
+    bodies: tuple = ()
 
 
 def parse_value(text, unit=""):
@@ -189,6 +194,8 @@ def read_netlist(text, cell=None):
     nodes = set(ports)
     totals = {}
     capacitors = 0
+    coupled = {}
+    resistors = []
 
     # read every element
     for number, line in body:
@@ -215,6 +222,8 @@ def read_netlist(text, cell=None):
             first, second = words[1].lower(), words[2].lower()
             nodes.update((first, second))
             capacitors += 1
+            coupled.setdefault(first, set()).add(net_of(second, ports))
+            coupled.setdefault(second, set()).add(net_of(first, ports))
 
             # a capacitor within one net adds nothing to its total
             if net_of(first, ports) != net_of(second, ports):
@@ -235,6 +244,10 @@ def read_netlist(text, cell=None):
             found = [node.lower() for node in terminals(words, number, subcircuits)]
             nodes.update(found)
             anchored.update(found)
+            model = next((word for word in words if "=" in word), None)
+            model = words[words.index(model) - 1].lower() if model else words[-1].lower()
+            if letter == "x" and model in BODY_MODELS:
+                resistors.append((words[0], net_of(found[0], ports), net_of(found[1], ports)))
         else:
             raise SymmetryError(f"line {number}: element {words[0]} is not read here: {line}")
 
@@ -256,10 +269,22 @@ def read_netlist(text, cell=None):
     floating = []
     for members in groups.values():
         if not members & anchored:
-            floating.append(tuple(sorted({net_of(node, ports) for node in members})))
+            neighbours = set().union(*(coupled.get(node, set()) for node in members))
+            floating.append((tuple(sorted({net_of(node, ports) for node in members})), neighbours))
+    floating.sort(key=lambda group: group[0])
+
+    # Magic extracts a resistor's body as a node that touches only capacitors. A group that couples to
+    # both terminals of a resistor is taken as that body, one body to a resistor.
+    bodies = []
+    for name, first, second in resistors:
+        for index, (group, neighbours) in enumerate(floating):
+            if first in neighbours and second in neighbours:
+                bodies.append((name, group))
+                del floating[index]
+                break
 
     totals = {net: math.fsum(values) for net, values in totals.items() if net not in GROUND}
-    return Reading(totals, tuple(sorted(floating)), frozenset(nets), capacitors)
+    return Reading(totals, tuple(group for group, _ in floating), frozenset(nets), capacitors, tuple(bodies))
 
 
 def imbalance_pct(first, second):
@@ -331,6 +356,9 @@ def main(arguments=None):
         first, second = first.lower(), second.lower()
         totals = [reading.totals.get(net, 0.0) * 1e15 for net in (first, second)]
         print(f"symmetry: {first} {totals[0]:.3f} fF, {second} {totals[1]:.3f} fF")
+    for name, group in reading.bodies:
+        total = sum(reading.totals.get(net, 0.0) for net in group)
+        print(f"symmetry: body of {name}: {' '.join(group)} {total * 1e15:.3f} fF")
     for group in reading.floating:
         total = sum(reading.totals.get(net, 0.0) for net in group)
         print(f"symmetry: floating: {' '.join(group)} {total * 1e15:.3f} fF")
