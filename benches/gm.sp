@@ -3,6 +3,12 @@
 .csparam vodc={vod}
 .csparam vodneg={-vod/2}
 .csparam vodpos={vod/2}
+* outputs at the planned peak swing, +/-0.3 V differential about vcm
+.param vsw=0.3
+.csparam swlo={vsw - vod/2}
+.csparam swhi={vsw + vod/2}
+.csparam swlon={-vsw - vod/2}
+.csparam swhin={-vsw + vod/2}
 
 * dut with held outputs: Gm sweep, phase and supply current
 vsup vdd 0 {vdd}
@@ -43,6 +49,19 @@ let igo = (i(egop) - i(egon))/2
 let gout_us = -(igo[1] - igo[0])/vodc*1e6
 print gout_us
 
+* the same slope with the outputs at +0.15/-0.15 V and at -0.15/+0.15 V about vcm; the worse one counts
+dc vo $&swlo $&swhi $&vodc
+let igp = (i(egop) - i(egon))/2
+let gout_pos = -(igp[1] - igp[0])/vodc*1e6
+dc vo $&swlon $&swhin $&vodc
+let ign = (i(egop) - i(egon))/2
+let gout_neg = -(ign[1] - ign[0])/vodc*1e6
+let gout_swing_us = dc2.gout_pos
+if dc3.gout_neg > dc2.gout_pos
+  let gout_swing_us = dc3.gout_neg
+end
+print gout_swing_us
+
 dc vd -0.32 0.32 0.005
 let iout = (i(vop) - i(von))/2
 let gin = deriv(iout)
@@ -64,7 +83,8 @@ let iac = (i(vop) - i(von))/2
 let gm_phase_deg = ph(iac)*180/pi
 print gm_phase_deg
 
-let q_intrinsic = dc2.gm_us/(3*dc1.gout_us)
-print q_intrinsic
+let q_intrinsic = dc4.gm_us/(3*dc1.gout_us)
+let q_swing = dc4.gm_us/(3*dc3.gout_swing_us)
+print q_intrinsic q_swing
 .endc
 .end

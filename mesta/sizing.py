@@ -18,16 +18,25 @@ LIN_ERROR = 0.10
 PEAK_STATE = 1.9
 I_UNIT = 10e-6
 
-# phase lag at f0 of the schematic without its lead capacitor, from an AC run at tt
-LAG_DEG = 3.2
+# loop filter Q: the specification's floor, the design's floor at every corner, the planned
+# Q-cell ratio k = gQ/(g1 + g2) at tt, and the Q cell's tolerance that the damping must survive
+Q_SPEC = 15.0
+Q_DESIGN = 30.0
+K_Q_CELL = 0.5
+Q_CELL_TOLERANCE = 0.10
 
-# schematic Gm over the hand value at tt, from the gm bench. The hand
-# equation leaves out the rise of the top sources' gds near saturation.
-GM_SCALE = 0.968
+# schematic Gm over the hand value at tt, from the gm bench. The hand equation leaves out
+# the gds of the input pair and of the top sources at the folding node.
+GM_SCALE = 1.09
 
 # series wiring between the rppd heads and the pair's sources, both sides,
 # from the extracted gm_cell
 R_WIRE = 117.0
+
+# contact heads at the folds of the drawn XRD, which the schematic's straight bar does not have.
+# The gm bench on the extracted gm_cell read 76.30 uS at tt without this term and 77.74 uS with it;
+# the drawn folds make Gm step by about 2% for 0.1 um of bar, so it is set by those runs.
+R_FOLDS = 312.0
 
 # rppd, as the kit's model gives it for a straight bar with two heads
 RPPD_SHEET = 260.0
@@ -37,6 +46,41 @@ RPPD_HEAD = 35e-6
 # cap_cmim, area and fringe terms of the kit's model (per um2 and per um)
 CMIM_AREA = 1.5e-15
 CMIM_FRINGE = 0.04e-15
+
+# gm + gmb over gm of a cascode whose source sits 0.2 to 0.4 V above its bulk, from the kit models
+BODY_FACTOR = 1.3
+
+# drain capacitance per um of width of an even-finger device at 0.5 V, junction and overlap,
+# from AC runs of the kit models at tt
+C_DRAIN_N = 0.63e-15
+C_DRAIN_P = 0.57e-15
+
+# gate-drain overlap per um of an NMOS, which feeds the input straight into the folding node
+C_OVERLAP_N = 0.3e-15
+
+# cascode bias: voltage across XRN (the sinks' drain voltage plus the body effect of the
+# NMOS cascodes) and across XRC (the top sources' drain voltage less the body effect of the
+# PMOS cascodes), from the headroom run at the five corners
+V_BIAS_N = 0.217
+V_BIAS_P = 0.282
+
+# lead of the capacitor across the degeneration on the schematic over the hand value, from the gm
+# bench with and without XCD at tt. The hand equation leaves out the input gates' own feed into the
+# source nodes, which grows as XCD lowers their impedance.
+LEAD_SCALE = 0.79
+
+# Gm phase at f0 that the lead capacitor leaves at tt, chosen so that the integrator loss
+# sits in the band over the corners
+PHASE_TT_DEG = -0.41
+
+# integrator loss of the cell at tt, per unit of its admittance at f0, from the gm_int bench on the
+# schematic netlist (signoff sim signoff/bpdsm.toml gm_int --corner tt --schematic). The Q cell is set
+# against the cell's measured loss, so the band is anchored to it.
+INT_LOSS_TT = 0.0107
+
+# next stage's input and the wiring, Q cell and comparator or DAC on one biquad node, per side
+C_NEXT_INPUT = 30e-15
+C_NODE_OTHER = 20e-15
 
 
 class SizingError(Exception):
@@ -81,23 +125,48 @@ def rppd_resistance(l_um, width_um):
     return RPPD_SHEET * l_um / (width_um + RPPD_DW) + 2 * RPPD_HEAD / (width_um * 1e-6)
 
 
+def cmim_capacitance(w_um, l_um):
+    return CMIM_AREA * w_um * l_um + CMIM_FRINGE * 2 * (w_um + l_um)
+
+
 def width_for_current(device, l_um, gm_id, current, vds, corner="tt"):
     point = gmid.lookup(device, corner, l_um, gm_id, vds=vds)
     return current / point["id_per_um"], point
 
 
-def width_for_vgs(device, l_um, vgs, current, vds, corner="tt"):
-    """Width of a diode that carries current at the given |Vgs|, by bisection in gm/Id."""
-    low, high = 2.0, 20.0
-    if gmid.lookup(device, corner, l_um, low, vds=vds)["vgs"] < vgs:
-        raise SizingError(f"{device} L={l_um} um cannot reach |Vgs| = {vgs} V within the table")
+def point_at_density(device, l_um, density, vds=0.3, corner="tt"):
+    """Bias point of a device carrying density A/um, by bisection in gm/Id."""
+    low, high = 3.0, 25.0
     for _ in range(60):
         middle = 0.5 * (low + high)
-        if gmid.lookup(device, corner, l_um, middle, vds=vds)["vgs"] > vgs:
+        if gmid.lookup(device, corner, l_um, middle, vds=vds)["id_per_um"] > density:
             low = middle
         else:
             high = middle
-    return width_for_current(device, l_um, low, current, vds, corner)
+    point = gmid.lookup(device, corner, l_um, low, vds=vds)
+    if abs(point["id_per_um"] / density - 1) > 0.01:
+        raise SizingError(f"{device} L={l_um} um cannot carry {density * 1e6:.3g} uA/um within the table")
+    return dict(point, gm_id=low)
+
+
+def loss_band(lam_tt, feed_in, q_floor, k=K_Q_CELL, tolerance=Q_CELL_TOLERANCE):
+    """Integrator loss of one cell, per unit Gm, that keeps Q at least q_floor and the damping positive.
+
+    A node loses lam = l + feed_in per unit Gm, where l is the integrating cell's own loss and feed_in
+    the half-size feed-in cell's output conductance. The resonator has 1/Q = 2 lam - kappa with the Q
+    cell's kappa = gQ/Gm set to k (2 lam_tt) at tt. The damping must stay positive with the Q cell
+    tolerance high.
+    """
+    if not 0 < k < 1:
+        raise SizingError(f"Q-cell ratio {k} must lie between 0 and 1")
+    if lam_tt <= 0:
+        raise SizingError(f"node loss {lam_tt} at tt must be positive for a Q cell to cancel a part of it")
+    kappa = 2 * k * lam_tt
+    low = kappa * (1 + tolerance) / 2 - feed_in
+    high = (kappa + 1 / q_floor) / 2 - feed_in
+    if high <= low:
+        raise SizingError(f"no loss keeps Q at least {q_floor} with positive damping")
+    return low, high
 
 
 def gm_cell(gm_target=None):
@@ -105,6 +174,7 @@ def gm_cell(gm_target=None):
     if gm_target <= 0:
         raise SizingError(f"Gm target must be positive, not {gm_target}")
     hand = {"gm_target": gm_target}
+    omega = 2 * math.pi * F0
 
     # tail current from the linear range
     x_max = 0.5
@@ -113,137 +183,203 @@ def gm_cell(gm_target=None):
     i_tail = tail_units * I_UNIT
     x = i_peak / i_tail
 
-    # input pair in moderate inversion, low Vgs for tail headroom
-    gm_id_in, l_in, finger_in = 17.5, 0.5, 3.0
-    w_in, point_in = width_for_current(NMOS, l_in, gm_id_in, i_tail, vds=0.6)
-    fingers_in = max(2, 2 * round(w_in / finger_in / 2))
-
-    # mirror units
-    gm_id_nu, gm_id_pu, l_unit = 14.5, 10.5, 1.0
-    w_nu, point_nu = width_for_current(NMOS, l_unit, gm_id_nu, I_UNIT, vds=0.3)
-    w_nu = snap(w_nu, 0.5)
-    w_pu, point_pu = width_for_current(PMOS, l_unit, gm_id_pu, I_UNIT, vds=0.3)
-    w_pu = snap(w_pu, 1.0)
-
-    # tail current, lowered by the tail's drain sitting below its diode
-    vds_tail = VCM - point_in["vgs"]
-    i_tail_real = i_tail * (1 + point_nu["gds_id"] * (vds_tail - point_nu["vgs"]))
-    gm_in = gm_id_in * i_tail_real
-
     # output branch keeps 40% of its current at the peak
     sink_units = math.ceil(i_peak / 0.6 / I_UNIT)
     i_out = sink_units * I_UNIT
 
-    # cascodes
-    gm_id_casc, l_casc = 11.0, 0.5
-    w_pc, point_pc = width_for_current(PMOS, l_casc, gm_id_casc, i_out, vds=0.3)
-    w_pc = snap(w_pc, 5.0)
-    w_nc, point_nc = width_for_current(NMOS, l_casc, gm_id_casc, i_out, vds=0.4)
-    w_nc = snap(w_nc, 0.5)
+    # NMOS mirror: deep enough in weak inversion for the sinks' and tails' headroom at 125 C
+    gm_id_nu, l_nu = 17.8, 0.75
+    w_nu, point_nu = width_for_current(NMOS, l_nu, gm_id_nu, I_UNIT, vds=0.3)
+    w_nu = snap(w_nu, 2.5)
 
-    # pmos unit current, raised by the feeding mirror's drain voltage
-    vds_feed = VDD - point_pu["vgs"]
-    i_punit = I_UNIT * (1 + point_nu["gds_id"] * (vds_feed - point_nu["vgs"]))
+    # input pair, short for a low folding-node and gate lag
+    gm_id_in, l_in, fingers_in = 20.0, 0.35, 8
+    w_in, point_in = width_for_current(NMOS, l_in, gm_id_in, i_tail, vds=0.6)
+    w_in = snap(w_in, fingers_in * 0.5)
+    point_in = point_at_density(NMOS, l_in, i_tail / w_in, vds=0.6)
+    gm_in = point_in["gm_id"] * i_tail
+
+    # cascodes: NMOS at the sinks' density, PMOS short for the folding-node lag
+    gm_id_nc, l_nc = 22.0, 0.5
+    w_nc, _ = width_for_current(NMOS, l_nc, gm_id_nc, i_out, vds=0.3)
+    w_nc = snap(w_nc, 5.0)
+    point_nc = point_at_density(NMOS, l_nc, i_out / w_nc, vds=0.4)
+    gm_id_pc, l_pc, fingers_pc = 18.2, 0.25, 8
+    w_pc, _ = width_for_current(PMOS, l_pc, gm_id_pc, i_out, vds=0.3)
+    w_pc = snap(w_pc, fingers_pc * 0.5)
+    point_pc = point_at_density(PMOS, l_pc, i_out / w_pc, vds=0.4)
+
+    # PMOS mirror units, two fingers each
+    gm_id_pu, l_pu = 19.0, 0.35
+    w_pu, point_pu = width_for_current(PMOS, l_pu, gm_id_pu, I_UNIT, vds=0.3)
+    w_pu = snap(w_pu, 2.0)
+    point_pu = point_at_density(PMOS, l_pu, I_UNIT / w_pu)
+
+    # common-mode feedback: two pairs on 10 uA tails, the sense side mirrored back at a quarter so
+    # that the pairs sit near their centre, and sense devices 1.25 times wider than the references
+    cmfb_tail = I_UNIT
+    sense_share = 0.25
+    sense_units = round(1 / sense_share)
+    gm_id_cr = 19.0
+    w_cr, _ = width_for_current(NMOS, 1.0, gm_id_cr, cmfb_tail / 2, vds=0.3)
+    w_cr = snap(w_cr, 0.5)
+    w_cs = snap(1.25 * w_cr, 0.5)
+    w_ds, _ = width_for_current(PMOS, l_pu, gm_id_pu, cmfb_tail / sense_units, vds=0.3)
+    w_ds = snap(w_ds, 1.0)
+    i_cmfb_diode = cmfb_tail * (1 - sense_share)
     cmfb_units = 2
-    top_units = math.ceil((i_tail + i_out) / i_punit - cmfb_units)
+    i_cmfb = cmfb_units * i_cmfb_diode
+
+    # top sources carry the tail and the sink less the common-mode share
+    top_units = round((i_tail + i_out - i_cmfb) / I_UNIT)
 
     # folding loss and degeneration
-    g_top = point_pu["gds_id"] * (i_tail + i_out)
-    gm_pc = gm_id_casc * i_out
+    g_top = point_pu["gds_id"] * top_units * I_UNIT + point_pu["gds_id"] * i_cmfb + point_in["gds_id"] * i_tail
+    gm_pc = point_pc["gm_id"] * i_out * BODY_FACTOR
     alpha = gm_pc / (gm_pc + g_top)
-    r_deg = GM_SCALE * alpha / gm_target - 2 / gm_in - R_WIRE
+    r_deg = GM_SCALE * alpha / gm_target - 2 / gm_in - R_WIRE - R_FOLDS
     w_r = 0.5
     l_r = snap(rppd_length(r_deg, w_r), 0.1)
     r_deg = rppd_resistance(l_r, w_r)
-    n_deg = gm_in * (r_deg + R_WIRE) / 2
+    n_deg = gm_in * (r_deg + R_WIRE + R_FOLDS) / 2
     ratio = degenerated_ratio(x, n_deg)
+    gm_hand = GM_SCALE * alpha / (r_deg + R_WIRE + R_FOLDS + 2 / gm_in)
+    share = n_deg / (1 + n_deg)
 
-    # lead capacitor across the degeneration, set by simulation of the folding lag at tt
-    lag = math.radians(LAG_DEG)
-    c_lead = lag / (2 * math.pi * F0 * r_deg * r_deg / (r_deg + 2 / gm_in))
-    w_cd = snap(math.sqrt(c_lead / CMIM_AREA), 0.5)
+    # cascode bias resistors
+    l_rn = snap(rppd_length(V_BIAS_N / I_UNIT, w_r), 0.1)
+    l_rc = snap(rppd_length(V_BIAS_P / I_UNIT, w_r), 0.1)
 
-    # cmfb pairs and bias diodes
-    w_cmfb, _ = width_for_current(NMOS, l_unit, 16.0, I_UNIT / 2, vds=0.3)
-    w_cmfb = snap(w_cmfb, 1.0)
-    vsg_casc_bias = 0.25 + point_pc["vgs"]
-    w_pcb, _ = width_for_vgs(PMOS, l_unit, vsg_casc_bias, I_UNIT, vds=0.3)
-    w_pcb = snap(w_pcb, 0.5)
-    vgs_sink_bias = 0.2 + point_nc["vgs"]
-    w_ncb, _ = width_for_vgs(NMOS, 2.0, vgs_sink_bias, i_punit, vds=0.3)
-    w_ncb = snap(w_ncb, 0.5)
-
-    # output conductance, cascoded up and down
-    g_up = point_pc["gds_id"] * i_out * g_top / gm_pc
+    # output conductance, cascoded up and down, per side
+    gds_pc = point_pc["gds_id"] * i_out
+    g_up = gds_pc * g_top / (gm_pc + gds_pc + g_top)
     g_sink = point_nu["gds_id"] * i_out
-    gm_nc = gm_id_casc * i_out
-    g_down = point_nc["gds_id"] * i_out * g_sink / gm_nc
+    gm_nc = point_nc["gm_id"] * i_out * BODY_FACTOR
+    gds_nc = point_nc["gds_id"] * i_out
+    g_down = gds_nc * g_sink / (gm_nc + gds_nc + g_sink)
     g_out = (g_up + g_down) / 2
-    gm_hand = GM_SCALE * alpha / (r_deg + R_WIRE + 2 / gm_in)
 
+    # phase at f0: the folding node, the input gates and the input's overlap lag, the tails' drains lead
+    c_fold = (point_pc["cgg_per_um"] * w_pc + C_DRAIN_P * (top_units + cmfb_units) * w_pu
+              + C_DRAIN_N * w_in)
+    c_gate_in = point_in["cgg_per_um"] * w_in
+    c_source = C_DRAIN_N * tail_units * w_nu
+    lag = omega * (c_fold / gm_pc + c_gate_in / gm_in * share + C_OVERLAP_N * w_in / (2 * gm_target))
+    lead_source = omega * c_source / 2 * r_deg * share
+    c_lead = (math.radians(PHASE_TT_DEG) + lag - lead_source) / (omega * r_deg * share * LEAD_SCALE)
+    if c_lead <= 0:
+        raise SizingError(f"the lag of {math.degrees(lag):.2f} deg needs no lead capacitor")
+    w_cd = snap(math.sqrt(c_lead / CMIM_AREA), 0.05)
+    c_lead = cmim_capacitance(w_cd, w_cd)
+    phase = omega * (LEAD_SCALE * c_lead + c_source / 2) * r_deg * share - lag
+
+    # node capacitance per side: own output, the half-size feed-in cell, the next stage, the rest;
+    # the MIM across the node is what the differential 0.5 pF leaves
+    c_out = C_DRAIN_P * w_pc + C_DRAIN_N * w_nc + point_cs_cgg(w_cs)
+    c_rest = c_out / 2 + C_NODE_OTHER
+    c_mim = C_INT - (c_out + c_rest + C_NEXT_INPUT) / 2
+    w_mim = snap(math.sqrt(c_mim / CMIM_AREA), 0.25)
+
+    # integrator loss per unit Gm, and the band that the loop filter's Q allows about the measured one
+    loss = g_out / gm_target + math.tan(phase)
+    feed_in = g_out / 2 / gm_target
+    lam_tt = INT_LOSS_TT + feed_in
+    band_design = loss_band(lam_tt, feed_in, Q_DESIGN)
+    band_spec = loss_band(lam_tt, feed_in, Q_SPEC)
+
+    i_top = top_units * I_UNIT
     hand.update({
         "i_tail": i_tail, "i_out": i_out, "i_peak": i_peak, "split": x, "n_deg": n_deg,
         "ratio_at_vlin": ratio, "gm_in": gm_in, "alpha": alpha, "r_deg": r_deg,
-        "gm": gm_hand, "g_out": g_out, "q_intrinsic": gm_hand / (3 * g_out),
-        "i_dac": gm_target / 2 * V_LIN / PEAK_STATE, "c_lead": c_lead,
-        "i_tail_real": i_tail_real,
-        "idd": 2 * (i_tail_real + i_out) + 2 * i_punit + 4 * I_UNIT,
+        "gm": gm_hand, "g_up": g_up, "g_down": g_down, "g_out": g_out, "q_intrinsic": gm_hand / (3 * g_out),
+        "i_dac": gm_target / 2 * V_LIN / PEAK_STATE, "c_lead": c_lead, "c_fold": c_fold,
+        "lag_deg": math.degrees(lag), "lead_deg": math.degrees(phase + lag), "phase_deg": math.degrees(phase),
+        "lead_source_deg": math.degrees(lead_source),
+        "c_out": c_out, "c_rest": c_rest, "c_mim": cmim_capacitance(w_mim, w_mim), "w_mim": w_mim,
+        "loss": loss, "q_int": 1 / loss, "band_design": band_design, "band_spec": band_spec,
+        "kappa": 2 * K_Q_CELL * lam_tt, "q_tt": 1 / (2 * lam_tt * (1 - K_Q_CELL)),
+        "i_top": i_top, "i_cmfb": i_cmfb,
+        "idd": 2 * (i_top + i_cmfb) + 2 * I_UNIT + 2 * cmfb_tail,
     })
     if ratio < 1 - LIN_ERROR:
         raise SizingError(f"incremental Gm falls to {ratio:.3f} at {V_LIN} V")
     if i_tail / 2 < 1.5 * hand["i_dac"]:
         raise SizingError("a half-size feed-in cell cannot carry 1.5 times the DAC current")
+    if not band_design[0] <= INT_LOSS_TT <= band_design[1]:
+        raise SizingError(f"the loss {INT_LOSS_TT} at tt lies outside its own band {band_design}")
 
     devices = {
-        "XMB": Device(NMOS, w_nu, l_unit),
-        "XMT1": Device(NMOS, w_nu, l_unit, 1, tail_units),
-        "XMT2": Device(NMOS, w_nu, l_unit, 1, tail_units),
-        "XMBP": Device(NMOS, w_nu, l_unit),
-        "XMBC": Device(NMOS, w_nu, l_unit),
-        "XMCT1": Device(NMOS, w_nu, l_unit),
-        "XMCT2": Device(NMOS, w_nu, l_unit),
-        "XMN1": Device(NMOS, w_nu, l_unit, 1, sink_units),
-        "XMN2": Device(NMOS, w_nu, l_unit, 1, sink_units),
-        "XM1": Device(NMOS, fingers_in * finger_in, l_in, fingers_in),
-        "XM2": Device(NMOS, fingers_in * finger_in, l_in, fingers_in),
+        "XMB": Device(NMOS, w_nu, l_nu, 2),
+        "XRN": Device("rppd", w_r, l_rn),
+        "XMBP": Device(NMOS, w_nu, l_nu, 2),
+        "XMKB": Device(NMOS, snap(w_nc * I_UNIT / i_out, 0.5), l_nc),
+        "XMT1": Device(NMOS, w_nu, l_nu, 2, tail_units),
+        "XMT2": Device(NMOS, w_nu, l_nu, 2, tail_units),
+        "XMCT1": Device(NMOS, w_nu, l_nu, 2),
+        "XMCT2": Device(NMOS, w_nu, l_nu, 2),
+        "XMN1": Device(NMOS, w_nu, l_nu, 2, sink_units),
+        "XMN2": Device(NMOS, w_nu, l_nu, 2, sink_units),
+        "XM1": Device(NMOS, w_in, l_in, fingers_in),
+        "XM2": Device(NMOS, w_in, l_in, fingers_in),
         "XRD": Device("rppd", w_r, l_r),
         "XCD": Device("cap_cmim", w_cd, w_cd),
-        "XMPD": Device(PMOS, w_pu, l_unit),
-        "XMPN": Device(PMOS, w_pu, l_unit),
-        "XMP1": Device(PMOS, w_pu, l_unit, 1, top_units),
-        "XMP2": Device(PMOS, w_pu, l_unit, 1, top_units),
-        "XMQ1": Device(PMOS, w_pu, l_unit, 1, cmfb_units),
-        "XMQ2": Device(PMOS, w_pu, l_unit, 1, cmfb_units),
-        "XMD": Device(PMOS, w_pu, l_unit),
-        "XMPC": Device(PMOS, w_pcb, l_unit),
-        "XMNB": Device(NMOS, w_ncb, 2.0),
-        "XMC1": Device(PMOS, w_pc, l_casc, int(w_pc // 5)),
-        "XMC2": Device(PMOS, w_pc, l_casc, int(w_pc // 5)),
-        "XMK1": Device(NMOS, w_nc, l_casc),
-        "XMK2": Device(NMOS, w_nc, l_casc),
-        "XMS1": Device(NMOS, w_cmfb, l_unit),
-        "XMS2": Device(NMOS, w_cmfb, l_unit),
-        "XMR1": Device(NMOS, w_cmfb, l_unit),
-        "XMR2": Device(NMOS, w_cmfb, l_unit),
+        "XMPD": Device(PMOS, w_pu, l_pu, 2),
+        "XRC": Device("rppd", w_r, l_rc),
+        "XMP1": Device(PMOS, w_pu, l_pu, 2, top_units),
+        "XMP2": Device(PMOS, w_pu, l_pu, 2, top_units),
+        "XMD": Device(PMOS, w_pu, l_pu, 2),
+        "XMQ1": Device(PMOS, w_pu, l_pu, 2, cmfb_units),
+        "XMQ2": Device(PMOS, w_pu, l_pu, 2, cmfb_units),
+        "XMC1": Device(PMOS, w_pc, l_pc, fingers_pc),
+        "XMC2": Device(PMOS, w_pc, l_pc, fingers_pc),
+        "XMK1": Device(NMOS, w_nc, l_nc, int(w_nc // 5)),
+        "XMK2": Device(NMOS, w_nc, l_nc, int(w_nc // 5)),
+        "XMS1": Device(NMOS, w_cs, 1.0),
+        "XMS2": Device(NMOS, w_cs, 1.0),
+        "XMR1": Device(NMOS, w_cr, 1.0),
+        "XMR2": Device(NMOS, w_cr, 1.0),
+        "XMDS": Device(PMOS, w_ds, l_pu, 2, sense_units),
+        "XMDL": Device(PMOS, w_ds, l_pu, 2),
     }
     return GmCell(devices=devices, hand=hand)
 
 
+def point_cs_cgg(width_um):
+    """Gate capacitance of one common-mode sense device on an output."""
+    return gmid.lookup(NMOS, "tt", 1.0, 19.0, vds=0.3)["cgg_per_um"] * width_um
+
+
 def report(cell):
     hand = cell.hand
+    design_low, design_high = hand["band_design"]
+    spec_low, spec_high = hand["band_spec"]
     lines = [
         f"Gm target        {hand['gm_target'] * 1e6:8.2f} uS",
         f"Gm hand          {hand['gm'] * 1e6:8.2f} uS",
-        f"tail current     {hand['i_tail_real'] * 1e6:8.2f} uA per side ({hand['i_tail'] * 1e6:.0f} uA by ratio)",
+        f"tail current     {hand['i_tail'] * 1e6:8.2f} uA per side",
         f"output branch    {hand['i_out'] * 1e6:8.2f} uA per side",
+        f"top sources      {hand['i_top'] * 1e6:8.2f} uA per side, {hand['i_cmfb'] * 1e6:.1f} uA more from the CMFB",
         f"peak current     {hand['i_peak'] * 1e6:8.2f} uA at {V_LIN} V",
         f"degeneration N   {hand['n_deg']:8.2f}",
         f"Rdeg             {hand['r_deg'] / 1e3:8.2f} kohm",
         f"incremental Gm   {hand['ratio_at_vlin']:8.3f} of balance at {V_LIN} V",
-        f"output cond.     {hand['g_out'] * 1e6:8.3f} uS differential",
+        f"output cond.     {hand['g_out'] * 1e6:8.3f} uS differential"
+        f" ({hand['g_up'] * 1e6:.2f} up, {hand['g_down'] * 1e6:.2f} down per side)",
         f"intrinsic Q      {hand['q_intrinsic']:8.1f}",
-        f"DAC current      {hand['i_dac'] * 1e6:8.2f} uA",
+        f"folding node     {hand['c_fold'] * 1e15:8.1f} fF",
+        f"phase at f0      {hand['phase_deg']:+8.2f} deg ({hand['lead_deg']:+.2f} lead, {-hand['lag_deg']:+.2f} lag)",
         f"lead capacitor   {hand['c_lead'] * 1e15:8.1f} fF",
+        f"output cap.      {hand['c_out'] * 1e15:8.1f} fF per side",
+        f"node MIM         {hand['c_mim'] * 1e15:8.1f} fF ({hand['w_mim']:g} um square), with"
+        f" {C_NEXT_INPUT * 1e15:.0f} fF of next stage and {hand['c_rest'] * 1e15:.1f} fF more per side",
+        f"integrator loss  {hand['loss'] * 100:8.3f} % of Gm by hand (Q_I {hand['q_int']:.1f}),"
+        f" {INT_LOSS_TT * 100:.3f} % by the gm_int bench",
+        f"Q at tt          {hand['q_tt']:8.1f} with the Q cell at k = {K_Q_CELL}",
+        f"loss band        {design_low * 100:.3f} to {design_high * 100:.3f} % for Q at least {Q_DESIGN:g}"
+        f" at every corner (Q_I {1 / design_high:.1f} to {1 / design_low:.1f})",
+        f"loss band        {spec_low * 100:.3f} to {spec_high * 100:.3f} % for Q at least {Q_SPEC:g}"
+        f" (Q_I {1 / spec_high:.1f} to {1 / spec_low:.1f})",
+        f"DAC current      {hand['i_dac'] * 1e6:8.2f} uA",
         f"supply current   {hand['idd'] * 1e6:8.1f} uA",
     ]
     lines += [f"{name:6s} {dev.model:13s} w={dev.w_um:g} l={dev.l_um:g} ng={dev.ng} m={dev.m}"

@@ -9,7 +9,8 @@ from tests.spice_run import run_deck
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "gm.sp"
 IDEAL = ROOT / "tests" / "cases" / "ideal_gm_cell.spice"
-FIGURES = ("idd_ua", "vocm_v", "gout_us", "gm_us", "gm_lin_err_pct", "gm_ls_err_pct", "gm_phase_deg", "q_intrinsic")
+FIGURES = ("idd_ua", "vocm_v", "gout_us", "gout_swing_us", "gm_us", "gm_lin_err_pct", "gm_ls_err_pct",
+           "gm_phase_deg", "q_intrinsic", "q_swing")
 
 
 def run_bench(folder, cell_text, parameters=""):
@@ -41,6 +42,22 @@ def test_secant_deviation(ideal):
 def test_output_conductance_and_q(ideal):
     assert math.isclose(ideal["gout_us"], 1.0, rel_tol=1e-3)
     assert math.isclose(ideal["q_intrinsic"], 79.0 / 3.0, rel_tol=2e-3)
+
+
+def test_linear_output_reads_the_same_at_swing(ideal):
+    assert math.isclose(ideal["gout_swing_us"], 1.0, rel_tol=1e-3)
+    assert math.isclose(ideal["q_swing"], 79.0 / 3.0, rel_tol=2e-3)
+
+
+@pytest.mark.parametrize("curvature", [1e-6, -1e-6])
+def test_swing_conductance_takes_the_worse_side(tmp_path, curvature):
+    # a current of c v^2 across the outputs adds 2 c v at v = +/-0.3 V, so one side reads 1.6 uS and the other 0.4 uS
+    cell = IDEAL.read_text().replace("rd outp outn {rd_known}",
+                                     f"rd outp outn {{rd_known}}\nbq outp outn i = {curvature:g}*(v(outp) - v(outn))^2")
+    figures = run_bench(tmp_path, cell)
+    assert math.isclose(figures["gout_us"], 1.0, rel_tol=1e-3)
+    assert math.isclose(figures["gout_swing_us"], 1.6, rel_tol=0.02)
+    assert math.isclose(figures["q_swing"], figures["gm_us"] / (3 * figures["gout_swing_us"]), rel_tol=1e-3)
 
 
 def test_common_mode_supply_and_phase(ideal):

@@ -115,3 +115,15 @@ def test_instances_are_placed_and_named(tmp_path):
     assert "getcell part child 0 0 parent 1.000um -0.500um v" in script
     assert "identify x1" in script
     assert block.bbox == Box(1000, -1500, 3000, -500)
+
+
+def test_notes_move_with_their_cell_and_refuse_spaces():
+    part = Layout("part")
+    part.note("row=part", 1000, 500)
+    block = Layout("block")
+    block.place(part, Transform(2000, 0, "h"))
+    assert [(note.text, note.x, note.y) for note in block.notes] == [("row=part", 1000, 500)]
+    with pytest.raises(ValueError, match="one word"):
+        part.note("row part", 0, 0)
+    with pytest.raises(ValueError, match="grid"):
+        part.note("row=part", 3, 0)

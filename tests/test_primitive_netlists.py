@@ -109,3 +109,14 @@ def test_command_writes_files_and_fails_on_unknown_cells(tmp_path, monkeypatch):
     assert primitives.main(["diffpair_cc_a"]) == 0
     assert (tmp_path / "build" / "netlist" / "diffpair_cc_a.spice").is_file()
     assert primitives.main(["nokit_cell"]) == 1
+
+
+def test_a_pair_with_shared_gates_takes_one_gate_port():
+    cells = copy.deepcopy(CELLS)
+    cells["diffpair_cc_a"]["parameters"].update(gates="shared", pattern="AB")
+    cells["diffpair_cc_a"]["ports"] = {"bias": "g", "outp": "db", "outn": "da", "tail": "s", "vss": "bulk"}
+    lines = devices(schematic("diffpair_cc_a", cells))
+    assert [words[2] for words in lines] == ["bias", "bias"]
+    cells["diffpair_cc_a"]["parameters"]["gates"] = "floating"
+    with pytest.raises(SchematicError, match="gates"):
+        schematic("diffpair_cc_a", cells)

@@ -5,10 +5,11 @@ import shutil
 import pytest
 
 from mesta.layout import build
-from mesta.layout.devices import Finger, generated_mos, generated_rppd, mos_row, rppd_length
+from mesta.layout.checks import lone_cuts
+from mesta.layout.devices import DOUBLE_MIN_PITCH, STRIP_PITCH, Finger, generated_mos, generated_rppd, mos_row, rppd_length
 from mesta.layout.primitives.diffpair_cc import diffpair_cc
 from mesta.layout.primitives.guard_ring import guard_ring, is_closed
-from mesta.layout.primitives.mirror_ratio import interleave, mirror_ratio
+from mesta.layout.primitives.mirror_ratio import BREAK, fingers_of, interleave, mirror_ratio, mirrored
 from mesta.layout.primitives.via_strap import via_positions, via_strap
 from mesta.layout.tcl import Box
 
@@ -54,26 +55,61 @@ def test_dummies_are_tied_to_the_shared_source_beside_them():
     assert len(row.islands) == 1
 
 
-def test_separate_sources_break_the_diffusion_and_tie_dummies_to_bulk():
+def breaks_have_dummies(row):
+    """Whether every island of a row begins and ends with a dummy tied to the strip beside it."""
+    for index, (finger, following) in enumerate(zip(row.fingers, row.fingers[1:])):
+        if finger.right != following.left and not (finger.dummy and following.dummy):
+            return False
+    return row.fingers[0].dummy and row.fingers[-1].dummy
+
+
+def test_separate_sources_end_every_island_in_dummies_on_their_own_source():
     pair = diffpair_cc("sg13_lv_nmos", 2.0, 1.0, 4, sources="separate")
     row = pair.rows[0]
-    assert len(row.islands) == 5
+    print("pair fingers:", "".join("d" if f.dummy else f.unit for f in row.fingers))
+    assert len(row.islands) == 3
+    assert breaks_have_dummies(row)
     for island in row.islands:
         nets = {net for centre, net in row.strips if island.x0 < centre < island.x1}
-        assert len(nets & {"sa", "sb", "bulk"}) == 1
-    assert all(f.gate == "bulk" for f in (row.fingers[0], row.fingers[-1]))
-    assert "bulk" not in row.tracks
-    ring = pair.ring.sides
-    links = [shape.box for shape in pair.layout.shapes if shape.layer == "m1"]
-    for end, side in (("left", ring["left"]), ("right", ring["right"])):
-        tie = row.ties[end]
-        assert any(box.overlaps(tie) and box.overlaps(side) for box in links)
+        assert len(nets & {"sa", "sb"}) == 1
+    dummies = [f.gate for f in row.fingers if f.dummy]
+    assert all(f.gate == f.left == f.right for f in row.fingers if f.dummy)
+    assert dummies.count("sa") == dummies.count("sb") == 4
     assert set(pair.terminals) == {"ga", "gb", "da", "db", "sa", "sb", "bulk"}
 
 
-def test_separate_sources_without_ring_leave_the_ties_to_the_block():
-    pair = diffpair_cc("sg13_lv_nmos", 2.0, 1.0, 4, sources="separate", ring=False)
-    assert [t.box for t in pair.terminals["bulk"]] == [pair.rows[0].ties["left"], pair.rows[0].ties["right"]]
+@pytest.mark.parametrize("fingers", [4, 8, 12])
+def test_separate_sources_give_both_sides_as_many_dummies(fingers):
+    row = diffpair_cc("sg13_lv_nmos", 1.0, 0.5, fingers, sources="separate").rows[0]
+    dummies = [f.gate for f in row.fingers if f.dummy]
+    print(fingers, "fingers per side:", dummies.count("sa"), "and", dummies.count("sb"), "dummies")
+    assert dummies.count("sa") == dummies.count("sb")
+    assert breaks_have_dummies(row)
+    units = [f.unit or "d" for f in row.fingers]
+    assert units == units[::-1]
+
+
+def test_a_row_with_a_bare_break_is_caught():
+    fingers = [Finger("s", "s", "s", "bottom", dummy=True), Finger("g", "s", "d"), Finger("g", "x", "y"),
+               Finger("y", "y", "y", "bottom", dummy=True)]
+    row = mos_row("sg13_lv_nmos", 1000, 500, fingers, ["d", "s", "x", "y"])
+    assert not breaks_have_dummies(row)
+
+
+def test_ab_pair_is_its_own_mirror_image_with_the_sides_swapped():
+    pair = diffpair_cc("sg13_lv_pmos", 2.0, 0.5, 4, sources="separate", pattern="AB", gates="shared")
+    row = pair.rows[0]
+    units = [f.unit for f in row.fingers]
+    swap = {"A": "B", "B": "A", "": ""}
+    assert units == [swap[unit] for unit in units[::-1]]
+    assert row.levels == [["da", "db"], ["sa", "sb"]]
+    boxes = dict(row.track_boxes)
+    middle = (row.gates[0][0] + row.gates[-1][1]) / 2
+    for a, b in (("da", "db"), ("sa", "sb")):
+        assert boxes[a].y0 == boxes[b].y0
+        assert boxes[a].x1 < middle < boxes[b].x0
+    assert set(pair.terminals) == {"g", "da", "db", "sa", "sb", "bulk"}
+    assert pair.terminal("g").box.y0 > row.width
 
 
 def test_shared_source_keeps_one_diffusion():
@@ -152,15 +188,79 @@ def test_mirror_diode_joins_reference_drain_to_gate_strap():
         assert any(bar.x0 < centre < bar.x1 and bar.y1 >= strap.y0 and bar.y0 < row.width for bar in bars)
 
 
-@pytest.mark.parametrize("counts", [{"ref": 1, "out1": 4}, {"ref": 4, "out1": 1}, {"ref": 2, "out1": 2, "out2": 2, "out3": 1}])
-def test_interleaving_is_symmetric_in_either_order(counts):
+def finger_places(tokens):
+    """Each device's finger positions in a row of tokens, breaks counted as a place of their own."""
+    places, position = {}, 0
+    for token in tokens:
+        if token == BREAK:
+            position += 1
+            continue
+        kind, name = token
+        for _ in range(2 if kind == "U" else 1):
+            places.setdefault(name, []).append(position)
+            position += 1
+    return places, position - 1
+
+
+def reads_the_same_both_ways(tokens, counts):
+    """Whether a row reads the same from both ends and holds every device at its count with its centroid in the middle."""
+    places, last = finger_places(tokens)
+    if tokens != mirrored(tokens) or {name: len(found) for name, found in places.items()} != \
+            {name: 2 * count for name, count in counts.items()}:
+        return False
+    return all(abs(sum(found) / len(found) - last / 2) < 1e-9 for found in places.values())
+
+
+@pytest.mark.parametrize("counts", [
+    {"ref": 1, "out1": 4}, {"ref": 4, "out1": 1}, {"ref": 2, "out1": 2, "out2": 2, "out3": 1},
+    {"ref": 1, "out1": 1, "out2": 4}, {"ref": 1, "out2": 4, "out1": 1}, {"out1": 1, "ref": 1, "out2": 4},
+    {"ref": 3, "out1": 1}, {"ref": 1, "out1": 3}, {"ref": 1, "out1": 1, "out2": 1},
+    {"ref": 1, "out1": 5, "out2": 5, "out3": 1, "out4": 1}, {"ref": 2, "out1": 5, "out2": 7},
+])
+def test_interleaving_is_symmetric_for_any_counts_in_either_order(counts):
     order = interleave(counts)
-    assert order == order[::-1]
-    assert {name: order.count(name) for name in counts} == counts
-    middle = (len(order) - 1) / 2
-    for name in counts:
-        places = [index for index, unit in enumerate(order) if unit == name]
-        assert sum(places) / len(places) == pytest.approx(middle)
+    print(counts, "->", " ".join(token if token == BREAK else f"{token[0]}:{token[1]}" for token in order))
+    assert reads_the_same_both_ways(order, counts)
+
+
+@pytest.mark.parametrize("first, second", [("out1", "out2"), ("out2", "out1")])
+def test_two_odd_counts_give_the_same_row_whichever_comes_first(first, second):
+    one = interleave({"ref": 4, first: 1, second: 1})
+    other = interleave({"ref": 4, second: 1, first: 1})
+    assert one == other
+    assert reads_the_same_both_ways(one, {"ref": 4, first: 1, second: 1})
+
+
+def test_an_odd_pair_of_outputs_keeps_equal_dummies():
+    counts = {"ref": 1, "out1": 5, "out2": 5}
+    tokens = interleave(counts, [("out1", "out2")])
+    assert reads_the_same_both_ways(tokens, counts)
+    fingers = fingers_of(tokens, "ref")
+    dummies = [f.gate for f in fingers if f.dummy]
+    print("dummies:", dummies)
+    assert dummies.count("out1") == dummies.count("out2")
+
+
+def test_the_old_dict_order_row_is_caught():
+    # out2 out2 ref out1 out2 out2, as mirror_ratio_c used to give
+    old = [("U", "out2"), ("U", "out2"), ("U", "ref"), ("U", "out1"), ("U", "out2"), ("U", "out2")]
+    assert not reads_the_same_both_ways(old, {"ref": 1, "out1": 1, "out2": 4})
+
+
+def test_mirror_row_follows_its_symmetric_order_and_breaks_hold_dummies():
+    mirror = mirror_ratio("sg13_lv_nmos", 1.0, 1.0, 1, [1, 1, 4])
+    row = mirror.rows[0]
+    assert breaks_have_dummies(row)
+    units = [f.unit or "dummy" for f in row.fingers]
+    assert units == units[::-1]
+
+
+def test_mirror_pairs_have_mirror_image_neighbours():
+    mirror = mirror_ratio("sg13_lv_nmos", 2.0, 1.0, 1, [2, 2, 1, 1, 3], pairs=[(1, 2), (3, 4)])
+    levels = [level[0] for level in mirror.rows[0].levels]
+    print("tracks bottom up:", levels)
+    swap = {"out1": "out2", "out2": "out1", "out3": "out4", "out4": "out3"}
+    assert [swap.get(net, net) for net in levels[::-1]] == levels
 
 
 @pytest.mark.parametrize("change, message", [
@@ -169,7 +269,8 @@ def test_interleaving_is_symmetric_in_either_order(counts):
     ({"reference": 0}, "at least 1"),
     ({"w": -0.5}, "positive"),
     ({"outputs": None}, "missing"),
-    ({"outputs": []}, "list"),
+    ({"outputs": "two"}, "list"),
+    ({"pairs": [(1, 3)]}, "pair"),
     ({"ring": False}, "ring"),
 ])
 def test_mirror_refuses_bad_parameters(change, message):
@@ -285,10 +386,66 @@ def test_row_refuses_a_gate_net_on_both_sides():
         mos_row("sg13_lv_nmos", 1000, 500, fingers)
 
 
-def test_row_refuses_a_diode_outside_its_strap():
+def test_a_diode_strap_runs_over_every_strip_of_its_net():
     fingers = [Finger("g", "g", "d", "top"), Finger("x", "d", "s", "top")]
-    with pytest.raises(ValueError, match="outside its gate strap"):
-        mos_row("sg13_lv_nmos", 1000, 500, fingers)
+    row = mos_row("sg13_lv_nmos", 1000, 500, fingers, ["d", "s"])
+    strap = row.straps["g"]
+    assert all(strap.x0 < centre < strap.x1 for centre, net in row.strips if net == "g")
+
+
+def test_a_working_finger_tied_like_a_dummy_is_refused():
+    fingers = [Finger("s", "s", "s", "top"), Finger("g", "s", "d", "top")]
+    with pytest.raises(ValueError, match="dummy"):
+        mos_row("sg13_lv_nmos", 1000, 500, fingers, ["s", "d"])
+
+
+def test_a_net_only_under_dummies_is_refused():
+    fingers = [Finger("x", "x", "x", "top", dummy=True), Finger("g", "s", "d", "top")]
+    with pytest.raises(ValueError, match="float"):
+        mos_row("sg13_lv_nmos", 1000, 500, fingers, ["x", "s", "d"])
+
+
+# Cuts
+
+def strip_cuts(row):
+    return {key: count for key, count in row.cuts.items()}
+
+
+SHORTEST_DOUBLE = -(-(DOUBLE_MIN_PITCH - STRIP_PITCH) // 10) * 10
+
+
+@pytest.mark.parametrize("l_nm, double", [(SHORTEST_DOUBLE, True), (SHORTEST_DOUBLE - 10, False)])
+def test_every_strip_reaches_its_track_through_two_cuts(l_nm, double):
+    fingers = [Finger("s", "s", "s", "bottom", dummy=True), Finger("g", "s", "d"), Finger("g", "d", "s"),
+               Finger("s", "s", "s", "bottom", dummy=True)]
+    row = mos_row("sg13_lv_nmos", 2000, l_nm, fingers, ["d", "s"])
+    print(f"l = {l_nm} nm: levels {row.levels}, cuts {set(row.cuts.values())}")
+    assert all(count >= 2 for count in row.cuts.values())
+    assert len(row.levels) == (2 if double else 4)
+    if double:
+        assert lone_cuts(row.layout) == []
+
+
+def test_source_ties_to_the_ring_take_two_cuts_each():
+    for cell in ("mirror_ratio_a", "mirror_ratio_b"):
+        parameters = build.CELLS[cell]["parameters"]
+        mirror = mirror_ratio(**parameters)
+        assert lone_cuts(mirror.layout) == [], cell
+
+
+def test_a_lone_cut_is_caught():
+    mirror = mirror_ratio(**build.CELLS["mirror_ratio_a"]["parameters"])
+    mirror.layout.paint("via2", Box(-5000, -5000, -4800, -4800))
+    found = lone_cuts(mirror.layout)
+    print("lone cuts:", [str(item) for item in found])
+    assert [item.layer for item in found] == ["via2"]
+
+
+def test_rows_are_named_with_their_dummies():
+    row = diffpair_cc("sg13_lv_nmos", 2.0, 1.0, 4, sources="separate").rows[0]
+    notes = [note.text for note in row.layout.notes]
+    assert notes.count(f"row={row.layout.name}") == 1
+    assert notes.count(f"dummy={row.layout.name}") == sum(f.dummy for f in row.fingers)
 
 
 # Magic on one small cell
@@ -381,3 +538,25 @@ def test_extblock_fails_on_a_cell_without_rppd_or_a_garbled_file(tmp_path):
         build.add_extblock(tmp_path / "garbled.gds", "garbled")
     with pytest.raises(build.BuildError, match="no cell"):
         build.add_extblock(tmp_path / "empty.gds", "nokit_cell")
+
+
+def test_notes_go_to_the_text_layer_and_a_garbled_file_fails(tmp_path):
+    import klayout.db as db
+
+    from mesta.layout.tcl import Note
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.create_cell("rows").shapes(layout.layer(8, 0)).insert(db.Box(0, 0, 100, 100))
+    gds = tmp_path / "rows.gds"
+    layout.write(str(gds))
+    assert build.add_notes(gds, "rows", [Note("row=a", 50, 50), Note("dummy=a", 10, 50)]) == 2
+    check = db.Layout()
+    check.read(str(gds))
+    texts = sorted(shape.text_string for shape in check.cell("rows").shapes(check.layer(*build.TEXT)).each() if shape.is_text())
+    assert texts == ["dummy=a", "row=a"]
+    with pytest.raises(build.BuildError, match="no cell"):
+        build.add_notes(gds, "nokit_cell", [])
+    (tmp_path / "garbled.gds").write_bytes(b"not a stream file")
+    with pytest.raises(build.BuildError, match="could not be read"):
+        build.add_notes(tmp_path / "garbled.gds", "garbled", [])

@@ -19,36 +19,37 @@ TERMINALS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "rppd": 3, "cap_cmim": 2}
 # Connections of the design, in the kit's pin order, with the sizes named as in the
 # gm_cell exploration. A name stands for a value that every device using it shares.
 REFERENCE = """
-XMB   sg13_lv_nmos  ibias ibias vss  vss  | wb   lb   1   1
-XMT1  sg13_lv_nmos  s1    ibias vss  vss  | wb   lb   1   mt
-XMT2  sg13_lv_nmos  s2    ibias vss  vss  | wb   lb   1   mt
-XMBP  sg13_lv_nmos  vbp   ibias vss  vss  | wb   lb   1   1
-XMBC  sg13_lv_nmos  vbc   ibias vss  vss  | wb   lb   1   1
-XMCT1 sg13_lv_nmos  t1    ibias vss  vss  | wb   lb   1   1
-XMCT2 sg13_lv_nmos  t2    ibias vss  vss  | wb   lb   1   1
+XMB   sg13_lv_nmos  nb    nb    vss  vss  | wb   lb   ngb 1
+XRN   rppd          ibias nb    vss       | wr   lrn  -   1
+XMBP  sg13_lv_nmos  xbp   nb    vss  vss  | wb   lb   ngb 1
+XMKB  sg13_lv_nmos  vbc   ibias xbp  vss  | wkb  lk   1   1
+XMT1  sg13_lv_nmos  s1    nb    vss  vss  | wb   lb   ngb mt
+XMT2  sg13_lv_nmos  s2    nb    vss  vss  | wb   lb   ngb mt
+XMCT1 sg13_lv_nmos  t1    nb    vss  vss  | wb   lb   ngb 1
+XMCT2 sg13_lv_nmos  t2    nb    vss  vss  | wb   lb   ngb 1
 XM1   sg13_lv_nmos  f1    inp   s1   vss  | wi   li   ngi 1
 XM2   sg13_lv_nmos  f2    inn   s2   vss  | wi   li   ngi 1
 XRD   rppd          s1    s2    vss       | wr   lr   -   1
 XCD   cap_cmim      s1    s2              | wcd  wcd  -   1
-XMPD  sg13_lv_pmos  vbp   vbp   vdd  vdd  | wp   lp   1   1
-XMPC  sg13_lv_pmos  vbc   vbc   vdd  vdd  | wpcb lpcb 1   1
-XMPN  sg13_lv_pmos  vbn   vbp   vdd  vdd  | wp   lp   1   1
-XMNB  sg13_lv_nmos  vbn   vbn   vss  vss  | wncb lncb 1   1
-XMP1  sg13_lv_pmos  f1    vbp   vdd  vdd  | wp   lp   1   mpf
-XMP2  sg13_lv_pmos  f2    vbp   vdd  vdd  | wp   lp   1   mpf
-XMQ1  sg13_lv_pmos  f1    vcmfb vdd  vdd  | wp   lp   1   mpc
-XMQ2  sg13_lv_pmos  f2    vcmfb vdd  vdd  | wp   lp   1   mpc
-XMC1  sg13_lv_pmos  outn  vbc   f1   vdd  | wc   lc   4   1
-XMC2  sg13_lv_pmos  outp  vbc   f2   vdd  | wc   lc   4   1
-XMK1  sg13_lv_nmos  outn  vbn   g1   vss  | wk   lk   1   1
-XMK2  sg13_lv_nmos  outp  vbn   g2   vss  | wk   lk   1   1
-XMN1  sg13_lv_nmos  g1    ibias vss  vss  | wb   lb   1   mn
-XMN2  sg13_lv_nmos  g2    ibias vss  vss  | wb   lb   1   mn
-XMS1  sg13_lv_nmos  vdd   outp  t1   vss  | ws   ls   1   1
-XMR1  sg13_lv_nmos  vcmfb vcm   t1   vss  | ws   ls   1   1
-XMS2  sg13_lv_nmos  vdd   outn  t2   vss  | ws   ls   1   1
-XMR2  sg13_lv_nmos  vcmfb vcm   t2   vss  | ws   ls   1   1
-XMD   sg13_lv_pmos  vcmfb vcmfb vdd  vdd  | wp   lp   1   1
+XMPD  sg13_lv_pmos  vbp   vbp   vdd  vdd  | wp   lp   ngp 1
+XRC   rppd          vbp   vbc   vss       | wr   lrc  -   1
+XMP1  sg13_lv_pmos  f1    vbp   vdd  vdd  | wp   lp   ngp mpf
+XMP2  sg13_lv_pmos  f2    vbp   vdd  vdd  | wp   lp   ngp mpf
+XMQ1  sg13_lv_pmos  f1    vcmfb vdd  vdd  | wp   lp   ngp mpc
+XMQ2  sg13_lv_pmos  f2    vcmfb vdd  vdd  | wp   lp   ngp mpc
+XMD   sg13_lv_pmos  vcmfb vcmfb vdd  vdd  | wp   lp   ngp 1
+XMC1  sg13_lv_pmos  outn  vbc   f1   vdd  | wc   lc   ngc 1
+XMC2  sg13_lv_pmos  outp  vbc   f2   vdd  | wc   lc   ngc 1
+XMK1  sg13_lv_nmos  outn  ibias g1   vss  | wk   lk   ngk 1
+XMK2  sg13_lv_nmos  outp  ibias g2   vss  | wk   lk   ngk 1
+XMN1  sg13_lv_nmos  g1    nb    vss  vss  | wb   lb   ngb mn
+XMN2  sg13_lv_nmos  g2    nb    vss  vss  | wb   lb   ngb mn
+XMS1  sg13_lv_nmos  vcms  outp  t1   vss  | ws   ls   1   1
+XMR1  sg13_lv_nmos  vcmfb vcm   t1   vss  | wsr  ls   1   1
+XMS2  sg13_lv_nmos  vcms  outn  t2   vss  | ws   ls   1   1
+XMR2  sg13_lv_nmos  vcmfb vcm   t2   vss  | wsr  ls   1   1
+XMDS  sg13_lv_pmos  vcms  vcms  vdd  vdd  | wds  lp   ngp mds
+XMDL  sg13_lv_pmos  vcmfb vcms  vdd  vdd  | wds  lp   ngp 1
 """
 
 

@@ -8,7 +8,9 @@ from pathlib import Path
 
 import pytest
 
-from mesta import gmid, sizing
+import tomllib
+
+from mesta import gmid, sizing, spice
 from tests.spice_run import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -90,11 +92,30 @@ def test_hand_intrinsic_q(cell):
 
 
 def test_device_table(cell):
-    assert len(cell.devices) == 30
+    assert len(cell.devices) == 31
     assert cell.devices["XMT1"].m * sizing.I_UNIT == cell.hand["i_tail"]
+    assert cell.devices["XMN1"].m * sizing.I_UNIT == cell.hand["i_out"]
     assert cell.devices["XM1"].w_um == cell.devices["XM2"].w_um
     for name, device in cell.devices.items():
         assert device.w_um > 0 and device.l_um > 0, name
+
+
+def test_currents_balance_at_the_folding_node(cell):
+    hand = cell.hand
+    assert math.isclose(hand["i_top"] + hand["i_cmfb"], hand["i_tail"] + hand["i_out"], rel_tol=0.1)
+
+
+def test_bias_cascode_matches_the_output_cascodes(cell):
+    # XMKB carries one unit at the density of XMK1, which carries the sink
+    kb, k1 = cell.devices["XMKB"], cell.devices["XMK1"]
+    assert kb.l_um == k1.l_um
+    assert math.isclose(kb.w_um / k1.w_um, sizing.I_UNIT / cell.hand["i_out"], rel_tol=0.02)
+
+
+def test_node_capacitance_adds_up_to_the_integrating_capacitance(cell):
+    hand = cell.hand
+    total = hand["c_mim"] + (hand["c_out"] + hand["c_rest"] + sizing.C_NEXT_INPUT) / 2
+    assert math.isclose(total, sizing.C_INT, rel_tol=0.02)
 
 
 def test_bad_gm_target():
@@ -162,9 +183,9 @@ def schematic_netlist(tmp_path_factory):
 
 def test_hand_operating_point_matches_ngspice(cell, schematic_netlist, tmp_path):
     figures = schematic_operating_point(schematic_netlist, tmp_path)
-    print(f"tail {figures['tail_ua']:.2f} uA (hand {cell.hand['i_tail_real'] * 1e6:.2f}), "
+    print(f"tail {figures['tail_ua']:.2f} uA (hand {cell.hand['i_tail'] * 1e6:.2f}), "
           f"Gm {figures['gm_us']:.2f} uS (hand {cell.hand['gm'] * 1e6:.2f})")
-    assert abs(figures["tail_ua"] / (cell.hand["i_tail_real"] * 1e6) - 1) < 0.10
+    assert abs(figures["tail_ua"] / (cell.hand["i_tail"] * 1e6) - 1) < 0.10
     assert abs(figures["gm_us"] / (cell.hand["gm"] * 1e6) - 1) < 0.10
 
 
@@ -175,3 +196,151 @@ def test_operating_point_fails_without_the_tail(tmp_path):
     run.mkdir()
     with pytest.raises(RuntimeError):
         schematic_operating_point(netlist, run)
+
+
+# loss band of one integrating cell
+
+def resonator_q(loss, feed_in, kappa):
+    return 1 / (2 * (loss + feed_in) - kappa)
+
+
+def test_band_edges_give_the_q_floor_and_zero_margin_damping():
+    lam_tt, feed_in = 0.02, 0.006
+    low, high = sizing.loss_band(lam_tt, feed_in, 30.0, k=0.5, tolerance=0.1)
+    kappa = 2 * 0.5 * lam_tt
+    assert math.isclose(resonator_q(high, feed_in, kappa), 30.0, rel_tol=1e-9)
+    # at the low edge the damping is exactly used up by a Q cell 10% high
+    assert math.isclose(2 * (low + feed_in), kappa * 1.1, rel_tol=1e-9)
+
+
+def test_band_just_inside_and_just_past_its_edges():
+    lam_tt, feed_in = 0.02, 0.006
+    low, high = sizing.loss_band(lam_tt, feed_in, 30.0)
+    kappa = 2 * sizing.K_Q_CELL * lam_tt
+    assert resonator_q(high * 0.999, feed_in, kappa) > 30 > resonator_q(high * 1.001, feed_in, kappa)
+    over = kappa * (1 + sizing.Q_CELL_TOLERANCE)
+    assert 2 * (low * 1.001 + feed_in) > over > 2 * (low * 0.999 + feed_in)
+
+
+def test_band_narrows_with_a_higher_q_floor():
+    spec = sizing.loss_band(0.02, 0.006, 15.0)
+    design = sizing.loss_band(0.02, 0.006, 30.0)
+    assert spec[0] == design[0] and spec[1] > design[1]
+
+
+@pytest.mark.parametrize("k", [0.0, 1.0, -0.2])
+def test_band_refuses_a_q_cell_ratio_out_of_range(k):
+    with pytest.raises(sizing.SizingError):
+        sizing.loss_band(0.02, 0.006, 30.0, k=k)
+
+
+def test_band_refuses_a_cell_without_loss():
+    with pytest.raises(sizing.SizingError):
+        sizing.loss_band(0.0, 0.006, 30.0)
+
+
+def test_band_refuses_a_q_floor_no_loss_can_meet():
+    # with a very high floor the upper edge falls below the lower one
+    with pytest.raises(sizing.SizingError):
+        sizing.loss_band(0.05, 0.006, 1000.0)
+
+
+def test_measured_tt_loss_lies_in_its_band(cell):
+    low, high = cell.hand["band_design"]
+    assert low < sizing.INT_LOSS_TT < high
+
+
+# committed rows and bench loads against the sizing
+
+def spec_row(name):
+    rows = tomllib.loads((ROOT / "signoff" / "bpdsm.toml").read_text())["spec"]
+    found = [row for row in rows if row["name"] == name]
+    assert len(found) == 1, name
+    return found[0]
+
+
+def bench_parameters(deck):
+    values = {}
+    for line in (ROOT / "benches" / deck).read_text().splitlines():
+        if line.lower().startswith(".param"):
+            values.update(word.split("=", 1) for word in line.split()[1:])
+    return values
+
+
+@pytest.mark.xfail(strict=True, reason="the integrator-loss row is not in the sign-off configuration yet: the extracted "
+                                       "cell reads 2.99 to 4.77 % against the band of 0.288 to 1.868 %, and the locked "
+                                       "pending list admits no new row")
+def test_loss_row_holds_the_band_the_sizing_prints(cell):
+    row = spec_row("gm_cell_int_loss")
+    low, high = cell.hand["band_design"]
+    assert row["min"] == round(low * 100, 3) and row["max"] == round(high * 100, 3)
+    printed = sizing.report(cell)
+    assert f"{row['min']:.3f} to {row['max']:.3f} % for Q at least 30" in printed
+
+
+@pytest.mark.parametrize("deck", ["gm_int.sp", "gm_cm.sp"])
+def test_bench_load_is_the_sized_node(cell, deck):
+    values = bench_parameters(deck)
+    assert values["cmim_w"] == values["cmim_l"] == f"{cell.hand['w_mim']:g}u"
+    assert values["cnext"] == f"{sizing.C_NEXT_INPUT * 1e15:g}f"
+    assert values["crest"] == f"{cell.hand['c_rest'] * 1e15:.1f}f"
+
+
+# hand output conductance and phase against the gm bench on the schematic at tt
+
+def bench_figures(netlist, folder, deck, names, drop_lead=False):
+    lines = spice.subcircuit_text(netlist)
+    if drop_lead:
+        lines = [line for line in lines if not line.startswith("XCD ")]
+    bench = (ROOT / "benches" / deck).read_text().splitlines()
+    text = "\n".join([bench[0], spice.header(spice.corner_named("tt")), *lines, *bench[1:], ""])
+    found, _ = spice.run(text, folder)
+    return {name: spice.need(found, name) for name in names}
+
+
+@pytest.fixture(scope="module")
+def schematic_bench(schematic_netlist, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("bench")
+    return {"with": bench_figures(schematic_netlist, folder / "with", "gm.sp", ("gout_us", "gm_phase_deg")),
+            "without": bench_figures(schematic_netlist, folder / "without", "gm.sp", ("gm_phase_deg",), drop_lead=True),
+            "int": bench_figures(schematic_netlist, folder / "int", "gm_int.sp", ("int_loss_pct",))}
+
+
+def within(hand, bench, factor=1.5):
+    return hand * bench > 0 and 1 / factor < hand / bench < factor
+
+
+def test_hand_output_conductance_against_the_bench(cell, schematic_bench):
+    bench = schematic_bench["with"]["gout_us"]
+    print(f"g_out hand {cell.hand['g_out'] * 1e6:.3f} uS, bench {bench:.3f} uS")
+    assert within(cell.hand["g_out"] * 1e6, bench)
+
+
+def test_hand_lag_against_the_bench_without_the_lead_capacitor(cell, schematic_bench):
+    hand = cell.hand["phase_deg"] - (cell.hand["lead_deg"] - cell.hand["lead_source_deg"])
+    bench = schematic_bench["without"]["gm_phase_deg"]
+    print(f"phase without XCD: hand {hand:+.2f} deg, bench {bench:+.2f} deg")
+    assert within(hand, bench)
+
+
+def test_hand_lead_of_the_capacitor_against_the_bench(cell, schematic_bench):
+    hand = cell.hand["lead_deg"] - cell.hand["lead_source_deg"]
+    bench = schematic_bench["with"]["gm_phase_deg"] - schematic_bench["without"]["gm_phase_deg"]
+    print(f"lead of XCD: hand {hand:+.2f} deg, bench {bench:+.2f} deg")
+    assert within(hand, bench)
+
+
+def test_measured_tt_loss_constant_is_the_bench_reading(schematic_bench):
+    bench = schematic_bench["int"]["int_loss_pct"] / 100
+    assert abs(bench / sizing.INT_LOSS_TT - 1) < 0.05
+
+
+def test_hand_integrator_loss_against_the_bench(cell, schematic_bench):
+    bench = schematic_bench["int"]["int_loss_pct"] / 100
+    print(f"integrator loss: hand {cell.hand['loss'] * 100:.3f} %, bench {bench * 100:.3f} %")
+    assert within(cell.hand["loss"], bench, factor=2.0)
+
+
+def test_within_catches_a_factor_of_two_and_a_swapped_sign():
+    assert within(1.4, 1.0) and within(-0.8, -1.0)
+    assert not within(2.0, 1.0) and not within(0.5, 1.0) and not within(-1.0, 1.0)

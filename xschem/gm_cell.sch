@@ -14,28 +14,12 @@ N -20 -400 -60 -400 {lab=vbp}
 N 20 -430 20 -460 {lab=vdd}
 N 20 -370 20 -340 {lab=vbp}
 N 20 -400 100 -400 {lab=vdd}
-N 280 -400 240 -400 {lab=vbc}
-N 320 -430 320 -460 {lab=vdd}
-N 320 -370 320 -340 {lab=vbc}
-N 320 -400 400 -400 {lab=vdd}
-N 580 -400 540 -400 {lab=vbp}
-N 620 -430 620 -460 {lab=vdd}
-N 620 -370 620 -340 {lab=vbn}
-N 620 -400 700 -400 {lab=vdd}
-N -20 -100 -60 -100 {lab=ibias}
-N 20 -130 20 -160 {lab=vbp}
+N -20 -100 -60 -100 {lab=nb}
+N 20 -130 20 -160 {lab=xbp}
 N 20 -70 20 -40 {lab=vss}
 N 20 -100 100 -100 {lab=vss}
-N 280 -100 240 -100 {lab=ibias}
-N 320 -130 320 -160 {lab=vbc}
-N 320 -70 320 -40 {lab=vss}
-N 320 -100 400 -100 {lab=vss}
-N 580 -100 540 -100 {lab=vbn}
-N 620 -130 620 -160 {lab=vbn}
-N 620 -70 620 -40 {lab=vss}
-N 620 -100 700 -100 {lab=vss}
-N -20 200 -60 200 {lab=ibias}
-N 20 170 20 140 {lab=ibias}
+N -20 200 -60 200 {lab=nb}
+N 20 170 20 140 {lab=nb}
 N 20 230 20 260 {lab=vss}
 N 20 200 100 200 {lab=vss}
 N 1080 -100 1040 -100 {lab=inp}
@@ -50,11 +34,11 @@ N 1320 50 1320 20 {lab=s1}
 N 1320 110 1320 140 {lab=s2}
 N 1480 50 1480 20 {lab=s1}
 N 1480 110 1480 140 {lab=s2}
-N 1080 250 1040 250 {lab=ibias}
+N 1080 250 1040 250 {lab=nb}
 N 1120 220 1120 190 {lab=s1}
 N 1120 280 1120 310 {lab=vss}
 N 1120 250 1200 250 {lab=vss}
-N 1680 250 1640 250 {lab=ibias}
+N 1680 250 1640 250 {lab=nb}
 N 1720 220 1720 190 {lab=s2}
 N 1720 280 1720 310 {lab=vss}
 N 1720 250 1800 250 {lab=vss}
@@ -82,19 +66,19 @@ N 3080 -180 3040 -180 {lab=vbc}
 N 3120 -210 3120 -240 {lab=f2}
 N 3120 -150 3120 -120 {lab=outp}
 N 3120 -180 3200 -180 {lab=vdd}
-N 2180 80 2140 80 {lab=vbn}
+N 2180 80 2140 80 {lab=ibias}
 N 2220 50 2220 20 {lab=outn}
 N 2220 110 2220 140 {lab=g1}
 N 2220 80 2300 80 {lab=vss}
-N 3080 80 3040 80 {lab=vbn}
+N 3080 80 3040 80 {lab=ibias}
 N 3120 50 3120 20 {lab=outp}
 N 3120 110 3120 140 {lab=g2}
 N 3120 80 3200 80 {lab=vss}
-N 2180 280 2140 280 {lab=ibias}
+N 2180 280 2140 280 {lab=nb}
 N 2220 250 2220 220 {lab=g1}
 N 2220 310 2220 340 {lab=vss}
 N 2220 280 2300 280 {lab=vss}
-N 3080 280 3040 280 {lab=ibias}
+N 3080 280 3040 280 {lab=nb}
 N 3120 250 3120 220 {lab=g2}
 N 3120 310 3120 340 {lab=vss}
 N 3120 280 3200 280 {lab=vss}
@@ -103,7 +87,7 @@ N 3920 -430 3920 -460 {lab=vdd}
 N 3920 -370 3920 -340 {lab=vcmfb}
 N 3920 -400 4000 -400 {lab=vdd}
 N 3580 -100 3540 -100 {lab=outp}
-N 3620 -130 3620 -160 {lab=vdd}
+N 3620 -130 3620 -160 {lab=vcms}
 N 3620 -70 3620 -40 {lab=t1}
 N 3620 -100 3700 -100 {lab=vss}
 N 3880 -100 3840 -100 {lab=vcm}
@@ -115,97 +99,65 @@ N 4220 -130 4220 -160 {lab=vcmfb}
 N 4220 -70 4220 -40 {lab=t2}
 N 4220 -100 4300 -100 {lab=vss}
 N 4480 -100 4440 -100 {lab=outn}
-N 4520 -130 4520 -160 {lab=vdd}
+N 4520 -130 4520 -160 {lab=vcms}
 N 4520 -70 4520 -40 {lab=t2}
 N 4520 -100 4600 -100 {lab=vss}
-N 3730 200 3690 200 {lab=ibias}
+N 3730 200 3690 200 {lab=nb}
 N 3770 170 3770 140 {lab=t1}
 N 3770 230 3770 260 {lab=vss}
 N 3770 200 3850 200 {lab=vss}
-N 4330 200 4290 200 {lab=ibias}
+N 4330 200 4290 200 {lab=nb}
 N 4370 170 4370 140 {lab=t2}
 N 4370 230 4370 260 {lab=vss}
 N 4370 200 4450 200 {lab=vss}
+N 280 -400 240 -400 {lab=ibias}
+N 320 -430 320 -460 {lab=vbc}
+N 320 -370 320 -340 {lab=xbp}
+N 320 -400 400 -400 {lab=vss}
+N 320 -130 320 -160 {lab=ibias}
+N 320 -70 320 -40 {lab=nb}
+N 620 -130 620 -160 {lab=vbp}
+N 620 -70 620 -40 {lab=vbc}
+N 4180 -400 4140 -400 {lab=vcms}
+N 4220 -430 4220 -460 {lab=vdd}
+N 4220 -370 4220 -340 {lab=vcmfb}
+N 4220 -400 4300 -400 {lab=vdd}
+N 4480 -400 4440 -400 {lab=vcms}
+N 4520 -430 4520 -460 {lab=vdd}
+N 4520 -370 4520 -340 {lab=vcms}
+N 4520 -400 4600 -400 {lab=vdd}
 C {devices/lab_pin.sym} -60 -400 0 0 {name=l1 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 20 -460 0 1 {name=l2 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 -340 0 1 {name=l3 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 100 -400 0 1 {name=l4 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=XMPD
-w=9u
-l=1u
-ng=1
+w=18u
+l=0.35u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=""
 }
-C {devices/lab_pin.sym} 240 -400 0 0 {name=l5 sig_type=std_logic lab=vbc}
-C {devices/lab_pin.sym} 320 -460 0 1 {name=l6 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 320 -340 0 1 {name=l7 sig_type=std_logic lab=vbc}
-C {devices/lab_pin.sym} 400 -400 0 1 {name=l8 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=XMPC
-w=1.5u
-l=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=""
-}
-C {devices/lab_pin.sym} 540 -400 0 0 {name=l9 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 620 -460 0 1 {name=l10 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 620 -340 0 1 {name=l11 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 700 -400 0 1 {name=l12 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=XMPN
-w=9u
-l=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=""
-}
-C {devices/lab_pin.sym} -60 -100 0 0 {name=l13 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 20 -160 0 1 {name=l14 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} -60 -100 0 0 {name=l13 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 20 -160 0 1 {name=l14 sig_type=std_logic lab=xbp}
 C {devices/lab_pin.sym} 20 -40 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 100 -100 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=XMBP
-w=5u
-l=1u
-ng=1
+w=7.5u
+l=0.75u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=""
 }
-C {devices/lab_pin.sym} 240 -100 0 0 {name=l17 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 320 -160 0 1 {name=l18 sig_type=std_logic lab=vbc}
-C {devices/lab_pin.sym} 320 -40 0 1 {name=l19 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 400 -100 0 1 {name=l20 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=XMBC
-w=5u
-l=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=""
-}
-C {devices/lab_pin.sym} 540 -100 0 0 {name=l21 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 620 -160 0 1 {name=l22 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 620 -40 0 1 {name=l23 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 700 -100 0 1 {name=l24 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -100 0 0 {name=XMNB
-w=1u
-l=2u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=""
-}
-C {devices/lab_pin.sym} -60 200 0 0 {name=l25 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 20 140 0 1 {name=l26 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} -60 200 0 0 {name=l25 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 20 140 0 1 {name=l26 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 20 260 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 100 200 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=XMB
-w=5u
-l=1u
-ng=1
+w=7.5u
+l=0.75u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=""
@@ -215,8 +167,8 @@ C {devices/lab_pin.sym} 1120 -160 0 1 {name=l30 sig_type=std_logic lab=f1}
 C {devices/lab_pin.sym} 1120 -40 0 1 {name=l31 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 1200 -100 0 1 {name=l32 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -100 0 0 {name=XM1
-w=24u
-l=0.5u
+w=32u
+l=0.35u
 ng=8
 m=1
 model=sg13_lv_nmos
@@ -227,8 +179,8 @@ C {devices/lab_pin.sym} 1720 -160 0 1 {name=l34 sig_type=std_logic lab=f2}
 C {devices/lab_pin.sym} 1720 -40 0 1 {name=l35 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 1800 -100 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -100 0 0 {name=XM2
-w=24u
-l=0.5u
+w=32u
+l=0.35u
 ng=8
 m=1
 model=sg13_lv_nmos
@@ -238,8 +190,8 @@ C {devices/lab_pin.sym} 1320 20 0 1 {name=l37 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 1320 140 0 1 {name=l38 sig_type=std_logic lab=s2}
 C {sg13g2_pr/cap_cmim.sym} 1320 80 0 0 {name=XCD
 model=cap_cmim
-w=5.5u
-l=5.5u
+w=4.45u
+l=4.45u
 m=1
 spiceprefix=""
 }
@@ -247,33 +199,33 @@ C {devices/lab_pin.sym} 1480 20 0 1 {name=l39 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 1480 140 0 1 {name=l40 sig_type=std_logic lab=s2}
 C {sg13g2_pr/rppd.sym} 1480 80 0 0 {name=XRD
 w=0.5u
-l=18u
+l=20.1u
 model=rppd
 body=vss
 spiceprefix=""
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 1040 250 0 0 {name=l41 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 1040 250 0 0 {name=l41 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 1120 190 0 1 {name=l42 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 1120 310 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1200 250 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 250 0 0 {name=XMT1
-w=5u
-l=1u
-ng=1
+w=7.5u
+l=0.75u
+ng=2
 m=5
 model=sg13_lv_nmos
 spiceprefix=""
 }
-C {devices/lab_pin.sym} 1640 250 0 0 {name=l45 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 1640 250 0 0 {name=l45 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 1720 190 0 1 {name=l46 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 1720 310 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1800 250 0 1 {name=l48 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 250 0 0 {name=XMT2
-w=5u
-l=1u
-ng=1
+w=7.5u
+l=0.75u
+ng=2
 m=5
 model=sg13_lv_nmos
 spiceprefix=""
@@ -283,10 +235,10 @@ C {devices/lab_pin.sym} 2220 -460 0 1 {name=l50 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2220 -340 0 1 {name=l51 sig_type=std_logic lab=f1}
 C {devices/lab_pin.sym} 2300 -400 0 1 {name=l52 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -400 0 0 {name=XMP1
-w=9u
-l=1u
-ng=1
-m=6
+w=18u
+l=0.35u
+ng=2
+m=8
 model=sg13_lv_pmos
 spiceprefix=""
 }
@@ -295,9 +247,9 @@ C {devices/lab_pin.sym} 2520 -460 0 1 {name=l54 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2520 -340 0 1 {name=l55 sig_type=std_logic lab=f1}
 C {devices/lab_pin.sym} 2600 -400 0 1 {name=l56 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -400 0 0 {name=XMQ1
-w=9u
-l=1u
-ng=1
+w=18u
+l=0.35u
+ng=2
 m=2
 model=sg13_lv_pmos
 spiceprefix=""
@@ -307,9 +259,9 @@ C {devices/lab_pin.sym} 2820 -460 0 1 {name=l58 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2820 -340 0 1 {name=l59 sig_type=std_logic lab=f2}
 C {devices/lab_pin.sym} 2900 -400 0 1 {name=l60 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -400 0 0 {name=XMQ2
-w=9u
-l=1u
-ng=1
+w=18u
+l=0.35u
+ng=2
 m=2
 model=sg13_lv_pmos
 spiceprefix=""
@@ -319,10 +271,10 @@ C {devices/lab_pin.sym} 3120 -460 0 1 {name=l62 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3120 -340 0 1 {name=l63 sig_type=std_logic lab=f2}
 C {devices/lab_pin.sym} 3200 -400 0 1 {name=l64 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -400 0 0 {name=XMP2
-w=9u
-l=1u
-ng=1
-m=6
+w=18u
+l=0.35u
+ng=2
+m=8
 model=sg13_lv_pmos
 spiceprefix=""
 }
@@ -331,9 +283,9 @@ C {devices/lab_pin.sym} 2220 -240 0 1 {name=l66 sig_type=std_logic lab=f1}
 C {devices/lab_pin.sym} 2220 -120 0 1 {name=l67 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 2300 -180 0 1 {name=l68 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -180 0 0 {name=XMC1
-w=20u
-l=0.5u
-ng=4
+w=48u
+l=0.25u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=""
@@ -343,57 +295,57 @@ C {devices/lab_pin.sym} 3120 -240 0 1 {name=l70 sig_type=std_logic lab=f2}
 C {devices/lab_pin.sym} 3120 -120 0 1 {name=l71 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 3200 -180 0 1 {name=l72 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -180 0 0 {name=XMC2
-w=20u
-l=0.5u
-ng=4
+w=48u
+l=0.25u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=""
 }
-C {devices/lab_pin.sym} 2140 80 0 0 {name=l73 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 2140 80 0 0 {name=l73 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 2220 20 0 1 {name=l74 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 2220 140 0 1 {name=l75 sig_type=std_logic lab=g1}
 C {devices/lab_pin.sym} 2300 80 0 1 {name=l76 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 80 0 0 {name=XMK1
-w=5u
+w=50u
 l=0.5u
-ng=1
+ng=10
 m=1
 model=sg13_lv_nmos
 spiceprefix=""
 }
-C {devices/lab_pin.sym} 3040 80 0 0 {name=l77 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 3040 80 0 0 {name=l77 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 3120 20 0 1 {name=l78 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 3120 140 0 1 {name=l79 sig_type=std_logic lab=g2}
 C {devices/lab_pin.sym} 3200 80 0 1 {name=l80 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3100 80 0 0 {name=XMK2
-w=5u
+w=50u
 l=0.5u
-ng=1
+ng=10
 m=1
 model=sg13_lv_nmos
 spiceprefix=""
 }
-C {devices/lab_pin.sym} 2140 280 0 0 {name=l81 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 2140 280 0 0 {name=l81 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 2220 220 0 1 {name=l82 sig_type=std_logic lab=g1}
 C {devices/lab_pin.sym} 2220 340 0 1 {name=l83 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2300 280 0 1 {name=l84 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 280 0 0 {name=XMN1
-w=5u
-l=1u
-ng=1
+w=7.5u
+l=0.75u
+ng=2
 m=4
 model=sg13_lv_nmos
 spiceprefix=""
 }
-C {devices/lab_pin.sym} 3040 280 0 0 {name=l85 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 3040 280 0 0 {name=l85 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 3120 220 0 1 {name=l86 sig_type=std_logic lab=g2}
 C {devices/lab_pin.sym} 3120 340 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3200 280 0 1 {name=l88 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3100 280 0 0 {name=XMN2
-w=5u
-l=1u
-ng=1
+w=7.5u
+l=0.75u
+ng=2
 m=4
 model=sg13_lv_nmos
 spiceprefix=""
@@ -403,19 +355,19 @@ C {devices/lab_pin.sym} 3920 -460 0 1 {name=l90 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3920 -340 0 1 {name=l91 sig_type=std_logic lab=vcmfb}
 C {devices/lab_pin.sym} 4000 -400 0 1 {name=l92 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3900 -400 0 0 {name=XMD
-w=9u
-l=1u
-ng=1
+w=18u
+l=0.35u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=""
 }
 C {devices/lab_pin.sym} 3540 -100 0 0 {name=l93 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 3620 -160 0 1 {name=l94 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3620 -160 0 1 {name=l94 sig_type=std_logic lab=vcms}
 C {devices/lab_pin.sym} 3620 -40 0 1 {name=l95 sig_type=std_logic lab=t1}
 C {devices/lab_pin.sym} 3700 -100 0 1 {name=l96 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -100 0 0 {name=XMS1
-w=3u
+w=7.5u
 l=1u
 ng=1
 m=1
@@ -427,7 +379,7 @@ C {devices/lab_pin.sym} 3920 -160 0 1 {name=l98 sig_type=std_logic lab=vcmfb}
 C {devices/lab_pin.sym} 3920 -40 0 1 {name=l99 sig_type=std_logic lab=t1}
 C {devices/lab_pin.sym} 4000 -100 0 1 {name=l100 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3900 -100 0 0 {name=XMR1
-w=3u
+w=6u
 l=1u
 ng=1
 m=1
@@ -439,7 +391,7 @@ C {devices/lab_pin.sym} 4220 -160 0 1 {name=l102 sig_type=std_logic lab=vcmfb}
 C {devices/lab_pin.sym} 4220 -40 0 1 {name=l103 sig_type=std_logic lab=t2}
 C {devices/lab_pin.sym} 4300 -100 0 1 {name=l104 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 -100 0 0 {name=XMR2
-w=3u
+w=6u
 l=1u
 ng=1
 m=1
@@ -447,39 +399,97 @@ model=sg13_lv_nmos
 spiceprefix=""
 }
 C {devices/lab_pin.sym} 4440 -100 0 0 {name=l105 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 4520 -160 0 1 {name=l106 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 4520 -160 0 1 {name=l106 sig_type=std_logic lab=vcms}
 C {devices/lab_pin.sym} 4520 -40 0 1 {name=l107 sig_type=std_logic lab=t2}
 C {devices/lab_pin.sym} 4600 -100 0 1 {name=l108 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4500 -100 0 0 {name=XMS2
-w=3u
+w=7.5u
 l=1u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=""
 }
-C {devices/lab_pin.sym} 3690 200 0 0 {name=l109 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 3690 200 0 0 {name=l109 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 3770 140 0 1 {name=l110 sig_type=std_logic lab=t1}
 C {devices/lab_pin.sym} 3770 260 0 1 {name=l111 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3850 200 0 1 {name=l112 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3750 200 0 0 {name=XMCT1
-w=5u
-l=1u
+w=7.5u
+l=0.75u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+C {devices/lab_pin.sym} 4290 200 0 0 {name=l113 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 4370 140 0 1 {name=l114 sig_type=std_logic lab=t2}
+C {devices/lab_pin.sym} 4370 260 0 1 {name=l115 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4450 200 0 1 {name=l116 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4350 200 0 0 {name=XMCT2
+w=7.5u
+l=0.75u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+C {devices/lab_pin.sym} 240 -400 0 0 {name=l117 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 320 -460 0 1 {name=l118 sig_type=std_logic lab=vbc}
+C {devices/lab_pin.sym} 320 -340 0 1 {name=l119 sig_type=std_logic lab=xbp}
+C {devices/lab_pin.sym} 400 -400 0 1 {name=l120 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -400 0 0 {name=XMKB
+w=12.5u
+l=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=""
 }
-C {devices/lab_pin.sym} 4290 200 0 0 {name=l113 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 4370 140 0 1 {name=l114 sig_type=std_logic lab=t2}
-C {devices/lab_pin.sym} 4370 260 0 1 {name=l115 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 4450 200 0 1 {name=l116 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4350 200 0 0 {name=XMCT2
-w=5u
-l=1u
-ng=1
+C {devices/lab_pin.sym} 320 -160 0 1 {name=l121 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 320 -40 0 1 {name=l122 sig_type=std_logic lab=nb}
+C {sg13g2_pr/rppd.sym} 320 -100 0 0 {name=XRN
+w=0.5u
+l=42u
+model=rppd
+body=vss
+spiceprefix=""
+b=0
 m=1
-model=sg13_lv_nmos
+}
+C {devices/lab_pin.sym} 620 -160 0 1 {name=l123 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 620 -40 0 1 {name=l124 sig_type=std_logic lab=vbc}
+C {sg13g2_pr/rppd.sym} 620 -100 0 0 {name=XRC
+w=0.5u
+l=54.6u
+model=rppd
+body=vss
+spiceprefix=""
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 4140 -400 0 0 {name=l125 sig_type=std_logic lab=vcms}
+C {devices/lab_pin.sym} 4220 -460 0 1 {name=l126 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 4220 -340 0 1 {name=l127 sig_type=std_logic lab=vcmfb}
+C {devices/lab_pin.sym} 4300 -400 0 1 {name=l128 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -400 0 0 {name=XMDL
+w=5u
+l=0.35u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+C {devices/lab_pin.sym} 4440 -400 0 0 {name=l129 sig_type=std_logic lab=vcms}
+C {devices/lab_pin.sym} 4520 -460 0 1 {name=l130 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 4520 -340 0 1 {name=l131 sig_type=std_logic lab=vcms}
+C {devices/lab_pin.sym} 4600 -400 0 1 {name=l132 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 -400 0 0 {name=XMDS
+w=5u
+l=0.35u
+ng=2
+m=4
+model=sg13_lv_pmos
 spiceprefix=""
 }
 C {devices/ipin.sym} -400 -420 0 0 {name=p1 lab=inp}

@@ -31,7 +31,9 @@ RING_CLEARANCE = 500
 POLYRES = (128, 0)
 GATPOLY = (5, 0)
 EXTBLOCK = (111, 0)
+TEXT = (63, 0)             # LVSTEXT: names no net
 EXTBLOCK_ENCLOSURE = 180   # Rppd.d
+EXTBLOCK_SPACE = 310       # EXTB.b; gaps between the blocks of folded segments are filled
 
 # Magic output that means a command failed even though the script went on
 MAGIC_ERRORS = re.compile(r"^(MESTA ERROR.*|.*[Ee]rror:.*|Unrecognized layer.*|.*Unknown (layer|command|option).*|"
@@ -159,10 +161,31 @@ def add_extblock(gds_file, cell):
         raise BuildError(f"{gds_file}: {cell} should hold an rppd, but has no PolyRes ({POLYRES[0]}/{POLYRES[1]})")
     heads = db.Region(top.begin_shapes_rec(layout.layer(*GATPOLY))).interacting(bodies.sized(5))
     grow = round(EXTBLOCK_ENCLOSURE / 1000 / layout.dbu)
-    block = (bodies + heads).merged().sized(grow)
+    close = round(EXTBLOCK_SPACE / 2 / 1000 / layout.dbu)
+    block = (bodies + heads).merged().sized(grow).sized(close).sized(-close)
     top.shapes(layout.layer(*EXTBLOCK)).insert(block.merged())
     layout.write(str(gds_file))
     return bodies.count()
+
+
+def add_notes(gds_file, cell, notes):
+    """Write the layout's notes as texts on the kit's text layer, which Magic neither reads nor writes."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    try:
+        layout.read(str(gds_file))
+    except RuntimeError as error:
+        raise BuildError(f"{gds_file} could not be read: {error}") from None
+    top = layout.cell(cell)
+    if top is None:
+        raise BuildError(f"{gds_file} holds no cell {cell}")
+    shapes = top.shapes(layout.layer(*TEXT))
+    scale = 0.001 / layout.dbu
+    for note in notes:
+        shapes.insert(db.Text(note.text, db.Trans(round(note.x * scale), round(note.y * scale))))
+    layout.write(str(gds_file))
+    return len(notes)
 
 
 def pdk_root():
@@ -215,6 +238,9 @@ def build(cell, root=None):
     if holds_rppd(layout):
         count = add_extblock(gds, cell)
         print(f"{cell}: EXTBlock over {count} rppd bodies")
+    if layout.notes:
+        count = add_notes(gds, cell, layout.notes)
+        print(f"{cell}: {count} row and dummy texts")
     return gds
 
 

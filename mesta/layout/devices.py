@@ -4,7 +4,7 @@ from __future__ import annotations
 
 import dataclasses
 
-from mesta.layout.tcl import Box, Layout, Transform, nm, snap_down, snap_up
+from mesta.layout.tcl import GRID_NM, Box, Layout, Transform, nm, snap_down, snap_up
 
 # Painted MOS devices of the kit: diffusion and contact types in Magic
 MOS = {
@@ -85,20 +85,42 @@ class Row:
     gates: list          # (x0, x1) of each gate, nm
     strips: list         # (x centre, net) of each contact column
     islands: list        # diffusion boxes
-    tracks: dict         # net -> Metal2 box
+    tracks: dict         # net -> its first Metal2 box
     straps: dict         # gate net -> Metal1 box
-    ties: dict           # end -> Metal1 tie link
+    bridges: list        # Metal1 links that tie each dummy's gate to its diffusion
     width: int
     length: int
+    levels: list = dataclasses.field(default_factory=list)     # nets of each track level, bottom up
+    track_boxes: list = dataclasses.field(default_factory=list)  # (net, Metal2 box) of every track
+    cuts: dict = dataclasses.field(default_factory=dict)        # (strip index, net) -> Via1 cuts to its track
+
+
+# Two Via1 cuts side by side at a strip, with the Metal1 pad around them
+DOUBLE_PITCH = VIA + 210                     # V1.b
+DOUBLE_PAD = VIA + DOUBLE_PITCH + 2 * METAL_ENDCAP
+DOUBLE_MIN_PITCH = DOUBLE_PAD // 2 + BAR // 2 + M1_SPACE
+
+
+def track_levels(track_order):
+    """Track levels as lists of nets; a bare net is a level of its own."""
+    levels = []
+    for entry in track_order:
+        nets = [entry] if isinstance(entry, str) else list(entry)
+        if not nets or not all(isinstance(net, str) and net for net in nets) or len(set(nets)) != len(nets):
+            raise ValueError(f"track level {entry!r} must name one or more distinct nets")
+        levels.append(nets)
+    return levels
 
 
 def mos_row(device, w_nm, l_nm, fingers, track_order=None, name="row"):
     """Paint a row of fingers on one diffusion line, broken where neighbours differ in net.
 
-    Each source or drain net gets a Metal2 track over the row, each gate net a Metal1 strap on the side of
-    its contacts. End fingers whose gate and diffusion share the outer strip's net are tied by a Metal1
-    link; a net found only under them gets no track, and its link is its terminal. A strip whose net is
-    a strapped gate net (a diode) is joined to that strap.
+    Each source or drain net gets Metal2 tracks over the row, at the levels that track_order gives (a level
+    may hold several nets over parts of the row that do not overlap, and a net may take several levels), and
+    each gate net a Metal1 strap on the side of its contacts. A strip whose net is a strapped gate net (a
+    diode) is joined to that strap and needs no track. A dummy has its gate and both sides on one net; its
+    gate contact sits just off the diffusion on its pad side, where a Metal1 bridge ties it to the strips
+    beside it.
     """
     check_mos(device, w_nm, l_nm)
     if not fingers:
@@ -106,6 +128,14 @@ def mos_row(device, w_nm, l_nm, fingers, track_order=None, name="row"):
     for finger in fingers:
         if finger.pad not in ("top", "bottom"):
             raise ValueError(f"gate contact side {finger.pad!r} must be top or bottom")
+        tied = finger.gate == finger.left == finger.right
+        if finger.dummy and not tied:
+            raise ValueError(f"a dummy must have its gate and both sides on one net, not {finger.gate}, "
+                             f"{finger.left} and {finger.right}")
+        if tied and not finger.dummy:
+            raise ValueError(f"a finger with gate and both sides on {finger.gate} is a dummy and must say so")
+    if all(finger.dummy for finger in fingers):
+        raise ValueError("every finger of the row is a dummy")
     kind = MOS[device]
     layout = Layout(name)
 
@@ -131,81 +161,107 @@ def mos_row(device, w_nm, l_nm, fingers, track_order=None, name="row"):
             strips.append((island_start + ACTIVE_AROUND + HALF, following.left))
             x = island_start + END_STRIP
 
-    # Find the tied fingers at each end and the strips that they cover
-    tied = {"left": [], "right": []}
-    for end, indices, outer in (("left", range(len(fingers)), fingers[0].left),
-                                ("right", range(len(fingers) - 1, -1, -1), fingers[-1].right)):
-        for index in indices:
-            finger = fingers[index]
-            if not finger.gate == finger.left == finger.right == outer:
-                break
-            tied[end].append(index)
-    if set(tied["left"]) & set(tied["right"]):
-        raise ValueError("every finger of the row is tied off")
-    tied_all = set(tied["left"]) | set(tied["right"])
-    tied_strips = {end: {strip for index in indices for strip in sides_of[index]} for end, indices in tied.items()}
-
-    # Nets found only under tied fingers need no track: their tie link joins them
+    # Strips beside a working finger carry current and get vias; a dummy's outer strip hangs on its bridge
+    active = set()
+    for index, finger in enumerate(fingers):
+        if not finger.dummy:
+            active.update(sides_of[index])
     nets = list(dict.fromkeys(net for _, net in strips))
-    covered = tied_strips["left"] | tied_strips["right"]
-    tie_only = {net for net in nets if all(position in covered for position, (_, strip_net) in enumerate(strips) if strip_net == net)}
-    tracked = [net for net in nets if net not in tie_only]
 
-    # Order the tracks
-    order = list(track_order) if track_order is not None else tracked
-    if sorted(order) != sorted(tracked):
-        raise ValueError(f"track order {order} must name each strip net once: {tracked}")
-
-    # Stack the tracks on the middle of the diffusion
-    pitch = TRACK + TRACK_SPACE
-    zone = len(order) * TRACK + (len(order) - 1) * TRACK_SPACE
-    first = snap_down((w_nm - zone) // 2) + TRACK // 2
-    centres = {net: first + index * pitch for index, net in enumerate(order)}
-    reach = VIA // 2 + METAL_ENDCAP - 5
-    bar_low = min(ACTIVE_AROUND - METAL_ENDCAP, first - reach)
-    bar_high = max(w_nm - ACTIVE_AROUND + METAL_ENDCAP, centres[order[-1]] + reach if order else 0)
-    pad_y = {"top": bar_high + M1_SPACE + STRAP // 2, "bottom": bar_low - M1_SPACE - STRAP // 2}
-
-    # Group the other gates into straps
+    # Group the working gates into straps
     straps = {}
     for index, finger in enumerate(fingers):
-        if index in tied_all:
+        if finger.dummy:
             continue
         centre = (gates[index][0] + gates[index][1]) // 2
         side, low, high = straps.get(finger.gate, (finger.pad, centre, centre))
         if side != finger.pad:
             raise ValueError(f"gate net {finger.gate} has contacts on both sides of the row")
         straps[finger.gate] = (side, min(low, centre), max(high, centre))
-    for net in set(straps) & set(nets):
+    # A diode's strap runs over every strip of its net, which joins it
+    diode = {net: straps[net][0] for net in straps if net in nets}
+    for net in diode:
         side, low, high = straps[net]
-        for centre, strip_net in strips:
-            if strip_net == net and not low < centre < high:
-                raise ValueError(f"strip of {net} at {centre / 1000} um lies outside its gate strap")
+        centres = [centre for centre, strip_net in strips if strip_net == net]
+        straps[net] = (side, min(low, *centres), max(high, *centres))
 
-    # Span each tie link from the outer strip over its pads and its own strips
-    ends, linked = {}, set()
-    for end, indices in tied.items():
-        if not indices:
+    # Check the track levels against the nets that need them
+    levels = track_levels(track_order if track_order is not None else
+                          [net for net in nets if net not in diode])
+    tracked = {net for level in levels for net in level}
+    unknown = sorted(tracked - set(nets))
+    if unknown:
+        raise ValueError(f"track order names {', '.join(unknown)}, which no strip of the row carries")
+    carried = {net for position, (_, net) in enumerate(strips) if position in active}
+    untracked = [net for net in nets if net not in tracked and net not in diode]
+    if untracked:
+        raise ValueError(f"track order {levels} must give every strip net a track: {', '.join(untracked)} has none")
+    floating = [net for net in nets if net not in carried and net not in diode]
+    if floating:
+        raise ValueError(f"{', '.join(floating)} lies only under dummies and would float")
+
+    # Vias: two cuts side by side where the strips are far enough apart, else every level twice, in mirror
+    # order, so that each strip still reaches its net through two cuts
+    double = all(b - a >= DOUBLE_MIN_PITCH for position, ((a, _), (b, _)) in enumerate(zip(strips, strips[1:]))
+                 if {position, position + 1} & active)
+    half_pad = DOUBLE_PAD // 2 if double else VIA // 2 + METAL_ENDCAP
+    if not double:
+        levels = levels + levels[::-1]
+
+    # Span each track over the row, or over its own strips on a shared level
+    spans = []
+    row_low, row_high = strips[0][0] - TRACK // 2, strips[-1][0] + TRACK // 2
+    for level in levels:
+        if len(level) == 1:
+            spans.append({level[0]: (min(row_low, strips[0][0] - half_pad), max(row_high, strips[-1][0] + half_pad))})
             continue
-        sides = {fingers[index].pad for index in indices}
-        if len(sides) > 1:
-            raise ValueError(f"the tied fingers at the {end} end have gate contacts on both sides")
-        own = {position for position in tied_strips[end] if strips[position][1] in tie_only}
-        own.add(0 if end == "left" else len(strips) - 1)
-        linked |= own
-        centres_x = [strips[position][0] for position in own]
-        pads = [(gates[index][0] + gates[index][1]) // 2 for index in indices]
-        low = min(min(centres_x) - BAR // 2, min(pads) - HALF)
-        high = max(max(centres_x) + BAR // 2, max(pads) + HALF)
-        ends[(end, sides.pop())] = (low, high)
+        found = {}
+        for net in level:
+            centres = [centre for position, (centre, strip_net) in enumerate(strips) if strip_net == net and position in active]
+            found[net] = (min(centres) - half_pad, max(centres) + half_pad)
+        ordered = sorted(found.items(), key=lambda item: item[1])
+        for (net_a, (_, high_a)), (net_b, (low_b, _)) in zip(ordered, ordered[1:]):
+            if low_b - high_a < TRACK_SPACE:
+                raise ValueError(f"tracks of {net_a} and {net_b} share a level but overlap along the row")
 
-    # Metal1 spans on each side must keep apart
-    spans = {"top": [], "bottom": []}
+        # Stretch each track along its level, up to the row's ends and halfway to its neighbours
+        stretched = {}
+        for index, (net, (low, high)) in enumerate(ordered):
+            if index == 0:
+                low = min(low, row_low)
+            else:
+                low = snap_down((ordered[index - 1][1][1] + low + TRACK_SPACE) // 2)
+            if index == len(ordered) - 1:
+                high = max(high, row_high)
+            else:
+                high = snap_down((high + ordered[index + 1][1][0] - TRACK_SPACE) // 2)
+            stretched[net] = (low, high)
+        spans.append(stretched)
+
+    # Stack the track levels on the middle of the diffusion
+    pitch_y = TRACK + TRACK_SPACE
+    zone = len(levels) * TRACK + (len(levels) - 1) * TRACK_SPACE
+    first = snap_down((w_nm - zone) // 2) + TRACK // 2
+    centres = [first + index * pitch_y for index in range(len(levels))]
+    reach = VIA // 2 + METAL_ENDCAP - 5
+    bar_low = min(ACTIVE_AROUND - METAL_ENDCAP, first - reach)
+    bar_high = max(w_nm - ACTIVE_AROUND + METAL_ENDCAP, centres[-1] + reach if levels else 0)
+
+    # Bridges sit just off the diffusion, where the kit's generator puts a gate contact, or past the via pads
+    # of tracks that reach beyond it
+    pad_reach = STRAP // 2 + M1_SPACE + STRAP // 2 if double and levels else 0
+    bridge_y = {"top": max(w_nm + GATE_TO_POLY_CONTACT, centres[-1] + pad_reach if levels else 0),
+                "bottom": min(-GATE_TO_POLY_CONTACT, centres[0] - pad_reach if levels else 0)}
+    sides = {finger.pad for finger in fingers if finger.dummy}
+    top_edge = max([bar_high] + [bridge_y["top"] + STRAP // 2] * ("top" in sides))
+    bottom_edge = min([bar_low] + [bridge_y["bottom"] - STRAP // 2] * ("bottom" in sides))
+    pad_y = {"top": top_edge + M1_SPACE + STRAP // 2, "bottom": bottom_edge - M1_SPACE - STRAP // 2}
+
+    # Metal1 straps on each side must keep apart
+    spans_m1 = {"top": [], "bottom": []}
     for net, (side, low, high) in straps.items():
-        spans[side].append((low - HALF, high + HALF, net))
-    for (end, side), (low, high) in ends.items():
-        spans[side].append((low, high, f"tie {end}"))
-    for side, items in spans.items():
+        spans_m1[side].append((low - HALF, high + HALF, net))
+    for side, items in spans_m1.items():
         items.sort()
         for (low_a, high_a, net_a), (low_b, high_b, net_b) in zip(items, items[1:]):
             if low_b - high_a < M1_SPACE:
@@ -214,10 +270,10 @@ def mos_row(device, w_nm, l_nm, fingers, track_order=None, name="row"):
     # Paint diffusion
     island_boxes = [layout.paint(kind["diffusion"], Box(x0, 0, x1, w_nm)) for x0, x1 in islands]
 
-    # Paint gates, their pads and contacts
-    for index, (finger, (x0, x1)) in enumerate(zip(fingers, gates)):
+    # Paint gates, their pads and contacts; a dummy's contact goes to its bridge
+    for finger, (x0, x1) in zip(fingers, gates):
         centre = (x0 + x1) // 2
-        y = pad_y[finger.pad]
+        y = bridge_y[finger.pad] if finger.dummy else pad_y[finger.pad]
         pad_half = max(l_nm, PAD) // 2
         if finger.pad == "top":
             layout.paint("poly", Box(x0, -POLY_ENDCAP, x1, y))
@@ -226,23 +282,56 @@ def mos_row(device, w_nm, l_nm, fingers, track_order=None, name="row"):
         layout.paint("poly", Box(snap_down(centre - pad_half), y - PAD // 2, snap_up(centre + pad_half), y + PAD // 2))
         layout.paint("pc", Box(centre - HALF, y - HALF, centre + HALF, y + HALF))
 
+    # Paint bridges from each dummy's contact to the strips on both sides
+    reach_to = {}
+    bridges = []
+    for index, finger in enumerate(fingers):
+        if not finger.dummy:
+            continue
+        left, right = sides_of[index]
+        y = bridge_y[finger.pad]
+        bridges.append(layout.paint("m1", Box(strips[left][0] - BAR // 2, y - STRAP // 2,
+                                              strips[right][0] + BAR // 2, y + STRAP // 2)))
+        for position in (left, right):
+            reach_to.setdefault(position, set()).add(finger.pad)
+
     # Paint source and drain contacts, bars and vias
-    diode = {net: straps[net][0] for net in straps if net in nets}
+    cuts = {}
     for position, (centre, net) in enumerate(strips):
         layout.paint(kind["contact"], Box(centre - HALF, ACTIVE_AROUND, centre + HALF, w_nm - ACTIVE_AROUND))
         low, high = bar_low, bar_high
         if net in diode:
-            side = diode[net]
-            low, high = (low, pad_y["top"] + STRAP // 2) if side == "top" else (pad_y["bottom"] - STRAP // 2, high)
-        for (end, side) in ends:
-            if position in linked and position in tied_strips[end] | {0 if end == "left" else len(strips) - 1}:
-                low, high = (low, pad_y["top"] + STRAP // 2) if side == "top" else (pad_y["bottom"] - STRAP // 2, high)
+            low, high = (low, pad_y["top"] + STRAP // 2) if diode[net] == "top" else (pad_y["bottom"] - STRAP // 2, high)
+        if "top" in reach_to.get(position, ()):
+            high = max(high, bridge_y["top"] + STRAP // 2)
+        if "bottom" in reach_to.get(position, ()):
+            low = min(low, bridge_y["bottom"] - STRAP // 2)
         layout.paint("m1", Box(centre - BAR // 2, low, centre + BAR // 2, high))
-        if net in centres:
-            track = centres[net]
-            layout.paint("via1", Box(centre - VIA // 2, track - VIA // 2, centre + VIA // 2, track + VIA // 2))
+        if position not in active:
+            continue
+        for level, y in zip(levels, centres):
+            if net not in level:
+                continue
+            if double:
+                layout.paint("m1", Box(centre - DOUBLE_PAD // 2, y - STRAP // 2, centre + DOUBLE_PAD // 2, y + STRAP // 2))
+                for x in (centre - DOUBLE_PITCH // 2, centre + DOUBLE_PITCH // 2):
+                    layout.paint("via1", Box(x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2))
+            else:
+                layout.paint("via1", Box(centre - VIA // 2, y - VIA // 2, centre + VIA // 2, y + VIA // 2))
+            cuts[(position, net)] = cuts.get((position, net), 0) + (2 if double else 1)
 
-    # Paint gate straps and tie links
+    # Stretch each gate strap over the row, up to its neighbours on the same side
+    row_span = (gates[0][0] + l_nm // 2, gates[-1][0] + l_nm // 2)
+    for side in ("top", "bottom"):
+        ordered = sorted((low, high, net) for net, (strap_side, low, high) in straps.items() if strap_side == side)
+        for index, (low, high, net) in enumerate(ordered):
+            new_low = row_span[0] if index == 0 else \
+                max(low, snap_up((ordered[index - 1][1] + low) // 2 + HALF + M1_SPACE // 2 + GRID_NM))
+            new_high = row_span[1] if index == len(ordered) - 1 else \
+                min(high, snap_down((high + ordered[index + 1][0]) // 2 - HALF - M1_SPACE // 2 - GRID_NM))
+            straps[net] = (side, min(low, new_low), max(high, new_high))
+
+    # Paint gate straps
     strap_boxes = {}
     for net, (side, low, high) in straps.items():
         y = pad_y[side]
@@ -251,23 +340,24 @@ def mos_row(device, w_nm, l_nm, fingers, track_order=None, name="row"):
             x0, x1 = low - 175, high + 175
         strap_boxes[net] = layout.paint("m1", Box(x0, y - STRAP // 2, x1, y + STRAP // 2))
         layout.terminal(net, "m1", strap_boxes[net])
-    ties = {}
-    for (end, side), (low, high) in ends.items():
-        y = pad_y[side]
-        ties[end] = layout.paint("m1", Box(low, y - STRAP // 2, high, y + STRAP // 2))
-        for net in tie_only:
-            if any(strips[position][1] == net for position in tied_strips[end]):
-                layout.terminal(net, "m1", ties[end])
 
     # Paint tracks
-    track_boxes = {}
-    for net in order:
-        y = centres[net]
-        box = Box(strips[0][0] - TRACK // 2, y - TRACK // 2, strips[-1][0] + TRACK // 2, y + TRACK // 2)
-        track_boxes[net] = layout.paint("m2", box)
-        layout.terminal(net, "m2", box)
+    track_boxes, first_box = [], {}
+    for found, y in zip(spans, centres):
+        for net, (x0, x1) in found.items():
+            box = layout.paint("m2", Box(snap_down(x0), y - TRACK // 2, snap_up(x1), y + TRACK // 2))
+            layout.terminal(net, "m2", box)
+            track_boxes.append((net, box))
+            first_box.setdefault(net, box)
 
-    return Row(layout, list(fingers), gates, strips, island_boxes, track_boxes, strap_boxes, ties, w_nm, l_nm)
+    # Name the row and its dummies for the own layout check
+    layout.note(f"row={name}", snap_down((gates[0][0] + gates[-1][1]) // 2), snap_down(w_nm // 2))
+    for finger, (x0, x1) in zip(fingers, gates):
+        if finger.dummy:
+            layout.note(f"dummy={name}", snap_down((x0 + x1) // 2), snap_down(w_nm // 2))
+
+    return Row(layout, list(fingers), gates, strips, island_boxes, first_box, strap_boxes, bridges, w_nm, l_nm,
+               levels, track_boxes, cuts)
 
 
 def generated_mos(device, w, l, name="mos"):

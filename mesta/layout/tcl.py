@@ -180,6 +180,15 @@ class Label:
 
 
 @dataclasses.dataclass(frozen=True)
+class Note:
+    """A text on no mask layer, for the project's own checks (for example a matched row and its dummies)."""
+
+    text: str
+    x: int
+    y: int
+
+
+@dataclasses.dataclass(frozen=True)
 class Terminal:
     """A place where a net of a primitive can be reached: role (such as 'ga'), layer and box."""
 
@@ -224,6 +233,7 @@ class Layout:
         self.instances = []
         self.outlines = []
         self.terminals = {}
+        self.notes = []
 
     def paint(self, layer, box):
         if layer not in PAINT_ORDER:
@@ -241,6 +251,12 @@ class Layout:
             raise ValueError(f"label text {text!r} must be one word")
         self.paint(layer, box)
         self.labels.append(Label(text, layer, box, port))
+
+    def note(self, text, x, y):
+        """A text that the build writes to the GDS after Magic, on a layer that names no net."""
+        if not text or any(character.isspace() for character in text):
+            raise ValueError(f"note text {text!r} must be one word")
+        self.notes.append(Note(text, on_grid(x, "x"), on_grid(y, "y")))
 
     def terminal(self, name, layer, box):
         self.terminals.setdefault(name, []).append(Terminal(name, layer, box))
@@ -276,6 +292,8 @@ class Layout:
             self.instances.append(Instance(instance.cell, prefix + instance.name, instance.transform.then(transform)))
         for box in other.outlines:
             self.outlines.append(transform.box(box))
+        for note in other.notes:
+            self.notes.append(Note(note.text, *transform.point(note.x, note.y)))
         moved = {}
         for name, terminals in other.terminals.items():
             moved[prefix + name] = [Terminal(prefix + name, t.layer, transform.box(t.box)) for t in terminals]

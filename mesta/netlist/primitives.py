@@ -72,8 +72,12 @@ def diffpair_devices(parameters, ports):
     if sources not in ("shared", "separate"):
         raise SchematicError(f"sources must be 'shared' or 'separate', not {sources!r}")
     source = {"a": "s", "b": "s"} if sources == "shared" else {"a": "sa", "b": "sb"}
+    gates = parameters.get("gates", "separate")
+    if gates not in ("shared", "separate"):
+        raise SchematicError(f"gates must be 'shared' or 'separate', not {gates!r}")
+    gate = {"a": "g", "b": "g"} if gates == "shared" else {"a": "ga", "b": "gb"}
     bulk = port_of(ports, "bulk")
-    lines = [mos(f"M{index}", port_of(ports, f"d{side}"), port_of(ports, f"g{side}"), port_of(ports, source[side]), bulk,
+    lines = [mos(f"M{index}", port_of(ports, f"d{side}"), port_of(ports, gate[side]), port_of(ports, source[side]), bulk,
                  parameters["device"], fingers * width, gate_length, fingers)
              for index, side in enumerate("ab", 1)]
     if parameters.get("resistor") is not None:

@@ -3,85 +3,91 @@
 from __future__ import annotations
 
 import dataclasses
+import functools
+import itertools
 import math
 
 from mesta import sizing
-from mesta.layout.devices import MIN_WIDTH, MOS, generated_cmim, generated_mos
+from mesta.layout.devices import MIN_WIDTH, MOS, STRIP_PITCH, generated_cmim, generated_rppd
 from mesta.layout.primitives.diffpair_cc import diffpair_cc
 from mesta.layout.primitives.guard_ring import RING, WELL_ENCLOSURE, guard_ring
-from mesta.layout.primitives.mirror_ratio import mirror_ratio
-from mesta.layout.primitives.via_strap import via_stack, via_strap
+from mesta.layout.primitives.mirror_ratio import fingers_of, interleave, mirror_ratio
+from mesta.layout.primitives.via_strap import paint_stack, via_strap
 from mesta.layout.tcl import GRID_NM, Box, Layout, Transform, nm
+from mesta.layout.checks import shorts
+from mesta.layout.wiring import PAD, WIRE, RoutingError, Wiring, access, cuts
 
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 PORTS = ("inp", "inn", "outp", "outn", "vcm", "ibias", "vdd", "vss")
+SUPPLIES = ("vss", "vdd")
 
 # Drain, gate and source of each MOS device, as in the schematic; every NMOS bulk is vss, every PMOS bulk vdd
 MOS_NETS = {
-    "XMB": ("ibias", "ibias", "vss"),
-    "XMT1": ("s1", "ibias", "vss"),
-    "XMT2": ("s2", "ibias", "vss"),
-    "XMBP": ("vbp", "ibias", "vss"),
-    "XMBC": ("vbc", "ibias", "vss"),
-    "XMCT1": ("t1", "ibias", "vss"),
-    "XMCT2": ("t2", "ibias", "vss"),
-    "XMN1": ("g1", "ibias", "vss"),
-    "XMN2": ("g2", "ibias", "vss"),
+    "XMB": ("nb", "nb", "vss"),
+    "XMBP": ("xbp", "nb", "vss"),
+    "XMT1": ("s1", "nb", "vss"),
+    "XMT2": ("s2", "nb", "vss"),
+    "XMCT1": ("t1", "nb", "vss"),
+    "XMCT2": ("t2", "nb", "vss"),
+    "XMN1": ("g1", "nb", "vss"),
+    "XMN2": ("g2", "nb", "vss"),
+    "XMKB": ("vbc", "ibias", "xbp"),
     "XM1": ("f1", "inp", "s1"),
     "XM2": ("f2", "inn", "s2"),
     "XMPD": ("vbp", "vbp", "vdd"),
     "XMP1": ("f1", "vbp", "vdd"),
     "XMP2": ("f2", "vbp", "vdd"),
-    "XMPN": ("vbn", "vbp", "vdd"),
     "XMD": ("vcmfb", "vcmfb", "vdd"),
     "XMQ1": ("f1", "vcmfb", "vdd"),
     "XMQ2": ("f2", "vcmfb", "vdd"),
     "XMC1": ("outn", "vbc", "f1"),
     "XMC2": ("outp", "vbc", "f2"),
-    "XMK1": ("outn", "vbn", "g1"),
-    "XMK2": ("outp", "vbn", "g2"),
-    "XMS1": ("vdd", "outp", "t1"),
+    "XMK1": ("outn", "ibias", "g1"),
+    "XMK2": ("outp", "ibias", "g2"),
+    "XMS1": ("vcms", "outp", "t1"),
     "XMR1": ("vcmfb", "vcm", "t1"),
-    "XMS2": ("vdd", "outn", "t2"),
+    "XMS2": ("vcms", "outn", "t2"),
     "XMR2": ("vcmfb", "vcm", "t2"),
-    "XMPC": ("vbc", "vbc", "vdd"),
-    "XMNB": ("vbn", "vbn", "vss"),
+    "XMDS": ("vcms", "vcms", "vdd"),
+    "XMDL": ("vcmfb", "vcms", "vdd"),
 }
-
-# Device groups and the model that the floorplan draws each of them in
-MIRRORS = {
-    "nmos_mirror": (NMOS, "XMB", ("XMCT1", "XMT1", "XMBP", "XMT2", "XMCT2", "XMBC", "XMN1", "XMN2")),
-    "pmos_mirror": (PMOS, "XMPD", ("XMP1", "XMP2", "XMPN")),
-    "cmfb_mirror": (PMOS, "XMD", ("XMQ1", "XMQ2")),
-}
-PAIRS = {
-    "input_pair": (NMOS, "XM1", "XM2", "separate"),
-    "pmos_cascode": (PMOS, "XMC1", "XMC2", "separate"),
-    "nmos_cascode": (NMOS, "XMK1", "XMK2", "separate"),
-    "cmfb_pair_1": (NMOS, "XMS1", "XMR1", "shared"),
-    "cmfb_pair_2": (NMOS, "XMS2", "XMR2", "shared"),
-}
-DIODES = {"pmos_bias": (PMOS, "XMPC"), "nmos_bias": (NMOS, "XMNB")}
 
 # Passives: model and the nets of their first and second terminals; the MIM's top plate comes first
-RESISTOR, CAPACITOR = "XRD", "XCD"
-PASSIVES = {RESISTOR: ("rppd", "s1", "s2"), CAPACITOR: ("cap_cmim", "s1", "s2")}
+PASSIVES = {
+    "XRD": ("rppd", "s1", "s2"),
+    "XCD": ("cap_cmim", "s1", "s2"),
+    "XRN": ("rppd", "ibias", "nb"),
+    "XRC": ("rppd", "vbp", "vbc"),
+}
+
+# Devices drawn as pair rows, side A and side B, and the order of their units. Every other MOS device
+# joins the mirror of its model, gate, source and length, and a device alone is a mirror of one.
+PAIRS = {
+    "input_pair": ("XM1", "XM2", "ABBA"),
+    "pmos_cascode": ("XMC1", "XMC2", "AB"),
+    "nmos_cascode": ("XMK1", "XMK2", "AB"),
+}
 
 # Spacing of the floorplan, in nm
-RING_GAP = 500            # rings of one kind; their n-wells overlap
-MIXED_GAP = 600           # n-well ring to substrate ring: NW.f over the 0.31 um of well outside the ring
-STRAP = 1000              # supply straps along the bottom and top edges
-DIODE_MARGIN = 500        # generated device to the inner edge of its ring
-BRIDGE = 1000             # Metal1 links between rings of one supply
-MIRROR_OVERHANG = 500     # NMOS mirror past the input pair's ring
+STRAP = 620               # supply straps along the bottom and top edges; each band's ring runs under one
 EDGE = WELL_ENCLOSURE     # rings to the cell's sides, which keeps n-wells and implants inside the straps' span
+BAND_GAP = 600            # n-well ring to substrate ring: NW.f over the 0.31 um of well outside the ring
+RING_CLEARANCE = 300
+SHELF_GAP = 250
+BLOCK_GAP = 300
+MAX_FINGER = 5000
+RESISTOR_SEGMENT = 10000  # longest rppd segment before the resistor folds; each fold adds two contact heads
+RESISTOR_SPACE = 700
+M1_GAP = 250
+STRAP_M1 = 260
+TRACK_GAP = 240
+SHIELD = 300
+SHIELD_GAP = 250
+BUDGETS = range(20000, 46001, 1000)   # shelf widths tried
 LABEL = 500
-
-# Wiring on Metal2 to Metal4, in nm
-WIRE = 300
-SPACE = 240               # Mn.e, the space of wide Metal2 to Metal4, which covers Mn.b
-CUT = 200                 # Magic's via area for one cut
-STEP = 50
+INPUT_OFFSET = 600        # input trunks to the middle line of their row
+TRUNK_KEEP = 700          # Metal4 kept clear beside the trunks of a differential pair
+OUTER_PENALTY = 10 ** 7   # keeps a pair whose inputs leave above and below off the cell's outer shelves
 MIRROR_FINGERS = 2        # fingers of one mirror unit
 
 
@@ -105,62 +111,124 @@ class Placed:
 
 
 @dataclasses.dataclass
-class Group:
-    """A guarded group as placed in the cell: its ring, its painted rows and its diffusion."""
+class Block:
+    """One row or passive of the floorplan, with the nets of its terminals."""
+
+    name: str
+    group: str
+    kind: str                  # mirror, pair or resistor
+    model: str | None
+    part: object               # a Primitive, or a Layout for the resistor
+    roles: dict                # terminal role -> net
+    devices: dict              # device -> fingers drawn here
+    symmetric: bool = False    # its own mirror image with every net swapped for its partner
+    twin: str | None = None    # the block that is its mirror image
+    left: bool = True          # of twins, the one on the left
+    transform: Transform | None = None
+    terminals: dict = dataclasses.field(default_factory=dict)
+
+    @property
+    def layout(self):
+        return self.part.layout if hasattr(self.part, "layout") else self.part
+
+    @property
+    def outline(self):
+        return self.layout.bbox
+
+    @property
+    def rows(self):
+        return list(getattr(self.part, "rows", []))
+
+
+@dataclasses.dataclass
+class Band:
+    """A guarded band of one device kind: its ring and the blocks inside it."""
 
     name: str
     model: str
     kind: str
     outer: Box
     inner: Box
-    rows: list
-    diffusions: list
-    primitive: str
+    blocks: list
+    ring: object = None
+
+    @property
+    def rows(self):
+        return [row for block in self.blocks for row in block.rows]
+
+    @property
+    def diffusions(self):
+        found = []
+        for block in self.blocks:
+            if block.model is None:
+                continue
+            layer = MOS[block.model]["diffusion"]
+            found += [block.transform.box(shape.box) for shape in block.layout.shapes if shape.layer == layer]
+        return found
 
 
-# Sizing table
+# Nets
 
-def check_table(devices):
-    """Refuse a table that lacks a device, names one the floorplan has no place for, or uses another model."""
-    expected = {**{name: model for model, reference, outputs in MIRRORS.values() for name in (reference, *outputs)},
-                **{name: model for model, side_a, side_b, _ in PAIRS.values() for name in (side_a, side_b)},
-                **{name: model for model, name in DIODES.values()},
-                **{name: model for name, (model, *_) in PASSIVES.items()}}
-    missing = [name for name in expected if name not in devices]
-    if missing:
-        raise FloorplanError(f"the sizing table lacks {', '.join(missing)}")
-    extra = [name for name in devices if name not in expected]
-    if extra:
-        raise FloorplanError(f"the floorplan has no place for {', '.join(extra)}")
-    for name, model in expected.items():
-        given = devices[name].model
-        if given not in (*MOS, *(model for model, *_ in PASSIVES.values())):
-            raise FloorplanError(f"{name}: unknown model {given!r}")
-        if given != model:
-            raise FloorplanError(f"{name}: the floorplan draws it as {model}, not {given}")
+def partner(net, nets):
+    """The other net of a differential pair (inp and inn, outp and outn, x1 and x2), if nets hold it."""
+    for a, b in (("inp", "inn"), ("outp", "outn")):
+        if net in (a, b):
+            other = b if net == a else a
+            return other if other in nets else None
+    if len(net) > 1 and net[-1] in "12":
+        other = net[:-1] + ("2" if net[-1] == "1" else "1")
+        return other if other in nets else None
+    return None
+
+
+def all_nets():
+    return {net for nets in MOS_NETS.values() for net in nets} | {net for _, *nets in PASSIVES.values() for net in nets}
 
 
 def supply_of(model):
     return "vdd" if MOS[model]["well"] else "vss"
 
 
+# Sizing table
+
+def check_table(devices):
+    """Refuse a table that lacks a device, names one the floorplan has no place for, or uses another model."""
+    expected = {name: None for name in MOS_NETS} | {name: model for name, (model, *_) in PASSIVES.items()}
+    missing = [name for name in expected if name not in devices]
+    if missing:
+        raise FloorplanError(f"the sizing table lacks {', '.join(missing)}")
+    extra = [name for name in devices if name not in expected]
+    if extra:
+        raise FloorplanError(f"the floorplan has no place for {', '.join(extra)}")
+    known = (*MOS, *(model for model, *_ in PASSIVES.values()))
+    for name, model in expected.items():
+        given = devices[name].model
+        if given not in known:
+            raise FloorplanError(f"{name}: unknown model {given!r}")
+        wanted = model or (given if given in MOS else None)
+        if wanted is None:
+            raise FloorplanError(f"{name}: the floorplan draws it as a MOS device, not {given}")
+        if given != wanted:
+            raise FloorplanError(f"{name}: the floorplan draws it as {wanted}, not {given}")
+    for group, (side_a, side_b, _) in PAIRS.items():
+        if devices[side_a].model != devices[side_b].model:
+            raise FloorplanError(f"{side_a} and {side_b} of {group} are of different kinds")
+
+
 def check_nets():
     """Refuse a net table that the primitives cannot draw as it stands."""
-    for group, (model, reference, outputs) in MIRRORS.items():
-        diode = MOS_NETS[reference][0]
-        for name in (reference, *outputs):
-            drain, gate, source = MOS_NETS[name]
-            if gate != diode or source != supply_of(model):
-                raise FloorplanError(f"{name}: a {group} device needs its gate on {diode} and source on "
-                                     f"{supply_of(model)}, not {gate} and {source}")
-    for group, (model, side_a, side_b, sources) in PAIRS.items():
-        shared = MOS_NETS[side_a][2] == MOS_NETS[side_b][2]
-        if shared != (sources == "shared"):
-            raise FloorplanError(f"{side_a} and {side_b}: the {group} row draws {sources} sources")
-    for group, (model, name) in DIODES.items():
-        drain, gate, source = MOS_NETS[name]
-        if drain != gate or source != supply_of(model):
-            raise FloorplanError(f"{name}: a bias diode needs drain and gate tied and its source on {supply_of(model)}")
+    for name, nets in MOS_NETS.items():
+        if len(nets) != 3 or not all(isinstance(net, str) and net for net in nets):
+            raise FloorplanError(f"{name}: give its drain, gate and source nets")
+    for group, (side_a, side_b, pattern) in PAIRS.items():
+        for name in (side_a, side_b):
+            if name not in MOS_NETS:
+                raise FloorplanError(f"{group} names {name}, which the net table lacks")
+        if pattern not in ("ABBA", "AB"):
+            raise FloorplanError(f"{group}: unknown pattern {pattern!r}")
+    for name, (model, *nets) in PASSIVES.items():
+        if len(nets) != 2:
+            raise FloorplanError(f"{name}: give the nets of both terminals")
 
 
 def on_grid_um(name, value_um):
@@ -170,571 +238,866 @@ def on_grid_um(name, value_um):
     return value
 
 
-def mirror_units(devices, reference, outputs):
-    """Unit width of a mirror (the reference's finger) and the unit count of each device."""
-    ref = devices[reference]
-    unit = on_grid_um(reference, ref.w_um / ref.ng)
-    if unit % (MIRROR_FINGERS * GRID_NM):
-        raise FloorplanError(f"{reference}: a unit of {unit / 1000} um does not split into {MIRROR_FINGERS} fingers")
-    counts = {}
-    for name in (reference, *outputs):
-        device = devices[name]
-        if device.l_um != ref.l_um:
-            raise FloorplanError(f"{name}: length {device.l_um} um differs from its reference's {ref.l_um} um")
-        total = on_grid_um(name, device.w_um * device.m)
-        if total % unit:
-            raise FloorplanError(f"{name}: {device.w_um * device.m} um is no whole number of {unit / 1000} um units")
-        counts[name] = total // unit
-    return unit, counts
+def total_nm(name, device):
+    return on_grid_um(name, device.w_um * device.m)
 
 
-def pair_fingers(devices, side_a, side_b):
-    """Fingers per side (a multiple of 4) and their width for a common-centroid pair."""
+def pair_fingers(devices, side_a, side_b, pattern="ABBA"):
+    """Fingers per side and their width in nm: a multiple of 4 (ABBA) or 2 (AB), each at most MAX_FINGER."""
     a, b = devices[side_a], devices[side_b]
     if (a.w_um, a.l_um, a.ng, a.m) != (b.w_um, b.l_um, b.ng, b.m):
-        raise FloorplanError(f"{side_a} and {side_b} differ in size, so they cannot share a common-centroid row")
-    total = on_grid_um(side_a, a.w_um * a.m)
-    fingers = 4 * math.ceil(a.ng * a.m / 4)
-    if total % fingers or (total // fingers) % GRID_NM:
-        raise FloorplanError(f"{side_a}: {a.w_um * a.m} um does not split into {fingers} fingers on the grid")
+        raise FloorplanError(f"{side_a} and {side_b} differ in size, so they cannot share a pair row")
+    total = total_nm(side_a, a)
+    step = 4 if pattern == "ABBA" else 2
+    least = step * math.ceil(a.ng * a.m / step)
+    for fingers in range(least, least + 20 * step, step):
+        if total % fingers == 0 and (total // fingers) % GRID_NM == 0 and total // fingers <= MAX_FINGER:
+            break
+    else:
+        raise FloorplanError(f"{side_a}: {a.w_um * a.m} um does not split into {least} or more fingers of at most "
+                             f"{MAX_FINGER / 1000} um on the grid")
     if total // fingers < MIN_WIDTH:
         raise FloorplanError(f"{side_a}: {fingers} fingers of {total / fingers / 1000} um are narrower than a contact")
     return fingers, total // fingers
 
 
-# Routing on Metal2 to Metal4
-
-@dataclasses.dataclass(frozen=True)
-class Access:
-    """Where a Metal3 column can reach a terminal, and the x range that the column may take."""
-
-    kind: str     # track (Metal2), above or below (a Metal1 gate strap), pad (Metal1), column (Metal3)
-    box: Box
-    net: str
-    low: int
-    high: int
-    prefer: int
-
-    @property
-    def y(self):
-        if self.kind == "above":
-            return self.box.y1 + CUT // 2
-        if self.kind == "below":
-            return self.box.y0 - CUT // 2
-        return (self.box.y0 + self.box.y1) // 2 // GRID_NM * GRID_NM
-
-    def at(self, x):
-        return dataclasses.replace(self, low=x, high=x, prefer=x)
+def mirror_groups():
+    """Devices of each mirror: the same model, gate, source and length, outside the pair rows."""
+    paired = {name for side_a, side_b, _ in PAIRS.values() for name in (side_a, side_b)}
+    return [name for name in MOS_NETS if name not in paired]
 
 
-ACCESS_MARGIN = {"track": WIRE // 2, "above": 400, "below": 400, "pad": 250, "column": 0}
+def group_mirrors(devices):
+    groups = {}
+    for name in mirror_groups():
+        drain, gate, source = MOS_NETS[name]
+        model = devices[name].model
+        key = (model, gate, source, devices[name].l_um)
+        groups.setdefault(key, []).append(name)
+    named = {}
+    for (model, gate, source, length), names in groups.items():
+        base = f"{'pmos' if MOS[model]['well'] else 'nmos'}_{gate}"
+        label = base if base not in named else f"{base}_{source}"
+        named[label] = (model, gate, source, names)
+    return named
 
 
-def access(kind, box, net, prefer=None):
-    if kind == "column":
-        low = high = (box.x0 + box.x1) // 2 // GRID_NM * GRID_NM
-    else:
-        low, high = box.x0 + ACCESS_MARGIN[kind], box.x1 - ACCESS_MARGIN[kind]
-    if low > high:
-        raise FloorplanError(f"{net}: a {kind} terminal at {box.as_um()} um is too short to reach")
-    prefer = (low + high) // 2 if prefer is None else min(max(prefer, low), high)
-    return Access(kind, box, net, low, high, prefer // GRID_NM * GRID_NM)
+def mirror_units(devices, names):
+    """Unit width of a mirror in nm (two fingers of at most MAX_FINGER) and the unit count of each device."""
+    totals = {name: total_nm(name, devices[name]) for name in names}
+    unit = math.gcd(*totals.values())
+    lengths = {devices[name].l_um for name in names}
+    if len(lengths) > 1:
+        raise FloorplanError(f"{', '.join(names)}: lengths {sorted(lengths)} differ")
+    while unit // MIRROR_FINGERS > MAX_FINGER:
+        for parts in range(2, unit):
+            if unit % parts == 0 and (unit // parts) % (MIRROR_FINGERS * GRID_NM) == 0:
+                unit //= parts
+                break
+        else:
+            break
+    if unit % (MIRROR_FINGERS * GRID_NM) or unit // MIRROR_FINGERS < MIN_WIDTH:
+        raise FloorplanError(f"{', '.join(names)}: their widths share no unit of {MIRROR_FINGERS} fingers "
+                             f"at least {MIN_WIDTH / 1000} um wide on the grid (a unit of {unit / 1000} um)")
+    return unit, {name: totals[name] // unit for name in names}
 
 
-class Wiring:
-    """Metal3 columns and Metal4 trunks between terminals, each kept clear of every other net."""
+# Blocks
 
-    def __init__(self, top):
-        self.top = top
-        self.used = {"m2": [], "m3": [], "m4": []}
+@functools.lru_cache(maxsize=None)
+def mirror_row(name, model, finger, length, counts, diode, pairs):
+    """A mirror row of counts ((device, units), the first being its reference) without a ring of its own."""
+    names = [device for device, _ in counts]
+    units = dict(counts)
+    indices = {device: index for index, device in enumerate(names)}
+    row_pairs = [(indices[a], indices[b]) for a, b in pairs if a in indices and b in indices]
+    return mirror_ratio(model, finger / 1000, length, units[names[0]], [units[device] for device in names[1:]],
+                        diode=diode, source_to_bulk=False, ring=False, name=name, pairs=row_pairs, well=False)
 
-    def block(self, layer, box, net=None):
-        self.used[layer].append((box, net))
 
-    def clear(self, layer, box, net):
-        """Whether box keeps its space from every other shape on layer; one of its own net may also touch it."""
-        grown = box.grown(SPACE)
-        for taken, other in self.used[layer]:
-            if not grown.overlaps(taken):
-                continue
-            touching = box.x0 <= taken.x1 and taken.x0 <= box.x1 and box.y0 <= taken.y1 and taken.y0 <= box.y1
-            if other != net or net is None or not touching:
-                return False
-        return True
+@functools.lru_cache(maxsize=None)
+def resistor_row(name, w, l, symmetric):
+    return resistor_block(name, w, l, symmetric)
 
-    def paint(self, layer, box, net):
-        if not self.clear(layer, box, net):
-            raise FloorplanError(f"{net}: {layer} at {box.as_um()} um runs into another net")
-        self.block(layer, box, net)
-        self.top.paint(layer, box)
 
-    def cut(self, via, x, y):
-        self.top.paint(via, Box(x - CUT // 2, y - CUT // 2, x + CUT // 2, y + CUT // 2))
+@functools.lru_cache(maxsize=None)
+def pair_row(name, model, finger, length, fingers, sources, pattern, gates, unit):
+    return diffpair_cc(model, finger / 1000, length, fingers, sources=sources, ring=False, name=name,
+                       pattern=pattern, gates=gates, unit=unit, well=False)
 
-    def landing(self, point, x):
-        """Metal2 and Metal3 that the terminal needs around (x, point.y)."""
-        y = point.y
-        if point.kind in ("above", "below"):
-            return [("m2", Box(x - WIRE // 2, y - 250, x + WIRE // 2, y + 250))]
-        if point.kind == "pad":
-            return [(layer, Box(x - 250, y - WIRE // 2, x + 250, y + WIRE // 2)) for layer in ("m2", "m3")]
-        return []
 
-    @staticmethod
-    def column(x, y0, y1):
-        low, high = min(y0, y1) - WIRE // 2, max(y0, y1) + WIRE // 2
-        if high - low < 500:
-            middle = (low + high) // 2 // GRID_NM * GRID_NM
-            low, high = middle - 250, middle + 250
-        return Box(x - WIRE // 2, low, x + WIRE // 2, high)
+def row_length(model, finger, length, counts, pairs):
+    """Length in nm of a mirror row of these counts, from its finger list."""
+    tokens = interleave(counts, [(a, b) for a, b in pairs if a in counts and b in counts])
+    fingers = fingers_of(tokens, "g")
+    breaks = sum(1 for left, right in zip(fingers, fingers[1:]) if left.right != right.left)
+    return len(fingers) * (nm(length) + STRIP_PITCH) + breaks * 500
 
-    def fits(self, point, x, y_end, net):
-        boxes = self.landing(point, x) + [("m3", self.column(x, point.y, y_end))]
-        return all(self.clear(layer, box, net) for layer, box in boxes)
 
-    def find_x(self, point, y_end, others=()):
-        """The free x nearest to the preferred one for a column from point to y_end (and through others)."""
-        reach = max(point.prefer - point.low, point.high - point.prefer)
-        for offset in range(0, reach + STEP, STEP):
-            for x in dict.fromkeys((point.prefer - offset, point.prefer + offset)):
-                if not point.low <= x <= point.high:
-                    continue
-                if self.fits(point, x, y_end, point.net) and all(self.fits(other.at(x), x, point.y, point.net)
-                                                                  for other in others):
-                    return x
-        return None
+def split_mirror(model, finger, length, counts, pairs, reference, budget):
+    """Rows of a mirror, each within budget where splitting allows: pairs stay together in every row."""
+    items = []
+    done = set()
+    for a, b in pairs:
+        items.append(((a, b), counts[a]))
+        done |= {a, b}
+    items += [((name,), counts[name]) for name in counts if name not in done]
 
-    def land(self, point, x):
-        """Paint what joins the terminal to a column at x."""
-        y = point.y
-        if point.kind == "track":
-            self.cut("via2", x, y)
-        elif point.kind in ("above", "below"):
-            strap = point.box
-            if point.kind == "above":
-                self.top.paint("m1", Box(x - WIRE // 2, strap.y0, x + WIRE // 2, y + WIRE // 2))
+    def fits(row):
+        return row_length(model, finger, length, row, pairs) <= budget
+
+    for rows_count in range(1, 9):
+        rows = [dict() for _ in range(rows_count)]
+        queue = sorted(items, key=lambda item: (-item[1] * len(item[0]), item[0]))
+        failed = False
+        while queue:
+            names, count = queue.pop(0)
+            order = sorted(range(rows_count), key=lambda index: (row_length(model, finger, length, rows[index], pairs)
+                                                                 if rows[index] else 0, index))
+            for index in order:
+                trial = dict(rows[index])
+                for device in names:
+                    trial[device] = trial.get(device, 0) + count
+                if fits(trial):
+                    rows[index] = trial
+                    break
             else:
-                self.top.paint("m1", Box(x - WIRE // 2, y - WIRE // 2, x + WIRE // 2, strap.y1))
-            self.cut("via1", x, y)
-            self.cut("via2", x, y)
-        elif point.kind == "pad":
-            via_stack(self.top, x, y, "m1", "m3", along="x")
-        for layer, box in self.landing(point, x):
-            if point.kind != "pad":
-                self.top.paint(layer, box)
-            self.block(layer, box, point.net)
+                if count < 2:
+                    failed = True
+                    break
+                queue += [(names, count - count // 2), (names, count // 2)]
+                queue.sort(key=lambda item: (-item[1] * len(item[0]), item[0]))
+        if not failed and all(rows):
+            break
+    else:
+        rows = [{name: count for names, count in items for name in names}]
+    ordered = []
+    for row in rows:
+        first = reference if reference in row else sorted(row)[0]
+        ordered.append({first: row[first], **{name: row[name] for name in sorted(row) if name != first}})
+    return ordered
 
-    @staticmethod
-    def check_nets(net, points):
-        strays = [point.net for point in points if point.net != net]
-        if strays:
-            raise FloorplanError(f"a route of {net} reaches terminals of {', '.join(strays)}")
 
-    def direct(self, net, first, second):
-        """One column from the first terminal to the second, at an x that both allow."""
-        self.check_nets(net, (first, second))
-        low, high = max(first.low, second.low), min(first.high, second.high)
-        if low > high:
-            raise FloorplanError(f"{net}: the terminals at {first.box.as_um()} and {second.box.as_um()} share no x")
-        shared = dataclasses.replace(first, low=low, high=high, prefer=min(max(first.prefer, low), high))
-        x = self.find_x(shared, second.y, [second])
-        if x is None:
-            raise FloorplanError(f"{net}: no free column between {first.box.as_um()} and {second.box.as_um()}")
-        self.land(first, x)
-        self.land(second, x)
-        self.paint("m3", self.column(x, first.y, second.y), net)
-        return x
+def build_blocks(devices, budget):
+    """Every block of the floorplan, sized from the table, and the devices as they are drawn."""
+    nets = all_nets()
+    blocks, placed = [], {}
 
-    def connect(self, net, points, trunk, edge=None, port=None):
-        """Join the terminals by columns to one Metal4 trunk at the free y nearest to trunk.
+    # Draw the pair rows
+    for group, (side_a, side_b, pattern) in PAIRS.items():
+        fingers, finger = pair_fingers(devices, side_a, side_b, pattern)
+        (drain_a, gate_a, source_a), (drain_b, gate_b, source_b) = MOS_NETS[side_a], MOS_NETS[side_b]
+        sources = "shared" if source_a == source_b else "separate"
+        gates = "shared" if gate_a == gate_b else "separate"
+        unit = fingers // 2 if pattern == "ABBA" and (fingers // 2) % 2 == 0 else 2
+        part = pair_row(group, devices[side_a].model, finger, devices[side_a].l_um, fingers, sources, pattern, gates, unit)
+        roles = {"da": drain_a, "db": drain_b}
+        roles |= {"g": gate_a} if gates == "shared" else {"ga": gate_a, "gb": gate_b}
+        roles |= {"s": source_a} if sources == "shared" else {"sa": source_a, "sb": source_b}
+        symmetric = all(partner(net, nets) == other for net, other in ((drain_a, drain_b), (gate_a, gate_b), (source_a, source_b))
+                        if net != other)
+        block = Block(group, group, "pair", devices[side_a].model, part, roles, {side_a: fingers, side_b: fingers},
+                      symmetric=symmetric)
+        if reflected(block):
+            block.part = shielded(part, supply_of(devices[side_a].model))
+            block.roles["shield"] = supply_of(devices[side_a].model)
+        blocks.append(block)
+        for name in (side_a, side_b):
+            placed[name] = Placed(devices[name].model, finger / 1000, devices[name].l_um, fingers, group)
 
-        edge, as ('left' or 'right', x), runs the trunk out to a side of the cell, where it is labelled as port.
-        """
-        self.check_nets(net, points)
-        trunk = trunk // GRID_NM * GRID_NM
-        for offset in range(0, 20000, STEP):
-            for y in dict.fromkeys((trunk - offset, trunk + offset)):
-                columns = self.plan(points, y, edge, net)
-                if columns is not None:
-                    return self.draw_trunk(net, points, columns, y, edge, port)
-        blocked = [point.box.as_um() for point in points if self.find_x(point, trunk) is None]
-        raise FloorplanError(f"{net}: no trunk fits near y = {trunk / 1000} um; "
-                             f"terminals without a free column: {blocked or 'none, the trunk itself is blocked'}")
+    # Split each mirror into rows
+    for group, (model, gate, source, names) in group_mirrors(devices).items():
+        unit, counts = mirror_units(devices, names)
+        finger = unit // MIRROR_FINGERS
+        diodes = [name for name in names if MOS_NETS[name][0] == gate]
+        reference = min(diodes, key=lambda name: (counts[name], name)) if diodes else None
+        drains = {name: MOS_NETS[name][0] for name in names}
+        pairs = []
+        for a in sorted(names):
+            for b in sorted(names):
+                if a < b and partner(drains[a], nets) == drains[b] and counts[a] == counts[b]:
+                    pairs.append((a, b))
+        length = devices[names[0]].l_um
+        rows = split_mirror(model, finger, length, counts, pairs, reference, budget)
+        for index, row in enumerate(rows, 1):
+            name = group if len(rows) == 1 else f"{group}_{index}"
+            first = list(row)[0]
+            diode = first == reference or MOS_NETS[first][0] == gate
+            part = mirror_row(name, model, finger, length, tuple(row.items()), diode, tuple(pairs))
+            roles = {"g": gate, "s": source, "ref": MOS_NETS[first][0]}
+            roles |= {f"out{k}": MOS_NETS[device][0] for k, device in enumerate(list(row)[1:], 1)}
+            row_pairs = [(a, b) for a, b in pairs if a in row and b in row]
+            blocks.append(Block(name, group, "mirror", model, part, roles,
+                                {device: MIRROR_FINGERS * count for device, count in row.items()},
+                                symmetric=bool(row_pairs)))
+        for name in names:
+            placed[name] = Placed(model, finger / 1000, length, MIRROR_FINGERS * counts[name], group)
 
-    @staticmethod
-    def trunk(columns, y, edge):
-        x0, x1 = min(columns) - WIRE // 2, max(columns) + WIRE // 2
-        if edge is not None:
-            side, edge_x = edge
-            x0, x1 = (edge_x, x1) if side == "left" else (x0, edge_x)
-        return Box(x0, y - WIRE // 2, x1, y + WIRE // 2)
+    # Fold the resistors
+    for name, (model, first, second) in PASSIVES.items():
+        device = devices[name]
+        if model == "rppd":
+            symmetric = partner(first, nets) == second
+            part = resistor_row(name, device.w_um, device.l_um, symmetric)
+            blocks.append(Block(name, name, "resistor", None, part, {"a": first, "b": second, "shield": "vss"},
+                                {name: 1}, symmetric=symmetric))
+        placed[name] = Placed(model, device.w_um, device.l_um, 1, name)
 
-    def plan(self, points, y, edge, net):
-        """Columns for a trunk at y, each kept clear of the ones before it, or None."""
-        columns, saved = [], {layer: list(items) for layer, items in self.used.items()}
-        try:
-            for point in points:
-                x = self.find_x(point, y)
-                if x is None:
-                    return None
-                columns.append(x)
-                for layer, box in self.landing(point, x) + [("m3", self.column(x, point.y, y))]:
-                    self.block(layer, box, net)
-            return columns if self.clear("m4", self.trunk(columns, y, edge), net) else None
-        finally:
-            self.used = saved
+    # Pair up twins, blocks whose nets are each other's partners
+    for block in blocks:
+        if block.symmetric or block.twin:
+            continue
+        mapped = {role: partner(net, nets) or net for role, net in block.roles.items()}
+        if mapped == block.roles:
+            continue
+        for other in blocks:
+            if other is not block and other.kind == block.kind and other.roles == mapped and not other.twin:
+                block.twin, other.twin = other.name, block.name
+                break
+    return blocks, placed
 
-    def draw_trunk(self, net, points, columns, y, edge, port):
-        for point, x in zip(points, columns):
-            self.land(point, x)
-            self.paint("m3", self.column(x, point.y, y), net)
-        # Columns that touch share one cut, as two would sit closer than V3.b
-        last = None
-        for x in sorted(set(columns)):
-            if last is None or x - last > WIRE:
-                self.cut("via3", x, y)
-                last = x
-        box = self.trunk(columns, y, edge)
-        self.paint("m4", box, net)
-        if port is not None:
-            end = Box(box.x0, box.y0, box.x0 + LABEL, box.y1) if edge[0] == "left" else \
-                Box(box.x1 - LABEL, box.y0, box.x1, box.y1)
-            self.top.label(net, "m4", end, port=port)
-        return y
+
+SHIELDED = {}
+
+
+def shielded(part, supply):
+    """A pair row between two Metal1 lines of its supply, so that the gate straps above and below it see the
+    same neighbour whatever lies beyond."""
+    key = (id(part), supply)
+    if key in SHIELDED:
+        return SHIELDED[key][1]
+    layout = Layout(part.layout.name)
+    for role, items in layout.place(part.layout).items():
+        for terminal in items:
+            layout.terminal(role, terminal.layer, terminal.box)
+    box = part.layout.bbox
+    for y0 in (box.y1 + SHIELD_GAP, box.y0 - SHIELD_GAP - SHIELD):
+        line = Box(box.x0, y0, box.x1, y0 + SHIELD)
+        layout.paint("m1", line)
+        layout.terminal("shield", "m1", line)
+    SHIELDED[key] = (part, dataclasses.replace(part, layout=layout))
+    return SHIELDED[key][1]
+
+
+def resistor_block(name, w, l, symmetric):
+    """An rppd folded into segments in series, standing side by side, under a Metal1 shield.
+
+    Ends a (left) and b (right) are taken up to Metal3. A symmetric resistor gets an even number of
+    segments, so that its two ends are mirror images about its middle. The body of an rppd is a node of
+    its own in Magic's extraction, joined to nothing but by capacitance; the shield ties to vss and gives
+    that node one neighbour, the ground, instead of the wires that would otherwise pass over it.
+    """
+    total = nm(l)
+    count = max(1, math.ceil(total / RESISTOR_SEGMENT))
+    if symmetric and count % 2:
+        count += 1
+    step = 10
+    base = total // count // step * step
+    lengths = [base] * count
+    for index in range(round((total - base * count) / step)):
+        lengths[index] += step
+    if sum(lengths) != total:
+        raise FloorplanError(f"{name}: {l} um does not split into {count} segments on a {step} nm grid")
+
+    layout = Layout(name)
+    pitch = nm(w) + RESISTOR_SPACE
+    ends = []
+    for index, length in enumerate(lengths):
+        part = generated_rppd(w, length / 1000)
+        placed = layout.place(part, Transform(index * pitch, 0), prefix="r_")
+        ends.append((placed["r_a"][0].box, placed["r_b"][0].box))
+
+    # Join the segments top, bottom, top in turn
+    for index in range(count - 1):
+        end = 0 if index % 2 == 0 else 1
+        first, second = ends[index][end], ends[index + 1][end]
+        layout.paint("m1", Box(first.x0, first.y0, second.x1, second.y1))
+    # Take the two free ends up to Metal2 bars along the block, each over half of it when they meet
+    free = [ends[0][1], ends[-1][1 if count % 2 == 0 else 0]]
+    left, right = ends[0][0].x0 - PAD // 2, ends[-1][0].x1 + PAD // 2
+    middle = (left + right) // 2 // GRID_NM * GRID_NM
+    shared = count % 2 == 0
+    for role, box in zip("ab", free):
+        x, y = (box.x0 + box.x1) // 2 // GRID_NM * GRID_NM, (box.y0 + box.y1) // 2 // GRID_NM * GRID_NM
+        pad = Box(x - PAD // 2, y - STRAP_M1 // 2, x + PAD // 2, y + STRAP_M1 // 2)
+        layout.paint("m1", pad)
+        for cut in cuts(x, y):
+            layout.paint("via1", cut)
+        x0, x1 = left, right
+        if shared:
+            x0, x1 = (left, middle - TRACK_GAP // 2) if role == "a" else (middle + TRACK_GAP // 2, right)
+        bar = Box(x0, y - WIRE // 2, x1, y + WIRE // 2)
+        layout.paint("m2", bar)
+        layout.terminal(role, "m2", bar)
+
+    # Shield the bodies
+    top = min(box.y0 for pair in ends for box in pair if box.y0 > 0) - M1_GAP
+    bottom = max(box.y1 for pair in ends for box in pair if box.y1 < 0) + M1_GAP
+    shield = Box(ends[0][0].x0, bottom, ends[-1][0].x1, top)
+    layout.paint("m1", shield)
+    layout.terminal("shield", "m1", shield)
+    return layout
 
 
 # Floorplan
 
-def outer_of(primitive):
-    return primitive.ring.outer if primitive.ring is not None else primitive.outer
+def size(block):
+    box = block.outline
+    return box.width, box.height
 
 
-def inner_of(primitive):
-    return primitive.ring.inner if primitive.ring is not None else primitive.inner
+def stack_size(stack):
+    """Width and height of blocks stacked one above another."""
+    return max(size(block)[0] for block in stack), sum(size(block)[1] for block in stack) + SHELF_GAP * (len(stack) - 1)
 
 
-def sides_of(boxes):
-    """Bottom, top, left and right Metal1 sides of a ring from its bulk terminal boxes."""
-    flat = [box for box in boxes if box.width > box.height]
-    tall = [box for box in boxes if box.height > box.width]
-    if len(flat) != 2 or len(tall) != 2:
-        raise FloorplanError("a ring needs two flat and two tall sides")
-    bottom, top = sorted(flat, key=lambda box: box.y0)
-    left, right = sorted(tall, key=lambda box: box.x0)
-    return {"bottom": bottom, "top": top, "left": left, "right": right}
+def shelf_half(shelf):
+    """Half the width that a shelf takes about the axis."""
+    twin = size(shelf["twins"][0])[0] + BLOCK_GAP if shelf["twins"] else 0
+    widths = {side: sum(stack_size(stack)[0] + BLOCK_GAP for stack in shelf[side]) for side in ("left", "right")}
+    if shelf["centre"] is None:
+        return (2 * twin + widths["left"] + 1) // 2
+    return size(shelf["centre"])[0] // 2 + max(widths.values()) + twin
 
 
-def size_parts(devices):
-    """Primitives of every group, sized from the table, and the devices as they are drawn."""
-    parts, placed, diodes = {}, {}, {}
-
-    # Mirrors, a unit being two fingers of half the reference's width
-    for group, (model, reference, outputs) in MIRRORS.items():
-        unit, counts = mirror_units(devices, reference, outputs)
-        finger = unit // MIRROR_FINGERS
-        parts[group] = mirror_ratio(model, finger / 1000, devices[reference].l_um, counts[reference],
-                                    [counts[name] for name in outputs], name=group)
-        for name, count in counts.items():
-            placed[name] = Placed(model, finger / 1000, devices[name].l_um, count * MIRROR_FINGERS, group)
-
-    # Pairs; the input pair holds the degeneration resistor
-    resistor = devices[RESISTOR]
-    for group, (model, side_a, side_b, sources) in PAIRS.items():
-        fingers, finger = pair_fingers(devices, side_a, side_b)
-        degeneration = (resistor.w_um, resistor.l_um) if group == "input_pair" else None
-        parts[group] = diffpair_cc(model, finger / 1000, devices[side_a].l_um, fingers, sources=sources,
-                                   resistor=degeneration, name=group)
-        for name in (side_a, side_b):
-            placed[name] = Placed(model, finger / 1000, devices[name].l_um, fingers, group)
-    placed[RESISTOR] = Placed("rppd", resistor.w_um, resistor.l_um, 1, "input_pair")
-
-    # Bias diodes, each one device in a ring of its own
-    for group, (model, name) in DIODES.items():
-        device = devices[name]
-        if device.ng != 1 or device.m != 1:
-            raise FloorplanError(f"{name}: a bias diode is drawn as one finger, not ng={device.ng} m={device.m}")
-        diodes[group] = generated_mos(model, device.w_um, device.l_um, name=group)
-        kind = "nwell" if supply_of(model) == "vdd" else "substrate"
-        parts[group] = guard_ring(kind, diodes[group].bbox.grown(DIODE_MARGIN), "bulk", name=f"{group}_ring")
-        placed[name] = Placed(model, device.w_um, device.l_um, 1, group)
-
-    capacitor = devices[CAPACITOR]
-    placed[CAPACITOR] = Placed("cap_cmim", capacitor.w_um, capacitor.l_um, 1, "input_pair")
-    return parts, placed, diodes
+def shelf_height(shelf):
+    heights = [size(block)[1] for block in ([shelf["centre"]] if shelf["centre"] else []) +
+               (list(shelf["twins"]) if shelf["twins"] else [])]
+    heights += [stack_size(stack)[1] for side in ("left", "right") for stack in shelf[side]]
+    return max(heights)
 
 
-def floorplan(parts):
-    """Lower-left corner of each group's ring, the cell's width and the top of its vdd strap, in nm.
+def shelf_blocks(shelf):
+    found = ([shelf["centre"]] if shelf["centre"] else [])
+    found += [block for side in ("left", "right") for stack in shelf[side] for block in stack]
+    return found + (list(shelf["twins"]) if shelf["twins"] else [])
 
-    The NMOS mirror sits on the vss strap and the PMOS mirrors hang from the vdd strap. The band between
-    them runs from the CMFB pairs through the cascodes to the input pair, so that each output and each
-    folding node joins neighbours.
-    """
-    def size(group):
-        return outer_of(parts[group])
 
-    positions = {}
-    y_mirror = STRAP - RING
-    y_band = y_mirror + size("nmos_mirror").height + MIXED_GAP
+def pack_band(blocks, budget, frees=True):
+    """Shelves of at most budget nm: a symmetric block in the middle of each, twins at the two ends, and
+    single-ended blocks in stacks beside the middle one (or, without one, in stacks from the left).
+    With frees=False the single-ended blocks are left for place_frees."""
+    centre = sorted((block for block in blocks if block.symmetric), key=lambda block: (-size(block)[0], block.name))
+    twins, seen = [], set()
+    for block in sorted(blocks, key=lambda block: block.name):
+        if block.twin and block.name not in seen:
+            other = next(item for item in blocks if item.name == block.twin)
+            twins.append((block, other))
+            seen |= {block.name, other.name}
+    free = sorted((block for block in blocks if not block.symmetric and not block.twin),
+                  key=lambda block: (-size(block)[1], -size(block)[0], block.name))
+    shelves = [{"centre": block, "twins": None, "left": [], "right": []} for block in centre]
 
-    # Middle band from the left: CMFB pairs stacked, NMOS bias, NMOS cascodes, PMOS cascodes, input pair
-    positions["cmfb_pair_1"] = (EDGE, y_band)
-    positions["cmfb_pair_2"] = (EDGE, y_band + size("cmfb_pair_1").height + RING_GAP)
-    x = EDGE + max(size("cmfb_pair_1").width, size("cmfb_pair_2").width) + RING_GAP
-    for group in ("nmos_bias", "nmos_cascode"):
-        positions[group] = (x, y_band)
-        x += size(group).width + RING_GAP
-    x_cascode = x - RING_GAP + MIXED_GAP
-    positions["input_pair"] = (x_cascode + size("pmos_cascode").width + MIXED_GAP, y_band)
-    right = positions["input_pair"][0] + size("input_pair").width
-    band_top = max(positions["cmfb_pair_2"][1] + size("cmfb_pair_2").height,
-                   *(y_band + size(group).height for group in ("nmos_bias", "nmos_cascode", "input_pair")),
-                   y_band + size("pmos_cascode").height + RING_GAP - MIXED_GAP)
+    # Put twins where they add the least height
+    for pair in twins:
+        options = []
+        for index, shelf in enumerate(shelves):
+            trial = dict(shelf, twins=pair)
+            if shelf["twins"] is None and shelf_half(trial) <= budget // 2:
+                options.append((shelf_height(trial) - shelf_height(shelf), index))
+        if options:
+            shelves[min(options)[1]]["twins"] = pair
+        else:
+            shelves.append({"centre": None, "twins": pair, "left": [], "right": []})
 
-    # Top band hanging from the vdd strap; the PMOS cascodes rise to meet the PMOS mirror, so that their
-    # n-wells overlap rather than leave a gap under NW.b
-    y_top_band = band_top + MIXED_GAP
-    positions["pmos_cascode"] = (x_cascode, y_top_band - RING_GAP - size("pmos_cascode").height)
-    ring_top = y_top_band + max(size(group).height for group in ("pmos_mirror", "pmos_bias", "cmfb_mirror"))
-    x = EDGE
-    for group in ("pmos_mirror", "cmfb_mirror", "pmos_bias"):
-        positions[group] = (x, ring_top - size(group).height)
-        x += size(group).width + RING_GAP
+    # Stack single-ended blocks where they add the least height
+    for block in free if frees else []:
+        options = []
+        for index, shelf in enumerate(shelves):
+            sides = ("left", "right") if shelf["centre"] else ("left",)
+            for side in sides:
+                for position in range(len(shelf[side]) + 1):
+                    stacks = [list(stack) for stack in shelf[side]]
+                    if position == len(stacks):
+                        stacks.append([block])
+                    else:
+                        stacks[position].append(block)
+                    trial = dict(shelf, **{side: stacks})
+                    if shelf_half(trial) <= budget // 2:
+                        grow = shelf_height(trial) - shelf_height(shelf)
+                        options.append((grow, shelf_half(trial) - shelf_half(shelf), index, side, position))
+        if options:
+            _, _, index, side, position = min(options)
+            stacks = shelves[index][side]
+            if position == len(stacks):
+                stacks.append([block])
+            else:
+                stacks[position].append(block)
+        else:
+            shelves.append({"centre": None, "twins": None, "left": [[block]], "right": []})
+    return shelves
 
-    # The NMOS mirror reaches past the input pair, whose resistor links drop onto its tracks
-    width = max(x - RING_GAP, right + MIRROR_OVERHANG, size("nmos_mirror").width + EDGE) + EDGE
-    positions["nmos_mirror"] = (width - EDGE - size("nmos_mirror").width, y_mirror)
-    return positions, width, ring_top - RING + STRAP
 
+def order_shelves(bands):
+    """Order the shelves of each band to shorten the vertical spans of the nets, one band at a time."""
+    def cost(orders):
+        y, places = 0, {}
+        for order in orders:
+            for shelf in order:
+                height = shelf_height(shelf)
+                for block in shelf_blocks(shelf):
+                    for net in block.roles.values():
+                        places.setdefault(net, []).append(y + height / 2)
+                y += height + SHELF_GAP
+            y += 2 * BAND_GAP
+        spans = sum(max(values) - min(values) for net, values in places.items() if net not in SUPPLIES)
+        return spans + OUTER_PENALTY * sum(any(reflected(block) for block in shelf_blocks(shelf))
+                                           for shelf in (orders[0][0], orders[-1][-1]))
+
+    # Swap and move shelves while that shortens the nets
+    orders = [list(band) for band in bands]
+    best = cost(orders)
+    improved = True
+    while improved:
+        improved = False
+        for index in range(len(orders)):
+            count = len(orders[index])
+            for first, second in itertools.permutations(range(count), 2):
+                for move in ("swap", "insert"):
+                    trial = list(orders[index])
+                    if move == "swap":
+                        trial[first], trial[second] = trial[second], trial[first]
+                    else:
+                        trial.insert(second, trial.pop(first))
+                    candidate = orders[:index] + [trial] + orders[index + 1:]
+                    value = cost(candidate)
+                    if value < best:
+                        orders, best, improved = candidate, value, True
+    return orders
+
+
+def reflected(block):
+    """Whether a block has gate straps above and below that lead to ports, which route away on both sides."""
+    return block.kind == "pair" and "ga" in block.roles and "gb" in block.roles and \
+        block.part.parameters["pattern"] == "ABBA" and block.roles["ga"] in PORTS
+
+
+def band_of(block):
+    return "pmos" if block.model == PMOS else "nmos"
+
+
+def band_height(shelves):
+    return sum(shelf_height(shelf) for shelf in shelves) + SHELF_GAP * (len(shelves) - 1) + 2 * (RING + RING_CLEARANCE)
+
+
+def cell_height(shelves):
+    return 2 * (STRAP - RING) + band_height(shelves["nmos"]) + BAND_GAP + band_height(shelves["pmos"])
+
+
+def choose(devices):
+    """The shelf width that gives the smallest cell, with its blocks and shelves in their order."""
+    best = None
+    for budget in BUDGETS:
+        blocks, placed = build_blocks(devices, budget)
+        if max(size(block)[0] for block in blocks) > budget:
+            continue
+
+        # Order the matched shelves, then set each single-ended block near the blocks it joins
+        bands = {name: [block for block in blocks if band_of(block) == name] for name in ("nmos", "pmos")}
+        shelves = {name: pack_band(items, budget, frees=False) for name, items in bands.items()}
+        nmos, pmos = order_shelves([shelves["nmos"], shelves["pmos"]])
+        shelves = place_frees({"nmos": nmos, "pmos": pmos}, bands, budget)
+        content = 2 * max(shelf_half(shelf) for shelf in shelves["nmos"] + shelves["pmos"])
+        width = -(-(content + 2 * (EDGE + RING + RING_CLEARANCE)) // (2 * GRID_NM)) * 2 * GRID_NM
+        area = width * cell_height(shelves)
+        if best is None or area < best[0]:
+            best = (area, budget, blocks, placed, shelves, width)
+    if best is None:
+        raise FloorplanError(f"a block is wider than the widest shelf of {BUDGETS[-1] / 1000} um")
+    return best[1:]
+
+
+def shelf_places(shelves):
+    """Middle height of every shelf, bottom up through both bands, in nm."""
+    places, y = {}, 0
+    for name in ("nmos", "pmos"):
+        for index, shelf in enumerate(shelves[name]):
+            height = shelf_height(shelf) if shelf_blocks(shelf) else 0
+            places[(name, index)] = y + height // 2
+            y += height + SHELF_GAP
+        y += 2 * BAND_GAP
+    return places
+
+
+def place_frees(shelves, bands, budget):
+    """Put each single-ended block into the shelf of its band that grows least and lies nearest the blocks
+    it joins; a block that fits nowhere gets a new shelf at that height."""
+    free = sorted((block for items in bands.values() for block in items if not block.symmetric and not block.twin),
+                  key=lambda block: (-size(block)[1], -size(block)[0], block.name))
+    for block in free:
+        band = band_of(block)
+        places = shelf_places(shelves)
+        wanted = [places[(name, index)] for (name, index) in places for other in shelf_blocks(shelves[name][index])
+                  if set(other.roles.values()) & (set(block.roles.values()) - set(SUPPLIES))]
+        target = sum(wanted) // len(wanted) if wanted else places.get((band, 0), 0)
+        options = []
+        for index, shelf in enumerate(shelves[band]):
+            sides = ("left", "right") if shelf["centre"] else ("left",)
+            for side in sides:
+                for position in range(len(shelf[side]) + 1):
+                    stacks = [list(stack) for stack in shelf[side]]
+                    if position == len(stacks):
+                        stacks.append([block])
+                    else:
+                        stacks[position].append(block)
+                    trial = dict(shelf, **{side: stacks})
+                    if shelf_half(trial) <= budget // 2:
+                        grow = shelf_height(trial) - (shelf_height(shelf) if shelf_blocks(shelf) else 0)
+                        distance = abs(places[(band, index)] - target)
+                        options.append((grow * 8 + distance, index, side, position))
+        for index in range(len(shelves[band]) + 1):
+            below = places.get((band, index - 1), places.get((band, index), 0) - size(block)[1])
+            distance = abs(below + size(block)[1] // 2 - target)
+            options.append((size(block)[1] * 8 + distance + 1, index, "new", 0))
+        _, index, side, position = min(options, key=lambda option: (option[0], option[1], option[2]))
+        if side == "new":
+            shelves[band].insert(index, {"centre": None, "twins": None, "left": [[block]], "right": []})
+            continue
+        stacks = shelves[band][index][side]
+        if position == len(stacks):
+            stacks.append([block])
+        else:
+            stacks[position].append(block)
+    return shelves
+
+
+def place(top, shelves, width):
+    """Place every block, draw the band rings, and return the bands, the axis and the cell's height."""
+    axis = width // 2
+    edge = EDGE + RING + RING_CLEARANCE
+    bands = []
+    y = STRAP - RING
+    for name, model in (("nmos", NMOS), ("pmos", PMOS)):
+        inner_y0 = y + RING
+        cursor = inner_y0 + RING_CLEARANCE
+        members = []
+        for shelf in shelves[name]:
+            middle = cursor + shelf_height(shelf) // 2
+
+            def put(block, x_left, flip=False):
+                box = block.outline
+                y_shift = (middle - (box.y0 + box.y1) // 2) // GRID_NM * GRID_NM
+                block.transform = Transform(x_left + box.x1, y_shift, "h") if flip else Transform(x_left - box.x0, y_shift)
+                block.terminals = top.place(block.layout, block.transform)
+                members.append(block)
+
+            # Centre the middle block on the axis and stack the others outwards from it
+            def put_stack(stack, x_left):
+                y_bottom = cursor
+                for block in stack:
+                    box = block.outline
+                    block.transform = Transform(x_left - box.x0, (y_bottom - box.y0) // GRID_NM * GRID_NM)
+                    block.terminals = top.place(block.layout, block.transform)
+                    members.append(block)
+                    y_bottom += box.height + SHELF_GAP
+
+            if shelf["centre"]:
+                half = size(shelf["centre"])[0] // 2
+                put(shelf["centre"], axis - half)
+                x = axis - half
+                for stack in shelf["left"]:
+                    x -= BLOCK_GAP + stack_size(stack)[0]
+                    put_stack(stack, x)
+                x = axis + half
+                for stack in shelf["right"]:
+                    put_stack(stack, x + BLOCK_GAP)
+                    x += BLOCK_GAP + stack_size(stack)[0]
+            else:
+                # Keep single-ended blocks to the side, clear of the columns that cross the middle
+                x = edge + (size(shelf["twins"][0])[0] + BLOCK_GAP if shelf["twins"] else 0)
+                for stack in shelf["left"]:
+                    put_stack(stack, x)
+                    x += stack_size(stack)[0] + BLOCK_GAP
+
+            # Put twins at the two ends, the right one mirrored
+            if shelf["twins"]:
+                first, second = shelf["twins"]
+                left_block, right_block = (first, second) if first.left else (second, first)
+                put(left_block, edge)
+                put(right_block, width - edge - size(right_block)[0], flip=True)
+            cursor += shelf_height(shelf) + SHELF_GAP
+        inner = Box(EDGE + RING, inner_y0, width - EDGE - RING, cursor - SHELF_GAP + RING_CLEARANCE)
+        kind = "nwell" if MOS[model]["well"] else "substrate"
+        ring = guard_ring(kind, inner, "bulk", name=f"{name}_ring")
+        top.place(ring.layout)
+        bands.append(Band(name, model, kind, ring.outer, inner, members, ring))
+        y = ring.outer.y1 + BAND_GAP
+    height = bands[-1].outer.y1 + STRAP - RING
+    return bands, axis, height
+
+
+def orient_twins(blocks, nets):
+    """Put on the left the twin whose nets also sit on the left of the pair rows (side A); returns the nets
+    that lie on the left."""
+    left_nets = set()
+    for group, (side_a, side_b, _) in PAIRS.items():
+        for net_a, net_b in zip(MOS_NETS[side_a], MOS_NETS[side_b]):
+            if net_a != net_b and partner(net_a, nets) == net_b:
+                left_nets.add(net_a)
+    by_name = {block.name: block for block in blocks}
+    pairs = [(block, by_name[block.twin]) for block in blocks if block.twin and block.name < block.twin]
+
+    # Settle the twins that lean most clearly first, and let their nets decide the rest
+    while pairs:
+        def lean(pair):
+            block, other = pair
+            return len(set(block.roles.values()) & left_nets) - len(set(other.roles.values()) & left_nets)
+
+        pair = max(pairs, key=lambda pair: (abs(lean(pair)), pair[0].name))
+        pairs.remove(pair)
+        block, other = pair
+        block.left, other.left = lean(pair) >= 0, lean(pair) < 0
+        chosen = block if block.left else other
+        left_nets |= {net for net in chosen.roles.values() if partner(net, nets)}
+    return left_nets
+
+
+# Drawing
 
 def draw(devices=None):
     """Layout of gm_cell from the sizing table (by default the one that mesta.sizing gives)."""
     devices = sizing.gm_cell().devices if devices is None else devices
-    check_table(devices)
     check_nets()
-    parts, placed, diodes = size_parts(devices)
-    positions, width, height = floorplan(parts)
+    check_table(devices)
+    budget, blocks, placed, shelves, width = choose(devices)
+    nets = all_nets()
+    left_nets = orient_twins(blocks, nets)
     top = Layout("gm_cell")
+    bands, axis, height = place(top, shelves, width)
 
-    # Place the groups with their rings' corners where the floorplan puts them
-    terminals, shifts, groups = {}, {}, {}
-    for group, (x, y) in positions.items():
-        primitive = parts[group]
-        outer = outer_of(primitive)
-        shift = Transform(x - outer.x0, y - outer.y0)
-        terminals[group] = top.place(primitive.layout, shift)
-        shifts[group] = shift
-        if group in diodes:
-            model = DIODES[group][0]
-            terminals[group].update(top.place(diodes[group], shift))
-            rows, diffusion = [], [shift.box(diodes[group].bbox)]
-            kind, name = primitive.parameters["kind"], "guard_ring"
-        else:
-            model = primitive.parameters["device"]
-            rows = list(primitive.rows)
-            diffusion = [shift.box(shape.box) for shape in primitive.layout.shapes
-                         if shape.layer == MOS[model]["diffusion"]]
-            kind, name = primitive.ring.parameters["kind"], "mirror_ratio" if group in MIRRORS else "diffpair_cc"
-        groups[group] = Group(group, model, kind, shift.box(outer), shift.box(inner_of(primitive)), rows, diffusion,
-                              name)
-
-    wiring = Wiring(top)
-    for group, primitive in parts.items():
-        for shape in primitive.layout.shapes:
-            if shape.layer in ("m2", "m3"):
-                wiring.block(shape.layer, shifts[group].box(shape.box))
-
-    # Supply straps along the bottom and top edges
+    # Draw the supply straps along the bottom and top edges
+    wiring = Wiring(top, 0, width, 0, height)
+    straps = {}
     for net, y0 in (("vss", 0), ("vdd", height - STRAP)):
         strap = via_strap("m1", "m2", Box(0, y0, width, y0 + STRAP), name=f"{net}_strap")
         top.place(strap.layout)
-        wiring.block("m2", strap.terminal("top").box, net)
+        straps[net] = strap.terminal("top").box
+        wiring.block("m2", straps[net], net)
         middle = y0 + STRAP // 2
         top.label(net, "m2", Box(0, middle - WIRE // 2, LABEL, middle + WIRE // 2), port=PORTS.index(net))
 
-    route(top, wiring, devices, parts, terminals, shifts, width)
+    route(top, wiring, devices, blocks, bands, straps, axis, left_nets)
+
+    # Check that no two nets meet, grown from the blocks' terminals
+    seeds = {}
+    for block in blocks:
+        for role, net in block.roles.items():
+            seeds.setdefault(net, []).extend((terminal.layer, terminal.box) for terminal in block.terminals.get(role, []))
+    for net, box in straps.items():
+        seeds.setdefault(net, []).append(("m2", box))
+    met = shorts(top, seeds)
+    if met:
+        first, second, where = met[0]
+        raise FloorplanError(f"{first} and {second} meet on {where}" + (f", and {len(met) - 1} more pairs" if len(met) > 1 else ""))
     top.placed = placed
-    top.groups = groups
+    top.routes = wiring.drawn
+    top.blocks = blocks
+    top.bands = bands
+    top.groups = {band.name: band for band in bands}
     top.extent = Box(0, 0, width, height)
+    top.axis = axis
+    top.budget = budget
     return top
 
 
-def route(top, wiring, devices, parts, terminals, shifts, width):
-    def box_of(group, role, layer):
-        for terminal in terminals[group][role]:
-            if terminal.layer == layer:
-                return terminal.box
-        raise FloorplanError(f"{group} has no {layer} terminal {role}")
+def route(top, wiring, devices, blocks, bands, straps, axis, left_nets):
+    nets = all_nets()
 
-    def net_of(group, role):
-        if group in MIRRORS:
-            model, reference, outputs = MIRRORS[group]
-            names = {"ref": reference, **{f"out{index}": name for index, name in enumerate(outputs, 1)}}
-            return MOS_NETS[names[role]][0]
-        model, side_a, side_b, sources = PAIRS[group]
-        device = side_a if role == "s" else {"a": side_a, "b": side_b}[role[-1]]
-        return dict(zip("dgs", MOS_NETS[device]))[role[0]]
+    # Register the blocks' Metal2 and Metal3 under their nets
+    for block in blocks:
+        owned = [(terminal.box, block.roles.get(role)) for role, items in block.terminals.items() for terminal in items]
+        for shape in block.layout.shapes:
+            if shape.layer in ("m2", "m3"):
+                box = block.transform.box(shape.box)
+                net = next((net for owner, net in owned if owner.overlaps(box) or owner == box), None)
+                wiring.block(shape.layer, box, net)
 
-    supply = {group: supply_of(model) for group, (model, *_) in {**MIRRORS, **PAIRS}.items()}
+    # Gather every terminal by net
+    points = {}
+    for block in blocks:
+        seen = set()
+        for role, net in block.roles.items():
+            for terminal in block.terminals.get(role, []):
+                if terminal.box in seen:
+                    continue
+                seen.add(terminal.box)
+                kind = {"m2": "track", "m3": "stack"}.get(terminal.layer, "side" if role == "shield" else "strap")
+                points.setdefault(net, []).append((block, role, terminal, kind))
 
-    def role_on(group, net, roles=None):
-        """The one role of a group that carries net, among the outputs of a mirror or the given pair roles."""
-        roles = [role for role in terminals[group] if role.startswith("out")] if roles is None else roles
-        found = [role for role in roles if net_of(group, role) == net]
-        if len(found) != 1:
-            raise FloorplanError(f"{group} has {len(found)} terminals on {net}")
-        return found[0]
+    # Place the lead capacitor over the block that holds both its nets' tracks
+    mim_stacks(top, wiring, devices, blocks, axis, nets)
 
-    def track(group, role, prefer=None):
-        return access("track", box_of(group, role, "m2"), net_of(group, role), prefer)
+    def point(entry, prefer=None):
+        block, role, terminal, kind = entry
+        return access(kind, terminal.box, block.roles[role], prefer)
 
-    def strap(group, role, prefer=None):
-        kind = "above" if role in ("ga", "g") else "below"
-        return access(kind, box_of(group, role, "m1"), net_of(group, role), prefer)
+    def mean_y(entries):
+        ys = [(entry[2].box.y0 + entry[2].box.y1) // 2 for entry in entries]
+        return sum(ys) // len(ys)
 
-    def side(group, which):
-        return sides_of([terminal.box for terminal in terminals[group]["bulk"] if terminal.layer == "m1"])[which]
+    def freedom(net):
+        return min(point(entry).high - point(entry).low for entry in points[net])
 
-    # Name the nets of the primitives' tracks
-    named = {}
-    for group in parts:
-        for role, items in terminals[group].items():
-            for terminal in items:
-                if terminal.layer == "m2" and role != "bulk":
-                    named[terminal.box] = supply[group] if group in MIRRORS and role == "s" else net_of(group, role)
-    wiring.used["m2"] = [(box, named.get(box, net)) for box, net in wiring.used["m2"]]
+    # Drop each source track to the nearest strap or ring side of its net, near both its ends
+    targets = {"vss": [access("track", straps["vss"], "vss")], "vdd": [access("track", straps["vdd"], "vdd")]}
+    for band in bands:
+        net = supply_of(band.model)
+        side = band.ring.sides["top" if net == "vss" else "bottom"]
+        targets[net].append(access("side", side, net))
 
-    # Tie each mirror's source track to the right side of its ring too
-    for group in MIRRORS:
-        source, right = box_of(group, "s", "m2"), side(group, "right")
-        tie = Box(source.x1 - WIRE // 2, source.y0, right.x1, source.y1)
-        wiring.paint("m2", tie, supply[group])
-        wiring.cut("via1", (right.x0 + right.x1) // 2, (source.y0 + source.y1) // 2)
+    def supply(chosen):
+        for net in SUPPLIES:
+            for entry in points.get(net, []):
+                block, role, terminal, kind = entry
+                if not chosen(block):
+                    continue
+                if kind == "side":
+                    prefers = [(terminal.box.x0 + terminal.box.x1) // 2]
+                else:
+                    prefers = [terminal.box.x0 + PAD, terminal.box.x1 - PAD]
+                joined = 0
+                for prefer in prefers:
+                    here = access(kind, terminal.box, net, prefer)
+                    ranked = sorted(targets[net], key=lambda target: abs(target.y - here.y))
+                    for target in ranked:
+                        try:
+                            wiring.direct(net, here, target)
+                            joined += 1
+                            break
+                        except RoutingError:
+                            pass
+                        try:
+                            wiring.connect(net, [here, target], (here.y + target.y) // 2)
+                            joined += 1
+                            break
+                        except RoutingError:
+                            pass
+                if not joined:
+                    raise FloorplanError(f"{block.name}: its {net} terminal {role} reaches no strap or ring side")
 
-    # Join each ring to the ring below or above it on the same supply
-    def bridge(lower, upper):
-        low, high = side(lower, "top"), side(upper, "bottom")
-        x0, x1 = max(low.x0, high.x0) + WIRE, min(low.x1, high.x1) - WIRE
-        if x1 - x0 < BRIDGE:
-            raise FloorplanError(f"the rings of {lower} and {upper} do not face each other")
-        for x in dict.fromkeys((x0, x1 - BRIDGE)):
-            top.paint("m1", Box(x, low.y0, x + BRIDGE, high.y1))
+    # Tie small single-ended blocks first, as the middle fills with other columns later
+    supply(lambda block: not block.symmetric and not block.twin)
 
-    for group in ("cmfb_pair_1", "nmos_bias", "nmos_cascode", "input_pair"):
-        bridge("nmos_mirror", group)
-    bridge("cmfb_pair_1", "cmfb_pair_2")
-    bridge("pmos_cascode", "pmos_mirror")
+    # Route pairs as mirror images about the axis, then single nets near the axis, each in order of the
+    # least room that a terminal leaves
+    tasks = []
+    for net in sorted(points):
+        other = partner(net, nets)
+        if net in SUPPLIES or any(net in task[1] for task in tasks):
+            continue
+        if other in points:
+            first, second = (net, other) if net in left_nets or (other not in left_nets and net < other) else (other, net)
+            tasks.append((min(freedom(first), freedom(second)), (first, second)))
+        else:
+            tasks.append((freedom(net), (net,)))
+    for _, task in sorted(tasks, key=lambda item: (len(item[1]) == 1, item[0], item[1])):
+        try:
+            if len(task) == 2:
+                route_pair(wiring, task, points, point, mean_y, axis)
+            else:
+                net = task[0]
+                entries = points[net]
+                port = PORTS.index(net) if net in PORTS else None
+                edges = ("left", "right") if port is not None else ()
+                wiring.connect(net, [point(entry, axis) for entry in entries], mean_y(entries), edges, port)
+        except RoutingError as error:
+            raise FloorplanError(str(error)) from None
+    supply(lambda block: block.symmetric or block.twin)
 
-    # Bias diodes: drain to gate, source to the ring
-    diode_pads = {}
-    for group in DIODES:
-        drain, gate, source = (box_of(group, role, "m1") for role in ("d", "g", "s"))
-        link = Box(drain.x0, gate.y0, gate.x1, gate.y1)
-        top.paint("m1", link)
-        top.paint("m1", Box(drain.x0, drain.y1 - WIRE, drain.x1, gate.y1))
-        right = side(group, "right")
-        top.paint("m1", Box(source.x0, source.y0, right.x1, source.y1))
-        diode_pads[group] = link
 
-    # Lead capacitor over the input pair, its plates dropped onto the resistor's links (sa left, sb right)
-    shift = shifts["input_pair"]
-    links = sorted((shift.box(shape.box) for shape in parts["input_pair"].layout.shapes if shape.layer == "m3"),
-                   key=lambda box: box.height, reverse=True)[:2]
-    left_link, right_link = sorted(links, key=lambda box: box.x0)
-    sources = (net_of("input_pair", "sa"), net_of("input_pair", "sb"))
-    for name, (model, *nets) in PASSIVES.items():
-        if tuple(nets) != sources:
-            raise FloorplanError(f"{name} must join the pair's sources {sources}, not {tuple(nets)}")
-    wiring.used["m3"] = [(box, sources[0] if box.overlaps(left_link.grown(GRID_NM)) else
-                          sources[1] if box.overlaps(right_link.grown(GRID_NM)) else net)
-                         for box, net in wiring.used["m3"]]
-    capacitor = devices[CAPACITOR]
-    centre_x = (left_link.x0 + right_link.x1) // 2 // 10 * 10
-    centre_y = (left_link.y0 + left_link.y1) // 2 // 10 * 10
-    plates = top.place(generated_cmim(capacitor.w_um, capacitor.l_um), Transform(centre_x, centre_y))
-    for plate, link, net in ((plates["top"][0].box, left_link, sources[0]),
-                             (plates["bottom"][0].box, right_link, sources[1])):
-        x = (link.x0 + link.x1) // 2 // GRID_NM * GRID_NM
-        edge = plate.x0 if x < plate.x0 else plate.x1
-        top.paint("m5", Box(min(x, edge) - 250, centre_y - 310, max(x, edge) + 250, centre_y + 310))
-        via_stack(top, x, centre_y, "m3", "m5")
-        for layer in ("m3", "m4"):
-            wiring.block(layer, Box(x - WIRE // 2, centre_y - 250, x + WIRE // 2, centre_y + 250), net)
+def route_pair(wiring, nets, points, point, mean_y, axis):
+    """Route two partner nets as mirror images; inputs that leave a row above and below also mirror in y."""
+    first, second = nets
+    pairs = match(points[first], points[second], axis)
+    ports = [PORTS.index(item) if item in PORTS else None for item in (first, second)]
+    edges = (("left",), ("right",)) if ports[0] is not None else ((), ())
+    centre = None
+    trunk = mean_y([entry for entry, _ in pairs])
+    left_points = [point(entry, axis - 3000) for entry, _ in pairs]
+    right_points = [point(entry, axis + 3000) for _, entry in pairs]
 
-    # Sources of the input pair down to the tail mirror
-    for link, net in zip((left_link, right_link), sources):
-        end = access("column", link, net)
-        wiring.direct(net, track("nmos_mirror", role_on("nmos_mirror", net), end.prefer), end)
+    # Inputs that leave one row above and below run out over the row's own outer ends, just off its
+    # middle line, where each sees what the other sees turned about the row's centre
+    if len(pairs) == 1 and pairs[0][0][3] == pairs[0][1][3] == "strap":
+        (entry, other_entry), = pairs
+        centre = (mean_y([entry]) + mean_y([other_entry])) // 2
+        trunk = centre + (INPUT_OFFSET if trunk > centre else -INPUT_OFFSET)
+        left_points = [point(entry, entry[2].box.x0)]
+        right_points = [point(other_entry, other_entry[2].box.x1)]
+    wiring.connect_pair(nets, (left_points, right_points), axis, trunk, edges, ports, centre, keep=TRUNK_KEEP)
 
-    # Tails of the CMFB pairs and sinks of the output branch, straight up from the NMOS mirror
-    for group, role, offset in (("cmfb_pair_1", "s", 1000), ("cmfb_pair_2", "s", -1000),
-                                ("nmos_cascode", "sa", 1000), ("nmos_cascode", "sb", -1000)):
-        target, net = box_of(group, role, "m2"), net_of(group, role)
-        prefer = target.x0 + offset if offset > 0 else target.x1 + offset
-        wiring.direct(net, track("nmos_mirror", role_on("nmos_mirror", net), prefer), track(group, role))
 
-    # PMOS mirror bias from the NMOS mirror
-    wiring.direct("vbp", track("nmos_mirror", role_on("nmos_mirror", "vbp"),
-                               box_of("pmos_mirror", "ref", "m2").x0 + 3000), track("pmos_mirror", "ref"))
+def match(first, second, axis):
+    """Pair each terminal of one net with the terminal of its partner that lies at its mirror image."""
+    pairs = []
+    left = list(second)
+    for entry in first:
+        block, role, terminal, kind = entry
+        box = terminal.box
+        mirror = Box(2 * axis - box.x1, box.y0, 2 * axis - box.x0, box.y1)
+        candidates = [other for other in left if other[3] == kind and other[0] in (block, twin_of(block, second))]
+        best = max(candidates, key=lambda other: overlap(other[2].box, mirror), default=None)
+        if best is None:
+            raise FloorplanError(f"{block.roles[role]}: no partner terminal mirrors {block.name}.{role}")
+        left.remove(best)
+        pairs.append((entry, best))
+    if left:
+        raise FloorplanError(f"{second[0][0].roles[second[0][1]]} has terminals that mirror none of its partner's")
+    return pairs
 
-    # Drains of the CMFB sense devices up to the PMOS mirror's ring
-    ring = side("pmos_mirror", "bottom")
-    for group in ("cmfb_pair_1", "cmfb_pair_2"):
-        drain = track(group, "da")
-        wiring.direct("vdd", drain, access("pad", ring, "vdd", drain.prefer))
 
-    def near(group, role, end, layer="m2"):
-        box = box_of(group, role, layer)
-        return box.x0 + 1000 if end == "left" else box.x1 - 1000
+def twin_of(block, entries):
+    for other, *_ in entries:
+        if other.name == block.twin:
+            return other
+    return None
 
-    # Cascode biases from their diodes
-    cascode_top = box_of("pmos_cascode", "ga", "m1")
-    points = [track("nmos_mirror", role_on("nmos_mirror", "vbc"), box_of("pmos_cascode", "gb", "m1").x1),
-              strap("pmos_cascode", "ga"), strap("pmos_cascode", "gb"),
-              access("pad", diode_pads["pmos_bias"], "vbc")]
-    wiring.connect("vbc", points, (cascode_top.y1 + side("pmos_mirror", "bottom").y0) // 2)
-    points = [track("pmos_mirror", role_on("pmos_mirror", "vbn"), box_of("nmos_cascode", "ga", "m1").x0),
-              strap("nmos_cascode", "ga"), strap("nmos_cascode", "gb"),
-              access("pad", diode_pads["nmos_bias"], "vbn")]
-    wiring.connect("vbn", points, box_of("nmos_cascode", "ga", "m1").y1 + 600)
 
-    # Folding nodes, on trunks between the cascodes and the PMOS mirror, with columns near the joins
-    y_fold = (side("pmos_cascode", "top").y1 + side("pmos_mirror", "bottom").y0) // 2
-    for net in ("f1", "f2"):
-        drain, source = role_on("input_pair", net, ("da", "db")), role_on("pmos_cascode", net, ("sa", "sb"))
-        top_source, feedback = role_on("pmos_mirror", net), role_on("cmfb_mirror", net)
-        points = [track("input_pair", drain, near("input_pair", drain, "left")),
-                  track("pmos_cascode", source, near("pmos_cascode", source, "right")),
-                  track("pmos_mirror", top_source, near("pmos_mirror", top_source, "right")),
-                  track("cmfb_mirror", feedback, near("cmfb_mirror", feedback, "left"))]
-        wiring.connect(net, points, y_fold)
+def overlap(a, b):
+    return max(0, min(a.x1, b.x1) - max(a.x0, b.x0))
 
-    # Outputs, out to the left side
-    y_out = (side("nmos_cascode", "top").y1 + side("pmos_mirror", "bottom").y0) // 2
-    for net in ("outn", "outp"):
-        upper, lower = role_on("pmos_cascode", net, ("da", "db")), role_on("nmos_cascode", net, ("da", "db"))
-        sense = next(group for group in ("cmfb_pair_1", "cmfb_pair_2") if net_of(group, "ga") == net)
-        points = [track("pmos_cascode", upper, near("pmos_cascode", upper, "left")),
-                  track("nmos_cascode", lower),
-                  strap(sense, "ga", near(sense, "ga", "right", "m1"))]
-        wiring.connect(net, points, y_out, ("left", 0), PORTS.index(net))
 
-    # Common-mode feedback
-    points = [track("cmfb_mirror", "ref", near("cmfb_mirror", "ref", "left")),
-              track("cmfb_pair_1", "db", near("cmfb_pair_1", "db", "right")),
-              track("cmfb_pair_2", "db", near("cmfb_pair_2", "db", "right"))]
-    wiring.connect("vcmfb", points, side("cmfb_pair_2", "top").y1 + 300)
-    points = [strap("cmfb_pair_1", "gb"), strap("cmfb_pair_2", "gb")]
-    y_vcm = (side("cmfb_pair_1", "top").y1 + side("cmfb_pair_2", "bottom").y0) // 2
-    wiring.connect("vcm", points, y_vcm, ("left", 0), PORTS.index("vcm"))
-
-    # Bias current in from the left side
-    point = track("nmos_mirror", "ref", box_of("nmos_mirror", "ref", "m2").x0)
-    wiring.connect("ibias", [point], point.y + 600, ("left", 0), PORTS.index("ibias"))
-
-    # Inputs out to the right side, mirrored about the pair's row
-    ga, gb = strap("input_pair", "ga"), strap("input_pair", "gb")
-    middle = (ga.y + gb.y) // 2
-    reach = ga.y - middle + 900
-    wiring.connect("inp", [ga], middle + reach, ("right", width), PORTS.index("inp"))
-    wiring.connect("inn", [gb], middle - reach, ("right", width), PORTS.index("inn"))
+def mim_stacks(top, wiring, devices, blocks, axis, nets):
+    """Place each MIM centred over a symmetric block that carries both its nets on tracks, and drop its plates
+    onto those tracks at mirror-image places."""
+    for name, (model, top_net, bottom_net) in PASSIVES.items():
+        if model != "cap_cmim":
+            continue
+        device = devices[name]
+        mim = generated_cmim(device.w_um, device.l_um)
+        island = mim.terminals["top"][0].box
+        plate = mim.terminals["bottom"][0].box
+        hosts = []
+        for block in blocks:
+            tracks = {block.roles[role]: items for role, items in block.terminals.items()
+                      if role in block.roles and any(item.layer == "m2" for item in items)}
+            if block.symmetric and top_net in tracks and bottom_net in tracks:
+                hosts.append((block, tracks))
+        if not hosts:
+            raise FloorplanError(f"{name}: no symmetric block carries both {top_net} and {bottom_net} on tracks")
+        block, tracks = max(hosts, key=lambda item: (item[0].kind == "pair", item[0].outline.width))
+        placed = block.transform.box(block.outline)
+        centre_y = (placed.y0 + placed.y1) // 2 // 10 * 10
+        left_net = top_net if top_net < bottom_net else bottom_net
+        flip = left_net != top_net
+        transform = Transform(axis, centre_y, "h" if flip else "0")
+        top.place(mim, transform)
+        island = transform.box(island)
+        plate = transform.box(plate)
+        reach = abs((island.x0 + island.x1) // 2 - axis)
+        for net, x in ((top_net, (island.x0 + island.x1) // 2), (bottom_net, 2 * axis - (island.x0 + island.x1) // 2)):
+            track = next(item for item in tracks[net] if item.layer == "m2")
+            y = (track.box.y0 + track.box.y1) // 2
+            stack = Box(x - PAD // 2, y - WIRE // 2, x + PAD // 2, y + WIRE // 2)
+            half = PAD // 2
+            if net == bottom_net:
+                top.paint("m5", Box(plate.x1 - half, centre_y - half, x + half, centre_y + half) if x > axis else
+                          Box(x - half, centre_y - half, plate.x0 + half, centre_y + half))
+            top.paint("m5", Box(x - half, min(y, centre_y) - half, x + half, max(y, centre_y) + half))
+            paint_stack(top, stack, "m2", "m5")
+            for layer in ("m3", "m4"):
+                wiring.block(layer, stack, net)
+            wiring.columns.append((x, y - WIRE, y + WIRE, net))
+        outline = Box(axis - reach - 1000, centre_y - (plate.y1 - plate.y0) // 2 - 1000,
+                      axis + reach + 1000, centre_y + (plate.y1 - plate.y0) // 2 + 1000)
+        wiring.block("m4", outline)

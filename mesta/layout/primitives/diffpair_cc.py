@@ -11,29 +11,65 @@ from mesta.layout.tcl import Box, Layout, Transform
 RING_CLEARANCE = 500
 RESISTOR_CLEARANCE = 1000
 TRACK = 300
+PATTERNS = ("ABBA", "AB")
 
 
-def unit_pattern(units):
-    """ABBA order of units (two fingers each) for one row; units per side must be even."""
+def unit_pattern(units, pattern="ABBA"):
+    """Order of units for one row.
+
+    ABBA repeats A B B A, which puts both sides' centroids at the middle; units per side must be even.
+    AB puts side A in the left half and side B in the right half, so that the row is the mirror image of
+    itself with the sides swapped.
+    """
+    if pattern == "AB":
+        return "A" * units + "B" * units
+    if pattern != "ABBA":
+        raise ValueError(f"pattern must be one of {', '.join(PATTERNS)}, not {pattern!r}")
     if units % 2:
-        raise ValueError(f"{2 * units} fingers per side give {units} units of two fingers, which cannot be common-centroid in one row; "
-                         "use a multiple of 4 fingers per side")
+        raise ValueError(f"{units} units per side cannot be common-centroid in one row; "
+                         "use a multiple of 4 fingers per side, or of twice the unit")
     return "ABBA" * (units // 2)
 
 
+def island_dummies(islands, dummies):
+    """Dummies at the (left, right) end of each island, with extra ones on side B's islands where side A has more.
+
+    Side A holds both row ends of an ABBA row, so it has one island more. The extra dummies go to the B
+    islands nearest the middle, on the ends that face it, which keeps the row symmetric.
+    """
+    ends = [[dummies, dummies] for _ in islands]
+    sides = [island[0] for island in islands]
+    extra = 2 * dummies * (sides.count("A") - sides.count("B"))
+    if extra <= 0:
+        return ends
+    middle = (len(islands) - 1) / 2
+    b_islands = sorted((index for index, side in enumerate(sides) if side == "B"), key=lambda index: abs(index - middle))
+    if b_islands and b_islands[0] == middle:
+        ends[b_islands[0]] = [dummies + extra // 2, dummies + extra // 2]
+    else:
+        for index in b_islands[:2]:
+            ends[index][0 if index > middle else 1] += extra // 2
+    return ends
+
+
 def diffpair_cc(device=None, w=None, l=None, fingers=None, dummies=1, sources="shared", resistor=None,
-                ring=True, name="diffpair_cc"):
-    """A differential pair in one common-centroid ABBA row with dummy gates at both ends.
+                ring=True, name="diffpair_cc", pattern="ABBA", gates="separate", unit=2, well=True):
+    """A differential pair in one row with dummy gates at both ends of every diffusion island.
 
-    w and l are per finger in um, fingers is per side (a multiple of 4). sources 'shared' gives one source
-    net s, and the dummies are tied to it. 'separate' gives sa and sb, with a diffusion break between units
-    of different sides, dummies tied to bulk, and resistor=(w, l) in um then places an rppd below the row
-    from sa to sb. With ring=True the primitive draws its own guard ring (substrate for NMOS, n-well for
-    PMOS) as terminal 'bulk'; without it, 'bulk' is the dummies' tie links, which the block must join to
-    its own ring.
+    w and l are per finger in um, fingers is per side, and a unit is an even number of fingers of one side
+    (fingers per side must be a multiple of two units for ABBA). sources 'shared' gives one
+    source net s on one diffusion. 'separate' gives sa and sb, with a diffusion break between units of
+    different sides; every island then ends in dummies tied to the source beside them, and side B gets
+    extra dummies so that sa and sb carry the same number. resistor=(w, l) in um places an rppd below the
+    row from sa to sb. gates 'shared' joins both sides' gates on one strap g. With ring=True the primitive
+    draws its own guard ring (substrate for NMOS, n-well for PMOS) as terminal 'bulk'; without it a PMOS
+    row gets an n-well of its own unless well=False.
 
-    Terminals: ga, gb (Metal1 gate straps, ga above the row and gb below), da, db and the source nets
-    (Metal2 tracks across the row), bulk.
+    ABBA puts gate strap ga above the row and gb below it, and stacks the tracks da, sa, sb, db (or da, s,
+    db), so that the row is its own mirror image about its middle line with the sides swapped. AB puts
+    both straps above, and the tracks of each side over its own half at the same heights.
+
+    Terminals: ga, gb or g (Metal1 gate straps), da, db and the source nets (Metal2 tracks), bulk.
     """
     missing = [key for key, value in (("device", device), ("w", w), ("l", l), ("fingers", fingers)) if value is None]
     if missing:
@@ -42,28 +78,43 @@ def diffpair_cc(device=None, w=None, l=None, fingers=None, dummies=1, sources="s
     check_mos(device, w_nm, l_nm)
     whole("fingers", fingers, 2)
     whole("dummies", dummies, 1)
+    whole("unit", unit, 2)
     if fingers % 2:
         raise ValueError(f"fingers per side must be even, not {fingers}")
+    if unit % 2 or fingers % unit:
+        raise ValueError(f"a unit of {unit} fingers must be even and divide the {fingers} fingers per side")
     if sources not in ("shared", "separate"):
         raise ValueError(f"sources must be 'shared' or 'separate', not {sources!r}")
+    if gates not in ("shared", "separate"):
+        raise ValueError(f"gates must be 'shared' or 'separate', not {gates!r}")
     if resistor is not None and sources != "separate":
         raise ValueError("a degeneration resistor needs separate sources")
-    pattern = unit_pattern(fingers // 2)
+    units = unit_pattern(fingers // unit, pattern)
 
-    # Build the finger list
+    # Build the finger list, island by island
     source = {"A": "s", "B": "s"} if sources == "shared" else {"A": "sa", "B": "sb"}
     drain = {"A": "da", "B": "db"}
-    gate = {"A": "ga", "B": "gb"}
-    pad = {"A": "top", "B": "bottom"}
-    # Tie the dummies to the shared source, or with separate sources to bulk on their own diffusion,
-    # because both ends of an ABBA row hold side A and would load sa alone.
-    tie = "s" if sources == "shared" else "bulk"
-    row_fingers = [Finger(tie, tie, tie, "top", dummy=True) for _ in range(dummies)]
-    for side in pattern:
-        row_fingers.append(Finger(gate[side], source[side], drain[side], pad[side], unit=side))
-        row_fingers.append(Finger(gate[side], drain[side], source[side], pad[side], unit=side))
-    row_fingers += [Finger(tie, tie, tie, "top", dummy=True) for _ in range(dummies)]
-    order = ["da", "s", "db"] if sources == "shared" else ["da", "sa", "sb", "db"]
+    gate = {"A": "g", "B": "g"} if gates == "shared" else {"A": "ga", "B": "gb"}
+    pad = {"A": "top", "B": "top" if pattern == "AB" or gates == "shared" else "bottom"}
+    dummy_pad = {"s": "bottom", "sa": "top" if pattern == "ABBA" else "bottom", "sb": "bottom"}
+    islands = [units] if sources == "shared" else [part for part in _runs(units)]
+    row_fingers = []
+    for island, (left_count, right_count) in zip(islands, island_dummies(islands, dummies)):
+        body = []
+        for side in island:
+            for _ in range(unit // 2):
+                body.append(Finger(gate[side], source[side], drain[side], pad[side], unit=side))
+                body.append(Finger(gate[side], drain[side], source[side], pad[side], unit=side))
+        left, right = body[0].left, body[-1].right
+        row_fingers += [Finger(left, left, left, dummy_pad[left], dummy=True) for _ in range(left_count)]
+        row_fingers += body
+        row_fingers += [Finger(right, right, right, dummy_pad[right], dummy=True) for _ in range(right_count)]
+
+    # Stack the tracks
+    if pattern == "AB":
+        order = [("da", "db"), "s"] if sources == "shared" else [("da", "db"), ("sa", "sb")]
+    else:
+        order = ["da", "s", "db"] if sources == "shared" else ["da", "sa", "sb", "db"]
     row = mos_row(device, w_nm, l_nm, row_fingers, order, name=f"{name}_row")
 
     layout = Layout(name)
@@ -99,21 +150,24 @@ def diffpair_cc(device=None, w=None, l=None, fingers=None, dummies=1, sources="s
         layout.place(ring_part.layout)
         for terminal in ring_part.terminals["bulk"]:
             layout.terminal("bulk", terminal.layer, terminal.box)
-        if tie == "bulk":
-            left, right = ring_part.sides["left"], ring_part.sides["right"]
-            layout.paint("m1", Box(left.x0, row.ties["left"].y0, row.ties["left"].x1, row.ties["left"].y1))
-            layout.paint("m1", Box(row.ties["right"].x0, row.ties["right"].y0, right.x1, row.ties["right"].y1))
-    else:
-        if MOS[device]["well"]:
-            layout.paint("nwell", content.grown(RING_CLEARANCE))
-        if tie == "bulk":
-            for terminal in row.layout.terminals["bulk"]:
-                layout.terminal("bulk", terminal.layer, terminal.box)
+    elif MOS[device]["well"] and well:
+        layout.paint("nwell", content.grown(RING_CLEARANCE))
 
-    for net in ("ga", "gb", "da", "db", *dict.fromkeys(source.values())):
+    for net in (*dict.fromkeys(gate.values()), "da", "db", *dict.fromkeys(source.values())):
         for terminal in row.layout.terminals[net]:
             layout.terminal(net, terminal.layer, terminal.box)
 
     parameters = {"device": device, "w": w, "l": l, "fingers": fingers, "dummies": dummies, "sources": sources,
-                  "resistor": resistor, "ring": ring}
-    return Primitive(layout, parameters, rows=[row], patterns=[pattern], ring=ring_part)
+                  "resistor": resistor, "ring": ring, "pattern": pattern, "gates": gates, "unit": unit}
+    return Primitive(layout, parameters, rows=[row], patterns=[units], ring=ring_part)
+
+
+def _runs(units):
+    """Runs of one side in a unit order, such as ABBA into A, BB, A."""
+    runs = []
+    for side in units:
+        if runs and runs[-1][0] == side:
+            runs[-1] += side
+        else:
+            runs.append(side)
+    return runs
