@@ -268,7 +268,7 @@ def bench_parameters(deck):
 
 
 @pytest.mark.xfail(strict=True, reason="the integrator-loss row is not in the sign-off configuration yet: the extracted "
-                                       "cell reads 2.99 to 4.77 % against the band of 0.288 to 1.868 %, and the locked "
+                                       "cell reads 2.93 to 4.72 % against the band of 0.288 to 1.868 %, and the locked "
                                        "pending list admits no new row")
 def test_loss_row_holds_the_band_the_sizing_prints(cell):
     row = spec_row("gm_cell_int_loss")

@@ -34,3 +34,18 @@ The `gm` bench holds three copies of the cell (held outputs, swept outputs and u
 ## Whole run
 
 With the packages installed, the whole of `.ci/run` takes about 4.3 core-minutes, so about 1.5 minutes of wall time on 8 cores and about 2.5 minutes on 2. The run of `.ci/run` on a clean clone at commit d88814e (307 tests) took 82 s of wall time on 8 cores. A fresh machine also downloads the Python packages, which was not measured here. The transient benches of the modulator (`mod`, `mod_im3`, `mod_image` and the DAC-polarity fault) are not built yet, and the first extracted modulator transient must be timed before their content is fixed.
+
+## After the loop module and the gm_cell repairs
+
+The run of `.ci/run` on a clean clone at commit 70496ed (8 cores, empty HOME) took these wall times, read from its own output.
+
+| step | wall time |
+|---|---|
+| unit tests, 731 passed and 11 listed misses | 37.6 s |
+| drc, 13 cells | 6 s |
+| lvs, 13 cells | 1 s |
+| pex, 13 cells | 3 s |
+| spec, the `gm`, `gm_int` and `gm_cm` benches at five corners and the `symmetry` command | 111 s |
+| faults, `primitive_unit_dropped` | 3 s |
+
+The unit tests run with one BLAS thread (`make test` sets `OPENBLAS_NUM_THREADS=1`), because the loop module's numpy work otherwise spreads over the cores for no gain in wall time. The pages of the loop module (`make loop-docs`) are not part of CI. The statistics page takes about one and a half minutes on one core.
