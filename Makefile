@@ -1,42 +1,60 @@
 # Mesta build and sign-off
-PYTHON ?= python3
-export PDK_ROOT ?= /opt/pdk
+BASE_PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+INSTALLED := $(VENV)/installed
+
+# The kit comes from the environment only.
+export PDK_ROOT
 export PDK := ihp-sg13g2
+
+# The sign-off runs its bench commands with python3 from PATH, so the environment's comes first.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 LAYOUT_CELLS := diffpair_cc_a diffpair_cc_b diffpair_cc_c mirror_ratio_a mirror_ratio_b mirror_ratio_c \
 	guard_ring_a guard_ring_b guard_ring_c via_strap_a via_strap_b via_strap_c gm_cell
 
-.PHONY: all install layouts netlists signoff test gmid sizes check-sizes loop-docs pending clean
+.PHONY: all install kit layouts netlists signoff test gmid sizes check-sizes loop-docs pending clean
 
 all: signoff
 
-install:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+# Install into a virtual environment once per change of requirements.txt. It sees the
+# system site packages because the klayout module comes with the image.
+install: $(INSTALLED)
 
-layouts:
+$(INSTALLED): requirements.txt
+	$(BASE_PYTHON) -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+kit:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set, it must name the folder that holds $(PDK)" >&2; exit 1; }
+	@test -d "$(PDK_ROOT)/$(PDK)" || { echo "PDK_ROOT $(PDK_ROOT) holds no $(PDK)" >&2; exit 1; }
+
+layouts: install kit
 	$(PYTHON) -m mesta.layout.build $(LAYOUT_CELLS)
 
-netlists:
+netlists: install kit
 	$(PYTHON) -m mesta.netlist.primitives --all
 	$(PYTHON) -m mesta.schematic netlist gm_cell
 
-signoff: install layouts netlists
+signoff: install kit layouts netlists
 	signoff run signoff/bpdsm.toml
 
 # one BLAS thread, so that the tests' numpy work stays on one core
-test: install
+test: install kit
 	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q
 
-gmid:
+gmid: install kit
 	$(PYTHON) -m mesta.gmid build
 
-sizes:
+sizes: install
 	$(PYTHON) -m mesta.schematic sizes
 
-check-sizes:
+check-sizes: install
 	$(PYTHON) -m mesta.schematic check
 
-loop-docs:
+loop-docs: install
 	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m mesta.loop.printed
 	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m mesta.loop.paper_snr
 	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m mesta.loop.snr_statistics
@@ -44,5 +62,6 @@ loop-docs:
 pending:
 	@cat signoff/pending
 
+# spec/ holds the table and values that signoff run and signoff sim write
 clean:
 	rm -rf build spec

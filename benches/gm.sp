@@ -1,4 +1,4 @@
-* gm_cell testbench: transconductance, output conductance, linear range, output common mode
+* gm_cell testbench
 .param vcm=0.6 ibias=10u vod=20m
 .csparam vodc={vod}
 .csparam vodneg={-vod/2}

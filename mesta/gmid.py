@@ -30,6 +30,8 @@ WIDTH_UM = 5.0
 VGS_SWEEP = (0.1, 1.2, 0.05)
 VDS_SWEEP = (0.3, 0.6, 0.3)
 PARALLEL_RUNS = 2
+NGSPICE_TIMEOUT_S = 300
+KIT = "ihp-sg13g2"
 
 COLUMNS = ("device", "corner", "l_um", "vds", "vgs", "id_per_um",
            "gm_id", "gds_id", "cgg_per_um", "ft")
@@ -46,7 +48,7 @@ POSITIVE_COLUMNS = ("l_um", "vds", "vgs", "id_per_um", "gm_id", "gds_id", "cgg_p
 OPERATING_POINT = ("gm", "gds", "cgg", "cgsol", "cgdol", "fug")
 BOLTZMANN_PER_CHARGE = 8.617333262e-5
 
-# sanity limits of the NMOS at tt
+# sanity limits at tt, the threshold of the NMOS only
 SLOPE_FACTOR_LIMITS = (1.2, 1.5)
 THRESHOLD_LIMITS = (0.2, 0.4)
 THRESHOLD_LENGTH_UM = 1.0
@@ -65,7 +67,12 @@ def grid(start, stop, step):
 
 
 def kit_ngspice_folder():
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    setting = os.environ.get("PDK_ROOT")
+    if not setting:
+        raise GmidError(f"PDK_ROOT is not set, it must name the folder that holds {KIT}")
+    if not (Path(setting) / KIT).is_dir():
+        raise GmidError(f"PDK_ROOT {setting} holds no {KIT}")
+    root = Path(setting) / KIT / "libs.tech" / "ngspice"
     if not (root / "models" / "cornerMOSlv.lib").is_file():
         raise GmidError(f"kit models not found under {root / 'models'}")
     if not (root / ".spiceinit").is_file():
@@ -130,9 +137,12 @@ def run_ngspice(deck, run_dir):
 
     # The shell may name another kit in PDK, so it is set here for the run.
     environment = dict(os.environ, PDK_ROOT=str(kit.parents[2]),
-                       PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run([executable, "-b", "deck.cir"], cwd=run_dir, env=environment,
-                            capture_output=True, text=True)
+                       PDK=KIT, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run([executable, "-b", "deck.cir"], cwd=run_dir, env=environment,
+                                capture_output=True, text=True, timeout=NGSPICE_TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise GmidError(f"ngspice did not finish within {NGSPICE_TIMEOUT_S:g} s in {run_dir}") from None
     log = result.stdout + result.stderr
     (run_dir / "ngspice.log").write_text(log)
 
@@ -212,6 +222,42 @@ def run_sweep(device, corner, lengths, vgs, vds, run_dir):
                          "id": float(drain[position]),
                          **{name: float(point[name][position]) for name in OPERATING_POINT}})
     return rows
+
+
+def operating_point(device, corner, l_um, vgs, vds, run_dir):
+    """The model's own gm and drain current from an op analysis of one device."""
+    if device not in DEVICES:
+        raise GmidError(f"unknown device {device!r}")
+    if corner not in CORNERS:
+        raise GmidError(f"unknown corner {corner!r}")
+    library, temperature = CORNERS[corner]
+    sign = 1.0 if device.endswith("nmos") else -1.0
+    names = {"gm": f"@n.x1.n{device}[gm]", "ids": f"@n.x1.n{device}[ids]"}
+    deck = "\n".join([f"operating point of {device} at {corner}",
+                      f".lib cornerMOSlv.lib {library}",
+                      f".temp {temperature:g}",
+                      f"X1 d g 0 0 {device} w={WIDTH_UM:g}u l={l_um:g}u ng=1",
+                      f"Vd d 0 {sign * vds:g}",
+                      f"Vg g 0 {sign * vgs:g}",
+                      ".control",
+                      "op",
+                      "print " + " ".join(names.values()),
+                      ".endc",
+                      ".end",
+                      ""])
+    log = run_ngspice(deck, run_dir)
+
+    # read each printed value once
+    point = {}
+    for key, vector in names.items():
+        found = re.findall(rf"^{re.escape(vector)} = (\S+)$", log, re.MULTILINE)
+        if len(found) != 1:
+            raise GmidError(f"{run_dir}: {vector} printed {len(found)} times, expected once")
+        try:
+            point[key] = float(found[0])
+        except ValueError:
+            raise GmidError(f"{run_dir}: unparsed {vector} = {found[0]}") from None
+    return point
 
 
 def table_row(raw):
@@ -503,7 +549,7 @@ def threshold_vgs(table, device, corner, l_um, vds):
 
 
 def check(table):
-    """Checks the NMOS slope factor and threshold at tt."""
+    """Checks the slope factor of both devices and the NMOS threshold at tt."""
     failures = []
     low, high = SLOPE_FACTOR_LIMITS
     print("gmid: weak-inversion slope factor n = 1/(max gm/Id * kT/q) and threshold Vgs at tt")
@@ -515,7 +561,7 @@ def check(table):
                 threshold = threshold_vgs(table, device, "tt", length, vds)
                 peak = table.curve(device, "tt", length, vds).gm_id_max
                 print(f"  {device:14} {length:5g} {vds:5g} {peak:9.4g} {factor:6.3f} {threshold:6.3f}")
-                if device == "sg13_lv_nmos" and not low <= factor <= high:
+                if not low <= factor <= high:
                     failures.append(f"{device} L={length:g} um Vds={vds:g} V:"
                                     f" n = {factor:.3f} is outside {low:g} to {high:g}")
 

@@ -19,6 +19,11 @@ XSCHEM_HOME = REPOSITORY / "build" / "xschem" / "home"
 KIT = "ihp-sg13g2"
 XSCHEM_TIMEOUT_S = 300
 
+# text on the sheet that names the generator of the sizes
+SIZES_NOTE = "Device sizes are written by make sizes (python3 -m mesta.schematic sizes) from mesta/sizing.py"
+SIZES_RECORD = f"T {{{SIZES_NOTE}}} -20 -680 0 0 0.4 0.4 {{}}\n"
+HEADER_TAGS = set("vGKVSE")
+
 # sizing function of each cell
 CELLS = {"gm_cell": sizing.gm_cell}
 
@@ -255,6 +260,8 @@ def compare_names(schematic, table):
 
 def differences(schematic, table):
     problems = compare_names(schematic, table)
+    if SIZES_RECORD not in schematic.text:
+        problems.append(f"the note on the generator of the sizes is missing ({SIZES_NOTE})")
     if problems:
         return problems
     for name, device in table.items():
@@ -297,6 +304,14 @@ def write_sizes(path, table):
     for start, end, replacement in sorted(edits, reverse=True):
         text = text[:start] + replacement + text[end:]
 
+    # put the sizes note after the header records
+    if SIZES_RECORD not in text:
+        body = [line for tag, line, _ in records(text, path) if tag not in HEADER_TAGS]
+        lines = text.splitlines(keepends=True)
+        place = body[0] - 1 if body else len(lines)
+        text = "".join(lines[:place] + [SIZES_RECORD] + lines[place:])
+        changes.append("sizes note (added)")
+
     # read back before replacing the file
     parse(text, path)
     if changes:
@@ -309,7 +324,12 @@ def write_sizes(path, table):
 # netlist
 
 def kit_root():
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    setting = os.environ.get("PDK_ROOT")
+    if not setting:
+        raise SchematicError(f"PDK_ROOT is not set, it must name the folder that holds {KIT}")
+    root = Path(setting)
+    if not (root / KIT).is_dir():
+        raise SchematicError(f"PDK_ROOT {setting} holds no {KIT}")
     if not (root / KIT / "libs.tech" / "xschem" / "xschemrc").is_file():
         raise SchematicError(f"xschemrc of {KIT} not found under {root}")
     return root

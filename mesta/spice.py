@@ -60,7 +60,12 @@ def corner_named(name, path=LIMITS):
 
 
 def kit_ngspice_folder():
-    folder = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT / "libs.tech" / "ngspice"
+    setting = os.environ.get("PDK_ROOT")
+    if not setting:
+        raise SpiceError(f"PDK_ROOT is not set, it must name the folder that holds {KIT}")
+    if not (Path(setting) / KIT).is_dir():
+        raise SpiceError(f"PDK_ROOT {setting} holds no {KIT}")
+    folder = Path(setting) / KIT / "libs.tech" / "ngspice"
     if not (folder / "models" / "cornerMOSlv.lib").is_file():
         raise SpiceError(f"kit models not found under {folder / 'models'}")
     return folder

@@ -60,15 +60,50 @@ def test_swing_conductance_takes_the_worse_side(tmp_path, curvature):
     assert math.isclose(figures["q_swing"], figures["gm_us"] / (3 * figures["gout_swing_us"]), rel_tol=1e-3)
 
 
+def settled_common_mode():
+    # the load icm on each side settles against gcm
+    return 0.6 + 1e-9 / 100e-9
+
+
 def test_common_mode_supply_and_phase(ideal):
-    assert math.isclose(ideal["vocm_v"], 0.6, abs_tol=1e-6)
+    assert math.isclose(ideal["vocm_v"], settled_common_mode(), abs_tol=1e-6)
     assert math.isclose(ideal["idd_ua"], 1.2 / 12e3 * 1e6 + 10.0, rel_tol=1e-3)
     assert abs(ideal["gm_phase_deg"]) < 1e-3
 
 
+def with_offset_current(current="2u"):
+    # set the value in the cell itself, because a .param ahead of the cell is overridden by the cell's own
+    return IDEAL.read_text().replace("ioff_known=0", f"ioff_known={current}")
+
+
 def test_offset_current_is_not_conductance(tmp_path):
-    figures = run_bench(tmp_path, IDEAL.read_text(), ".param ioff_known=30n")
+    figures = run_bench(tmp_path, with_offset_current())
+    assert math.isclose(figures["vocm_v"], settled_common_mode(), abs_tol=1e-6)
     assert math.isclose(figures["gout_us"], 1.0, rel_tol=1e-3)
+
+
+def test_common_mode_read_at_one_output_fails(tmp_path):
+    # an offset current splits the outputs of the feedback copy by about 25 mV
+    print("bench reading vocm_v at fbp alone")
+    bench = tmp_path / "one_output"
+    bench.mkdir()
+    text = BENCH.read_text().replace("let vocm_v = (v(fbp) + v(fbn))/2", "let vocm_v = v(fbp)")
+    assert text != BENCH.read_text()
+    lines = text.splitlines()
+    deck = [lines[0], ".param vdd=1.2", with_offset_current(), *lines[1:]]
+    (bench / "gm.sp").write_text("\n".join(deck) + "\n")
+    figures = run_deck(bench, "gm.sp", FIGURES, timeout=120)
+    reference = run_bench(tmp_path, with_offset_current())
+    assert math.isclose(reference["vocm_v"], settled_common_mode(), abs_tol=1e-6)
+    assert abs(figures["vocm_v"] - reference["vocm_v"]) > 5e-3
+
+
+def test_positive_common_mode_feedback_fails(tmp_path, ideal):
+    # with the loop's sign reversed the load current pulls the outputs below vcm
+    cell = IDEAL.read_text().replace("i = {gcm_known}", "i = {-gcm_known}")
+    assert cell.count("{-gcm_known}") == 2
+    figures = run_bench(tmp_path, cell)
+    assert abs(figures["vocm_v"] - ideal["vocm_v"]) > 5e-3
 
 
 def test_secant_deviation_picks_the_worse_side(tmp_path):
@@ -102,3 +137,12 @@ def test_phase_lag_reads_negative(tmp_path):
     figures = run_bench(tmp_path, cell)
     assert math.isclose(figures["gm_phase_deg"], -math.degrees(math.atan(0.1)), rel_tol=1e-3)
     assert math.isclose(figures["gm_us"], 79.0, rel_tol=1e-3)
+
+
+@pytest.mark.xfail(strict=True, reason="the bench reads the common mode from one operating point, which also solves "
+                                       "at the unstable balance of a positive loop; with no load current that "
+                                       "balance is vcm, so a reversed loop reads 0.6 V")
+def test_positive_common_mode_feedback_without_load_fails(tmp_path):
+    cell = IDEAL.read_text().replace("i = {gcm_known}", "i = {-gcm_known}").replace("icm_known=1n", "icm_known=0")
+    figures = run_bench(tmp_path, cell)
+    assert abs(figures["vocm_v"] - 0.6) > 5e-3

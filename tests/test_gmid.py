@@ -302,6 +302,20 @@ def test_threshold_outside(tmp_path, threshold):
         gmid.check(sanity_table(tmp_path, peak_for(1.3), threshold))
 
 
+@pytest.mark.parametrize("factor, passes", [(1.21, True), (1.49, True), (1.19, False), (1.51, False)])
+def test_slope_factor_of_the_pmos(tmp_path, factor, passes):
+    fraction = gmid.THRESHOLD_FRACTION
+    curves = {(device, "tt", 1.0, 0.3): [(0.1, peak), (0.3, round(fraction * peak, 9)), (1.2, 1.0)]
+              for device, peak in ((NMOS, peak_for(1.3)), (PMOS, peak_for(factor)))}
+    table = gmid.load(write_table(tmp_path / "table.csv", curves))
+    print(f"PMOS slope factor {gmid.slope_factor(table, PMOS, 'tt', 1.0, 0.3):.3f}")
+    if passes:
+        gmid.check(table)
+    else:
+        with pytest.raises(gmid.GmidError, match="sanity"):
+            gmid.check(table)
+
+
 def test_check_without_nmos_fails(tmp_path):
     path = write_table(tmp_path / "table.csv", {(PMOS, "tt", 1.0, 0.3): [(0.1, 30.0), (0.5, 10.0)]})
     with pytest.raises(gmid.GmidError, match="unknown device"):
@@ -353,8 +367,38 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
 
 def test_missing_kit_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(gmid.GmidError, match="holds no ihp-sg13g2"):
+        gmid.kit_ngspice_folder()
+
+
+def test_kit_without_models_fails(tmp_path, monkeypatch):
+    (tmp_path / "ihp-sg13g2").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(gmid.GmidError, match="kit models"):
         gmid.kit_ngspice_folder()
+
+
+@pytest.mark.parametrize("setting", [None, ""])
+def test_unset_kit_root_fails(monkeypatch, setting):
+    if setting is None:
+        monkeypatch.delenv("PDK_ROOT", raising=False)
+    else:
+        monkeypatch.setenv("PDK_ROOT", setting)
+    with pytest.raises(gmid.GmidError, match="PDK_ROOT is not set"):
+        gmid.kit_ngspice_folder()
+
+
+def test_hanging_ngspice_times_out(tmp_path, monkeypatch):
+    # exec, so that the killed process is the one holding the output pipes
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text("#!/bin/sh\nexec sleep 5\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}:{gmid.os.environ['PATH']}")
+    monkeypatch.setattr(gmid, "NGSPICE_TIMEOUT_S", 0.5)
+    print("running a stand-in ngspice that never finishes")
+    with pytest.raises(gmid.GmidError, match="did not finish within 0.5 s"):
+        gmid.run_ngspice("title\n.end\n", tmp_path / "run")
 
 
 # row conversion and derivative check
@@ -421,8 +465,8 @@ def test_derivative_limit(gm_error, gds_error, passes):
 
 # one point through ngspice
 
-def test_ngspice_point_matches_table():
-    run_dir = gmid.RUN_FOLDER / "test_point"
+def test_ngspice_point_matches_table(tmp_path):
+    run_dir = tmp_path / "test_point"
     print(f"running ngspice in {run_dir}")
     raw = gmid.run_sweep(PMOS, "ss_hot", [0.25], (0.6, 0.6, 0.05), (0.6, 0.6, 0.3), run_dir)
     assert len(raw) == 1
@@ -431,3 +475,27 @@ def test_ngspice_point_matches_table():
     for name in ("id_per_um", "gm_id", "gds_id", "cgg_per_um", "ft"):
         print(f"{name}: ngspice {fresh[name]:.5g}, table {committed[name]:.5g}")
         assert fresh[name] == pytest.approx(committed[name], rel=0.01)
+
+
+# Separate op runs read the model's own gm and ids, so a factor shared by the sweep
+# and the table conversion shows here.
+@pytest.mark.parametrize("device, corner, l_um, vds, vgs", [
+    (PMOS, "tt", 1.0, 0.3, 0.5),
+    (NMOS, "tt", 0.5, 0.6, 0.45),
+])
+def test_operating_point_matches_table(tmp_path, device, corner, l_um, vds, vgs):
+    print(f"running an op analysis of {device} at {corner} in {tmp_path}")
+    point = gmid.operating_point(device, corner, l_um, vgs, vds, tmp_path)
+    committed = find_row(device, corner, l_um, vds, vgs)
+    gm_id = point["gm"] / point["ids"]
+    current = point["ids"] / gmid.WIDTH_UM
+    print(f"gm/Id: op {gm_id:.5g}, table {committed['gm_id']:.5g}")
+    print(f"Id/W: op {current:.5g}, table {committed['id_per_um']:.5g}")
+    assert gm_id == pytest.approx(committed["gm_id"], rel=0.002)
+    assert current == pytest.approx(committed["id_per_um"], rel=0.002)
+
+
+def test_operating_point_unprinted_value(tmp_path, monkeypatch):
+    monkeypatch.setattr(gmid, "run_ngspice", lambda deck, run_dir: "@n.x1.nsg13_lv_nmos[gm] = 1e-4\n")
+    with pytest.raises(gmid.GmidError, match=r"\[ids\] printed 0 times"):
+        gmid.operating_point(NMOS, "tt", 1.0, 0.5, 0.3, tmp_path)

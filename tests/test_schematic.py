@@ -157,6 +157,29 @@ def test_sizes_restores_every_changed_size(tmp_path, capsys):
     assert path.read_text() == committed
 
 
+def test_committed_schematic_names_the_generator_of_its_sizes():
+    text = (schematic.SCHEMATIC_FOLDER / f"{CELL}.sch").read_text()
+    header = text.splitlines()[:8]
+    print("\n".join(header))
+    assert schematic.SIZES_RECORD.rstrip("\n") in header
+
+
+def test_check_finds_a_missing_sizes_note(tmp_path, capsys):
+    path = copy_cell(tmp_path)
+    path.write_text(path.read_text().replace(schematic.SIZES_RECORD, ""))
+    code, output = run(["check", "--folder", str(tmp_path)], capsys)
+    assert code == 1 and "note on the generator of the sizes is missing" in output
+
+
+def test_sizes_restores_the_sizes_note(tmp_path, capsys):
+    path = copy_cell(tmp_path)
+    committed = path.read_text()
+    path.write_text(committed.replace(schematic.SIZES_RECORD, ""))
+    code, output = run(["sizes", "--folder", str(tmp_path)], capsys)
+    assert code == 0 and "sizes note (added)" in output
+    assert path.read_text() == committed
+
+
 # changed sizes
 
 def just_off(value, factor):

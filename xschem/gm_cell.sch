@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Device sizes are written by make sizes (python3 -m mesta.schematic sizes) from mesta/sizing.py} -20 -680 0 0 0.4 0.4 {}
 T {Bias mirrors} -20 -560 0 0 0.6 0.6 {}
 T {Input pair and degeneration} 1000 -560 0 0 0.6 0.6 {}
 T {Top sources and cascodes} 2100 -560 0 0 0.6 0.6 {}

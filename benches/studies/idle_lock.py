@@ -1,8 +1,22 @@
-"""Idle lock of the discrete loop at small inputs"""
+"""Idle lock of the discrete loop at small inputs
+
+Run: python3 benches/studies/idle_lock.py
+"""
 import numpy as np
 
 RECORD = 2048
 LENGTH = 8192
+
+
+def tone_level(record, tone_bin):
+    """Amplitude of a sine that falls on tone_bin, from a Hann-windowed FFT."""
+    record = np.asarray(record, dtype=float)
+    if record.ndim != 1 or len(record) < 8 or not 0 < tone_bin < len(record) // 2:
+        raise ValueError(f"no bin {tone_bin} in a record of shape {record.shape}")
+    if not np.all(np.isfinite(record)):
+        raise ValueError("record holds values that are not finite")
+    spectrum = np.fft.rfft(record * np.hanning(len(record))) / (len(record) / 4)
+    return abs(spectrum[tone_bin])
 
 
 def run(q, level_db, seed=1):
@@ -22,8 +36,7 @@ def run(q, level_db, seed=1):
         v[i] = 1.0 if w[i] > 0 else -1.0
 
     record = v[-RECORD:]
-    spectrum = np.fft.rfft(record * np.hanning(RECORD)) / (RECORD / 4)
-    return abs(spectrum[tone_bin]), np.count_nonzero(np.diff(record))
+    return tone_level(record, tone_bin), np.count_nonzero(np.diff(record))
 
 
 if __name__ == "__main__":

@@ -191,7 +191,9 @@ def add_notes(gds_file, cell, notes):
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise BuildError("PDK_ROOT is not set")
+        raise BuildError("PDK_ROOT is not set, it must name the folder that holds ihp-sg13g2")
+    if not (Path(root) / "ihp-sg13g2").is_dir():
+        raise BuildError(f"PDK_ROOT {root} holds no ihp-sg13g2")
     magicrc = Path(root) / MAGICRC
     if not magicrc.is_file():
         raise BuildError(f"the kit's magicrc is missing: {magicrc}")

@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import dataclasses
 
+from mesta.layout.devices import MOS, check_mos, positive_um
 from mesta.layout.tcl import Box, Layout, Transform
 
 
@@ -43,10 +44,38 @@ class Primitive:
         return self.layout.tcl(mag_folder, gds_file)
 
 
+def enclose(layout, device, content, clearance, name, ring=True, well=True):
+    """Draw a guard ring around content and take its bulk terminals, or only an n-well where there is no ring.
+
+    Returns the ring's Primitive, or None.
+    """
+    # guard_ring imports this module, so it is loaded here
+    from mesta.layout.primitives.guard_ring import guard_ring
+
+    if ring:
+        kind = "nwell" if MOS[device]["well"] else "substrate"
+        ring_part = guard_ring(kind, content.grown(clearance), "bulk", name=f"{name}_ring")
+        layout.place(ring_part.layout)
+        for terminal in ring_part.terminals["bulk"]:
+            layout.terminal("bulk", terminal.layer, terminal.box)
+        return ring_part
+    if MOS[device]["well"] and well:
+        layout.paint("nwell", content.grown(clearance))
+    return None
+
+
 def require(parameters, *names):
     missing = [name for name in names if parameters.get(name) is None]
     if missing:
         raise ValueError(f"missing parameter {', '.join(missing)}")
+
+
+def mos_size(device, w, l, **required):
+    """Check that the device, its size and the other required parameters are given; returns w and l in nm."""
+    require(dict(device=device, w=w, l=l, **required), "device", "w", "l", *required)
+    w_nm, l_nm = positive_um("w", w), positive_um("l", l)
+    check_mos(device, w_nm, l_nm)
+    return w_nm, l_nm
 
 
 def whole(name, value, least=1):

@@ -2,15 +2,13 @@
 
 from __future__ import annotations
 
-from mesta.layout.devices import MOS, Finger, check_mos, generated_rppd, mos_row, positive_um
-from mesta.layout.primitives import Primitive, whole
-from mesta.layout.primitives.guard_ring import guard_ring
+from mesta.layout.devices import Finger, generated_rppd, mos_row
+from mesta.layout.primitives import Primitive, enclose, mos_size, whole
 from mesta.layout.primitives.via_strap import via_stack
 from mesta.layout.tcl import Box, Layout, Transform
 
 RING_CLEARANCE = 500
 RESISTOR_CLEARANCE = 1000
-TRACK = 300
 PATTERNS = ("ABBA", "AB")
 
 
@@ -71,11 +69,7 @@ def diffpair_cc(device=None, w=None, l=None, fingers=None, dummies=1, sources="s
 
     Terminals: ga, gb or g (Metal1 gate straps), da, db and the source nets (Metal2 tracks), bulk.
     """
-    missing = [key for key, value in (("device", device), ("w", w), ("l", l), ("fingers", fingers)) if value is None]
-    if missing:
-        raise ValueError(f"missing parameter {', '.join(missing)}")
-    w_nm, l_nm = positive_um("w", w), positive_um("l", l)
-    check_mos(device, w_nm, l_nm)
+    w_nm, l_nm = mos_size(device, w, l, fingers=fingers)
     whole("fingers", fingers, 2)
     whole("dummies", dummies, 1)
     whole("unit", unit, 2)
@@ -143,15 +137,7 @@ def diffpair_cc(device=None, w=None, l=None, fingers=None, dummies=1, sources="s
         content = layout.bbox
 
     # Draw the guard ring
-    ring_part = None
-    if ring:
-        kind = "nwell" if MOS[device]["well"] else "substrate"
-        ring_part = guard_ring(kind, content.grown(RING_CLEARANCE), "bulk", name=f"{name}_ring")
-        layout.place(ring_part.layout)
-        for terminal in ring_part.terminals["bulk"]:
-            layout.terminal("bulk", terminal.layer, terminal.box)
-    elif MOS[device]["well"] and well:
-        layout.paint("nwell", content.grown(RING_CLEARANCE))
+    ring_part = enclose(layout, device, content, RING_CLEARANCE, name, ring, well)
 
     for net in (*dict.fromkeys(gate.values()), "da", "db", *dict.fromkeys(source.values())):
         for terminal in row.layout.terminals[net]:

@@ -2,9 +2,8 @@
 
 from __future__ import annotations
 
-from mesta.layout.devices import MOS, Finger, check_mos, mos_row, positive_um
-from mesta.layout.primitives import Primitive, whole
-from mesta.layout.primitives.guard_ring import guard_ring
+from mesta.layout.devices import Finger, mos_row
+from mesta.layout.primitives import Primitive, enclose, mos_size, whole
 from mesta.layout.tcl import Box, Layout
 
 RING_CLEARANCE = 500
@@ -136,12 +135,7 @@ def mirror_ratio(device=None, w=None, l=None, reference=None, outputs=None, dumm
     Terminals: g (gate strap, which is also ref when diode), s (source tracks), ref and out1, out2, ...
     (drain tracks), bulk.
     """
-    missing = [key for key, value in (("device", device), ("w", w), ("l", l), ("reference", reference),
-                                      ("outputs", outputs)) if value is None]
-    if missing:
-        raise ValueError(f"missing parameter {', '.join(missing)}")
-    w_nm, l_nm = positive_um("w", w), positive_um("l", l)
-    check_mos(device, w_nm, l_nm)
+    w_nm, l_nm = mos_size(device, w, l, reference=reference, outputs=outputs)
     whole("reference", reference, 1)
     whole("dummies", dummies, 1)
     if not isinstance(outputs, (list, tuple)):
@@ -174,19 +168,11 @@ def mirror_ratio(device=None, w=None, l=None, reference=None, outputs=None, dumm
     content = row.layout.bbox
 
     # Draw the guard ring and tie the source to it
-    ring_part = None
-    if ring:
-        kind = "nwell" if MOS[device]["well"] else "substrate"
-        ring_part = guard_ring(kind, content.grown(RING_CLEARANCE), "bulk", name=f"{name}_ring")
-        layout.place(ring_part.layout)
-        for terminal in ring_part.terminals["bulk"]:
-            layout.terminal("bulk", terminal.layer, terminal.box)
-        if source_to_bulk:
-            for net, track in row.track_boxes:
-                if net == "s":
-                    tie_to_sides(layout, track, ring_part.sides["left"], ring_part.sides["right"])
-    elif MOS[device]["well"] and well:
-        layout.paint("nwell", content.grown(RING_CLEARANCE))
+    ring_part = enclose(layout, device, content, RING_CLEARANCE, name, ring, well)
+    if source_to_bulk:
+        for net, track in row.track_boxes:
+            if net == "s":
+                tie_to_sides(layout, track, ring_part.sides["left"], ring_part.sides["right"])
 
     for net in ("s", *drains):
         for terminal in row.layout.terminals.get(net, []):

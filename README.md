@@ -62,14 +62,18 @@ Two results of the statistics page bear on the `mod` bench that is still to be w
 
 ## Running it
 
-On a fresh machine of the project's kind, two commands do everything:
+You need the tools listed below and the kit, and `PDK_ROOT` must name the folder that holds `ihp-sg13g2` (on the project's machines, `export PDK_ROOT=/opt/pdk`). Every command that needs the kit fails with a message when `PDK_ROOT` is unset or holds no `ihp-sg13g2`. With that set, two commands do everything on a fresh machine:
 
 | command | what it does |
 |---|---|
 | `make` | builds every layout and netlist from source and runs `signoff run signoff/bpdsm.toml` |
 | `make test` | runs the unit tests (`python3 -m pytest`) |
 
-Both install the Python packages of `requirements.txt` first (`make install`). `.ci/run` checks that the machine's tools are there, runs both and prints `signoff/pending`. Other targets are `make loop-docs` (regenerates the pages of the loop module), `make gmid` (rebuilds the committed gm/Id table `data/gmid_sg13_lv.csv` with ngspice), `make sizes` (writes the sizes of `mesta/sizing.py` into the xschem schematics) and `make check-sizes`.
+The first of them creates a virtual environment in `build/venv` and installs the packages of `requirements.txt` into it (`make install`). It sees the system site packages, so the KLayout module of the image stays importable. The environment is made again only when `requirements.txt` changes or after `make clean`. Make puts `build/venv/bin` first on `PATH`, so the bench commands that the sign-off runs with `python3` use it too.
+
+`.ci/run` checks that the machine's tools and the kit are there, runs both commands with an empty temporary `HOME` and prints `signoff/pending`. It takes `PDK_ROOT` from its environment and stops when it is unset. Other targets are `make loop-docs` (regenerates the pages of the loop module), `make gmid` (rebuilds the committed gm/Id table `data/gmid_sg13_lv.csv` with ngspice), `make sizes` (writes the sizes of `mesta/sizing.py` into the xschem schematics, which carry a note saying so) and `make check-sizes`.
+
+The two studies of the second review run from the project's root with `python3 benches/studies/idle_lock.py` and `python3 -m benches.studies.run_deck benches/studies/constant_gm_tempco.sp`, which writes into `build/studies/` and sets the kit's ngspice start-up whatever `PDK` your shell holds.
 
 ## Sign-off
 
@@ -88,7 +92,7 @@ The project needs the `signoff` command of its machine, which judges DRC, LVS, e
 | signoff | 1.6c |
 | Python | 3.11, with numpy 2.4.6, scipy 1.17.1, sympy 1.14.0, pytest 9.2.0, jinja2 3.1.6, matplotlib 3.11.2 |
 
-Every Python package named in the plan is served by the registry, so no substitute is used.
+Every Python package of `requirements.txt` is served by the package registry, so no substitute is used.
 
 ## Repository
 
