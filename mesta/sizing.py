@@ -188,9 +188,9 @@ def gm_cell(gm_target=None):
     i_out = sink_units * I_UNIT
 
     # NMOS mirror: deep enough in weak inversion for the sinks' and tails' headroom at 125 C
-    gm_id_nu, l_nu = 17.8, 0.75
-    w_nu, point_nu = width_for_current(NMOS, l_nu, gm_id_nu, I_UNIT, vds=0.3)
-    w_nu = snap(w_nu, 2.5)
+    gm_id_mirror_n, l_mirror_n = 17.8, 0.75
+    w_mirror_n, point_mirror_n = width_for_current(NMOS, l_mirror_n, gm_id_mirror_n, I_UNIT, vds=0.3)
+    w_mirror_n = snap(w_mirror_n, 2.5)
 
     # input pair, short for a low folding-node and gate lag
     gm_id_in, l_in, fingers_in = 20.0, 0.35, 8
@@ -200,32 +200,34 @@ def gm_cell(gm_target=None):
     gm_in = point_in["gm_id"] * i_tail
 
     # cascodes: NMOS at the sinks' density, PMOS short for the folding-node lag
-    gm_id_nc, l_nc = 22.0, 0.5
-    w_nc, _ = width_for_current(NMOS, l_nc, gm_id_nc, i_out, vds=0.3)
-    w_nc = snap(w_nc, 5.0)
-    point_nc = point_at_density(NMOS, l_nc, i_out / w_nc, vds=0.4)
-    gm_id_pc, l_pc, fingers_pc = 18.2, 0.25, 8
-    w_pc, _ = width_for_current(PMOS, l_pc, gm_id_pc, i_out, vds=0.3)
-    w_pc = snap(w_pc, fingers_pc * 0.5)
-    point_pc = point_at_density(PMOS, l_pc, i_out / w_pc, vds=0.4)
+    gm_id_cascode_n, l_cascode_n = 22.0, 0.5
+    w_cascode_n, _ = width_for_current(NMOS, l_cascode_n, gm_id_cascode_n, i_out, vds=0.3)
+    finger_cascode_n = 5.0
+    w_cascode_n = snap(w_cascode_n, finger_cascode_n)
+    fingers_cascode_n = round(w_cascode_n / finger_cascode_n)
+    point_cascode_n = point_at_density(NMOS, l_cascode_n, i_out / w_cascode_n, vds=0.4)
+    gm_id_cascode_p, l_cascode_p, fingers_cascode_p = 18.2, 0.25, 8
+    w_cascode_p, _ = width_for_current(PMOS, l_cascode_p, gm_id_cascode_p, i_out, vds=0.3)
+    w_cascode_p = snap(w_cascode_p, fingers_cascode_p * 0.5)
+    point_cascode_p = point_at_density(PMOS, l_cascode_p, i_out / w_cascode_p, vds=0.4)
 
     # PMOS mirror units, two fingers each
-    gm_id_pu, l_pu = 19.0, 0.35
-    w_pu, point_pu = width_for_current(PMOS, l_pu, gm_id_pu, I_UNIT, vds=0.3)
-    w_pu = snap(w_pu, 2.0)
-    point_pu = point_at_density(PMOS, l_pu, I_UNIT / w_pu)
+    gm_id_mirror_p, l_mirror_p = 19.0, 0.35
+    w_mirror_p, point_mirror_p = width_for_current(PMOS, l_mirror_p, gm_id_mirror_p, I_UNIT, vds=0.3)
+    w_mirror_p = snap(w_mirror_p, 2.0)
+    point_mirror_p = point_at_density(PMOS, l_mirror_p, I_UNIT / w_mirror_p)
 
     # common-mode feedback: two pairs on 10 uA tails, the sense side mirrored back at a quarter so
     # that the pairs sit near their centre, and sense devices 1.25 times wider than the references
     cmfb_tail = I_UNIT
     sense_share = 0.25
     sense_units = round(1 / sense_share)
-    gm_id_cr = 19.0
-    w_cr, _ = width_for_current(NMOS, 1.0, gm_id_cr, cmfb_tail / 2, vds=0.3)
-    w_cr = snap(w_cr, 0.5)
-    w_cs = snap(1.25 * w_cr, 0.5)
-    w_ds, _ = width_for_current(PMOS, l_pu, gm_id_pu, cmfb_tail / sense_units, vds=0.3)
-    w_ds = snap(w_ds, 1.0)
+    gm_id_cmfb = 19.0
+    w_cmfb_reference, _ = width_for_current(NMOS, 1.0, gm_id_cmfb, cmfb_tail / 2, vds=0.3)
+    w_cmfb_reference = snap(w_cmfb_reference, 0.5)
+    w_cmfb_sense = snap(1.25 * w_cmfb_reference, 0.5)
+    w_sense_load, _ = width_for_current(PMOS, l_mirror_p, gm_id_mirror_p, cmfb_tail / sense_units, vds=0.3)
+    w_sense_load = snap(w_sense_load, 1.0)
     i_cmfb_diode = cmfb_tail * (1 - sense_share)
     cmfb_units = 2
     i_cmfb = cmfb_units * i_cmfb_diode
@@ -234,48 +236,48 @@ def gm_cell(gm_target=None):
     top_units = round((i_tail + i_out - i_cmfb) / I_UNIT)
 
     # folding loss and degeneration
-    g_top = point_pu["gds_id"] * top_units * I_UNIT + point_pu["gds_id"] * i_cmfb + point_in["gds_id"] * i_tail
-    gm_pc = point_pc["gm_id"] * i_out * BODY_FACTOR
-    alpha = gm_pc / (gm_pc + g_top)
+    g_top = point_mirror_p["gds_id"] * (top_units * I_UNIT + i_cmfb) + point_in["gds_id"] * i_tail
+    gm_cascode_p = point_cascode_p["gm_id"] * i_out * BODY_FACTOR
+    alpha = gm_cascode_p / (gm_cascode_p + g_top)
     r_deg = GM_SCALE * alpha / gm_target - 2 / gm_in - R_WIRE - R_FOLDS
-    w_r = 0.5
-    l_r = snap(rppd_length(r_deg, w_r), 0.1)
-    r_deg = rppd_resistance(l_r, w_r)
+    w_rppd = 0.5
+    l_degeneration = snap(rppd_length(r_deg, w_rppd), 0.1)
+    r_deg = rppd_resistance(l_degeneration, w_rppd)
     n_deg = gm_in * (r_deg + R_WIRE + R_FOLDS) / 2
     ratio = degenerated_ratio(x, n_deg)
     gm_hand = GM_SCALE * alpha / (r_deg + R_WIRE + R_FOLDS + 2 / gm_in)
     share = n_deg / (1 + n_deg)
 
     # cascode bias resistors
-    l_rn = snap(rppd_length(V_BIAS_N / I_UNIT, w_r), 0.1)
-    l_rc = snap(rppd_length(V_BIAS_P / I_UNIT, w_r), 0.1)
+    l_bias_n = snap(rppd_length(V_BIAS_N / I_UNIT, w_rppd), 0.1)
+    l_bias_p = snap(rppd_length(V_BIAS_P / I_UNIT, w_rppd), 0.1)
 
     # output conductance, cascoded up and down, per side
-    gds_pc = point_pc["gds_id"] * i_out
-    g_up = gds_pc * g_top / (gm_pc + gds_pc + g_top)
-    g_sink = point_nu["gds_id"] * i_out
-    gm_nc = point_nc["gm_id"] * i_out * BODY_FACTOR
-    gds_nc = point_nc["gds_id"] * i_out
-    g_down = gds_nc * g_sink / (gm_nc + gds_nc + g_sink)
+    gds_cascode_p = point_cascode_p["gds_id"] * i_out
+    g_up = gds_cascode_p * g_top / (gm_cascode_p + gds_cascode_p + g_top)
+    g_sink = point_mirror_n["gds_id"] * i_out
+    gm_cascode_n = point_cascode_n["gm_id"] * i_out * BODY_FACTOR
+    gds_cascode_n = point_cascode_n["gds_id"] * i_out
+    g_down = gds_cascode_n * g_sink / (gm_cascode_n + gds_cascode_n + g_sink)
     g_out = (g_up + g_down) / 2
 
     # phase at f0: the folding node, the input gates and the input's overlap lag, the tails' drains lead
-    c_fold = (point_pc["cgg_per_um"] * w_pc + C_DRAIN_P * (top_units + cmfb_units) * w_pu
+    c_fold = (point_cascode_p["cgg_per_um"] * w_cascode_p + C_DRAIN_P * (top_units + cmfb_units) * w_mirror_p
               + C_DRAIN_N * w_in)
     c_gate_in = point_in["cgg_per_um"] * w_in
-    c_source = C_DRAIN_N * tail_units * w_nu
-    lag = omega * (c_fold / gm_pc + c_gate_in / gm_in * share + C_OVERLAP_N * w_in / (2 * gm_target))
+    c_source = C_DRAIN_N * tail_units * w_mirror_n
+    lag = omega * (c_fold / gm_cascode_p + c_gate_in / gm_in * share + C_OVERLAP_N * w_in / (2 * gm_target))
     lead_source = omega * c_source / 2 * r_deg * share
     c_lead = (math.radians(PHASE_TT_DEG) + lag - lead_source) / (omega * r_deg * share * LEAD_SCALE)
     if c_lead <= 0:
         raise SizingError(f"the lag of {math.degrees(lag):.2f} deg needs no lead capacitor")
-    w_cd = snap(math.sqrt(c_lead / CMIM_AREA), 0.05)
-    c_lead = cmim_capacitance(w_cd, w_cd)
+    w_lead = snap(math.sqrt(c_lead / CMIM_AREA), 0.05)
+    c_lead = cmim_capacitance(w_lead, w_lead)
     phase = omega * (LEAD_SCALE * c_lead + c_source / 2) * r_deg * share - lag
 
     # node capacitance per side: own output, the half-size feed-in cell, the next stage, the rest;
     # the MIM across the node is what the differential 0.5 pF leaves
-    c_out = C_DRAIN_P * w_pc + C_DRAIN_N * w_nc + point_cs_cgg(w_cs)
+    c_out = C_DRAIN_P * w_cascode_p + C_DRAIN_N * w_cascode_n + point_cs_cgg(w_cmfb_sense)
     c_rest = c_out / 2 + C_NODE_OTHER
     c_mim = C_INT - (c_out + c_rest + C_NEXT_INPUT) / 2
     w_mim = snap(math.sqrt(c_mim / CMIM_AREA), 0.25)
@@ -309,37 +311,37 @@ def gm_cell(gm_target=None):
         raise SizingError(f"the loss {INT_LOSS_TT} at tt lies outside its own band {band_design}")
 
     devices = {
-        "XMB": Device(NMOS, w_nu, l_nu, 2),
-        "XRN": Device("rppd", w_r, l_rn),
-        "XMBP": Device(NMOS, w_nu, l_nu, 2),
-        "XMKB": Device(NMOS, snap(w_nc * I_UNIT / i_out, 0.5), l_nc),
-        "XMT1": Device(NMOS, w_nu, l_nu, 2, tail_units),
-        "XMT2": Device(NMOS, w_nu, l_nu, 2, tail_units),
-        "XMCT1": Device(NMOS, w_nu, l_nu, 2),
-        "XMCT2": Device(NMOS, w_nu, l_nu, 2),
-        "XMN1": Device(NMOS, w_nu, l_nu, 2, sink_units),
-        "XMN2": Device(NMOS, w_nu, l_nu, 2, sink_units),
+        "XMB": Device(NMOS, w_mirror_n, l_mirror_n, 2),
+        "XRN": Device("rppd", w_rppd, l_bias_n),
+        "XMBP": Device(NMOS, w_mirror_n, l_mirror_n, 2),
+        "XMKB": Device(NMOS, snap(w_cascode_n * I_UNIT / i_out, 0.5), l_cascode_n),
+        "XMT1": Device(NMOS, w_mirror_n, l_mirror_n, 2, tail_units),
+        "XMT2": Device(NMOS, w_mirror_n, l_mirror_n, 2, tail_units),
+        "XMCT1": Device(NMOS, w_mirror_n, l_mirror_n, 2),
+        "XMCT2": Device(NMOS, w_mirror_n, l_mirror_n, 2),
+        "XMN1": Device(NMOS, w_mirror_n, l_mirror_n, 2, sink_units),
+        "XMN2": Device(NMOS, w_mirror_n, l_mirror_n, 2, sink_units),
         "XM1": Device(NMOS, w_in, l_in, fingers_in),
         "XM2": Device(NMOS, w_in, l_in, fingers_in),
-        "XRD": Device("rppd", w_r, l_r),
-        "XCD": Device("cap_cmim", w_cd, w_cd),
-        "XMPD": Device(PMOS, w_pu, l_pu, 2),
-        "XRC": Device("rppd", w_r, l_rc),
-        "XMP1": Device(PMOS, w_pu, l_pu, 2, top_units),
-        "XMP2": Device(PMOS, w_pu, l_pu, 2, top_units),
-        "XMD": Device(PMOS, w_pu, l_pu, 2),
-        "XMQ1": Device(PMOS, w_pu, l_pu, 2, cmfb_units),
-        "XMQ2": Device(PMOS, w_pu, l_pu, 2, cmfb_units),
-        "XMC1": Device(PMOS, w_pc, l_pc, fingers_pc),
-        "XMC2": Device(PMOS, w_pc, l_pc, fingers_pc),
-        "XMK1": Device(NMOS, w_nc, l_nc, int(w_nc // 5)),
-        "XMK2": Device(NMOS, w_nc, l_nc, int(w_nc // 5)),
-        "XMS1": Device(NMOS, w_cs, 1.0),
-        "XMS2": Device(NMOS, w_cs, 1.0),
-        "XMR1": Device(NMOS, w_cr, 1.0),
-        "XMR2": Device(NMOS, w_cr, 1.0),
-        "XMDS": Device(PMOS, w_ds, l_pu, 2, sense_units),
-        "XMDL": Device(PMOS, w_ds, l_pu, 2),
+        "XRD": Device("rppd", w_rppd, l_degeneration),
+        "XCD": Device("cap_cmim", w_lead, w_lead),
+        "XMPD": Device(PMOS, w_mirror_p, l_mirror_p, 2),
+        "XRC": Device("rppd", w_rppd, l_bias_p),
+        "XMP1": Device(PMOS, w_mirror_p, l_mirror_p, 2, top_units),
+        "XMP2": Device(PMOS, w_mirror_p, l_mirror_p, 2, top_units),
+        "XMD": Device(PMOS, w_mirror_p, l_mirror_p, 2),
+        "XMQ1": Device(PMOS, w_mirror_p, l_mirror_p, 2, cmfb_units),
+        "XMQ2": Device(PMOS, w_mirror_p, l_mirror_p, 2, cmfb_units),
+        "XMC1": Device(PMOS, w_cascode_p, l_cascode_p, fingers_cascode_p),
+        "XMC2": Device(PMOS, w_cascode_p, l_cascode_p, fingers_cascode_p),
+        "XMK1": Device(NMOS, w_cascode_n, l_cascode_n, fingers_cascode_n),
+        "XMK2": Device(NMOS, w_cascode_n, l_cascode_n, fingers_cascode_n),
+        "XMS1": Device(NMOS, w_cmfb_sense, 1.0),
+        "XMS2": Device(NMOS, w_cmfb_sense, 1.0),
+        "XMR1": Device(NMOS, w_cmfb_reference, 1.0),
+        "XMR2": Device(NMOS, w_cmfb_reference, 1.0),
+        "XMDS": Device(PMOS, w_sense_load, l_mirror_p, 2, sense_units),
+        "XMDL": Device(PMOS, w_sense_load, l_mirror_p, 2),
     }
     return GmCell(devices=devices, hand=hand)
 

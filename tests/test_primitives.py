@@ -6,7 +6,7 @@ import pytest
 
 from mesta.layout import build
 from mesta.layout.checks import lone_cuts
-from mesta.layout.devices import DOUBLE_MIN_PITCH, STRIP_PITCH, Finger, generated_mos, generated_rppd, mos_row, rppd_length
+from mesta.layout.devices import DOUBLE_MIN_PITCH, STRIP_PITCH, Finger, generated_mos, generated_rppd, mos_row
 from mesta.layout.primitives.diffpair_cc import diffpair_cc
 from mesta.layout.primitives.guard_ring import guard_ring, is_closed
 from mesta.layout.primitives.mirror_ratio import BREAK, fingers_of, interleave, mirror_ratio, mirrored
@@ -375,9 +375,6 @@ def test_generated_devices_refuse_bad_input():
         generated_mos("nokit_nmos", 1.0, 0.5)
     with pytest.raises(ValueError, match="Rppd.a"):
         generated_rppd(0.3, 4.0)
-    with pytest.raises(ValueError, match="positive"):
-        rppd_length(-10e3, 0.5)
-    assert rppd_length(10e3, 0.5) == pytest.approx(19.23)
 
 
 def test_row_refuses_a_gate_net_on_both_sides():

@@ -14,7 +14,29 @@ from mesta import gmid, sizing, spice
 from tests.spice_run import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
-KIT_NGSPICE = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
+
+
+def kit_ngspice():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set, point it at the folder that holds ihp-sg13g2")
+    folder = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    if not (folder / ".spiceinit").is_file():
+        raise RuntimeError(f"no ihp-sg13g2 under PDK_ROOT={root}")
+    return folder
+
+
+def test_kit_needs_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(RuntimeError, match="PDK_ROOT is not set"):
+        kit_ngspice()
+
+
+def test_kit_refuses_a_root_without_the_kit(monkeypatch, tmp_path):
+    (tmp_path / "nokit" / "libs.tech" / "ngspice").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(RuntimeError, match="no ihp-sg13g2"):
+        kit_ngspice()
 
 
 # degeneration equation
@@ -70,25 +92,107 @@ def test_gm_target_is_w0_c(cell):
     assert math.isclose(cell.hand["gm_target"], 2 * math.pi * 25e6 * 0.5e-12, rel_tol=1e-12)
 
 
-def test_hand_gm_lands_on_target(cell):
-    assert abs(cell.hand["gm"] / cell.hand["gm_target"] - 1) < 0.01
+def test_tail_is_the_next_unit_above_twice_the_peak_current(cell):
+    # 2 pi 25 MHz 0.5 pF 0.3 V = 23.6 uA of peak, twice that is 47.1 uA, so five 10 uA units
+    assert cell.hand["i_tail"] == pytest.approx(50e-6, rel=1e-9)
+    assert cell.devices["XMT1"].m == 5
 
 
-def test_tail_carries_twice_the_peak_current(cell):
-    assert cell.hand["i_tail"] >= cell.hand["i_peak"] / 0.5
+def test_dac_current_by_hand(cell):
+    # half of 78.5 uS times 0.3 V over a peak state of 1.9
+    assert cell.hand["i_dac"] == pytest.approx(6.20e-6, rel=0.005)
 
 
-def test_feed_in_tail_covers_the_dac(cell):
-    # a half-size feed-in cell has half the tail of this one
-    assert cell.hand["i_tail"] / 2 >= 1.5 * cell.hand["i_dac"]
+def test_supply_current_by_hand(cell):
+    # per side eight 10 uA top sources and 15 uA of CMFB diodes, then the two bias diodes and the two CMFB tails
+    assert cell.hand["idd"] == pytest.approx(2 * (80e-6 + 15e-6) + 2 * 10e-6 + 2 * 10e-6, rel=1e-9)
 
 
-def test_hand_linear_range(cell):
-    assert cell.hand["ratio_at_vlin"] >= 1 - sizing.LIN_ERROR
+# cases just past each refusal of gm_cell
+
+@pytest.mark.parametrize("target", [0.0, -1e-6])
+def test_bad_gm_target(target):
+    with pytest.raises(sizing.SizingError, match="Gm target"):
+        sizing.gm_cell(gm_target=target)
 
 
-def test_hand_intrinsic_q(cell):
-    assert cell.hand["q_intrinsic"] >= 18
+@pytest.mark.parametrize("scale, refused", [(0.999, True), (1.001, False)])
+def test_linear_range_refusal_at_its_edge(cell, monkeypatch, scale, refused):
+    monkeypatch.setattr(sizing, "LIN_ERROR", (1 - cell.hand["ratio_at_vlin"]) * scale)
+    if refused:
+        with pytest.raises(sizing.SizingError, match="incremental Gm"):
+            sizing.gm_cell()
+    else:
+        sizing.gm_cell()
+
+
+@pytest.mark.parametrize("scale, refused", [(0.999, True), (1.001, False)])
+def test_dac_refusal_at_its_edge(cell, monkeypatch, scale, refused):
+    # the peak state at which 1.5 DAC currents fill half the tail exactly
+    edge = 1.5 * cell.hand["gm_target"] / 2 * sizing.V_LIN / (cell.hand["i_tail"] / 2)
+    monkeypatch.setattr(sizing, "PEAK_STATE", edge * scale)
+    if refused:
+        with pytest.raises(sizing.SizingError, match="DAC current"):
+            sizing.gm_cell()
+    else:
+        sizing.gm_cell()
+
+
+@pytest.mark.parametrize("scale, refused", [(1.001, True), (0.999, False)])
+def test_upper_band_refusal_at_its_edge(cell, monkeypatch, scale, refused):
+    # the tt loss at which it meets the upper edge of its own band
+    feed_in = cell.hand["g_out"] / 2 / cell.hand["gm_target"]
+    edge = 1 / (2 * sizing.Q_DESIGN * (1 - sizing.K_Q_CELL)) - feed_in
+    monkeypatch.setattr(sizing, "INT_LOSS_TT", edge * scale)
+    if refused:
+        with pytest.raises(sizing.SizingError, match="outside its own band"):
+            sizing.gm_cell()
+    else:
+        sizing.gm_cell()
+
+
+@pytest.mark.parametrize("tolerance, refused", [(1.001, True), (0.999, False)])
+def test_lower_band_refusal_at_its_edge(monkeypatch, tolerance, refused):
+    # at k = 0.5 the lower edge reaches the tt loss when the Q cell may be 100 % high
+    monkeypatch.setattr(sizing.loss_band, "__defaults__", (sizing.K_Q_CELL, tolerance))
+    if refused:
+        with pytest.raises(sizing.SizingError, match="outside its own band"):
+            sizing.gm_cell()
+    else:
+        sizing.gm_cell()
+
+
+@pytest.mark.parametrize("step, refused", [(-0.001, True), (0.001, False)])
+def test_lead_capacitor_refusal_at_its_edge(cell, monkeypatch, step, refused):
+    # the phase target that the lag less the tails' lead meets with no capacitor
+    edge = cell.hand["lead_source_deg"] - cell.hand["lag_deg"]
+    monkeypatch.setattr(sizing, "PHASE_TT_DEG", edge + step)
+    if refused:
+        with pytest.raises(sizing.SizingError, match="needs no lead capacitor"):
+            sizing.gm_cell()
+    else:
+        sizing.gm_cell()
+
+
+# bias point searches, just inside and just past each end of the table
+
+@pytest.mark.parametrize("device, vds", [(sizing.NMOS, 0.6), (sizing.PMOS, 0.3)])
+@pytest.mark.parametrize("end, scale, refused", [(3.0, 1.02, True), (3.0, 0.98, False),
+                                                 (25.0, 1 / 1.02, True), (25.0, 1.02, False)])
+def test_density_search_at_both_ends(device, vds, end, scale, refused):
+    density = gmid.lookup(device, "tt", 0.35, end, vds=vds)["id_per_um"] * scale
+    if refused:
+        with pytest.raises(sizing.SizingError, match="cannot carry"):
+            sizing.point_at_density(device, 0.35, density, vds=vds)
+    else:
+        point = sizing.point_at_density(device, 0.35, density, vds=vds)
+        assert point["id_per_um"] == pytest.approx(density, rel=0.01)
+
+
+@pytest.mark.parametrize("gm_id", [0.5, 40.0])
+def test_width_search_refuses_gm_id_outside_the_table(gm_id):
+    with pytest.raises(gmid.GmidError):
+        sizing.width_for_current(sizing.NMOS, 0.35, gm_id, 10e-6, vds=0.3)
 
 
 def test_device_table(cell):
@@ -116,11 +220,6 @@ def test_node_capacitance_adds_up_to_the_integrating_capacitance(cell):
     hand = cell.hand
     total = hand["c_mim"] + (hand["c_out"] + hand["c_rest"] + sizing.C_NEXT_INPUT) / 2
     assert math.isclose(total, sizing.C_INT, rel_tol=0.02)
-
-
-def test_bad_gm_target():
-    with pytest.raises(sizing.SizingError):
-        sizing.gm_cell(gm_target=-1e-6)
 
 
 def test_missing_table(tmp_path, monkeypatch):
@@ -167,7 +266,7 @@ def schematic_operating_point(netlist, folder):
     if count != 1:
         raise RuntimeError("XMT1 not found in the schematic netlist")
     (folder / "gm_cell_probed.spice").write_text(text)
-    shutil.copy(KIT_NGSPICE / ".spiceinit", folder / ".spiceinit")
+    shutil.copy(kit_ngspice() / ".spiceinit", folder / ".spiceinit")
     (folder / "op.cir").write_text(OP_DECK)
     return run_deck(folder, "op.cir", ("tail_ua", "gm_us"))
 
@@ -301,7 +400,8 @@ def bench_figures(netlist, folder, deck, names, drop_lead=False):
 @pytest.fixture(scope="module")
 def schematic_bench(schematic_netlist, tmp_path_factory):
     folder = tmp_path_factory.mktemp("bench")
-    return {"with": bench_figures(schematic_netlist, folder / "with", "gm.sp", ("gout_us", "gm_phase_deg")),
+    return {"with": bench_figures(schematic_netlist, folder / "with", "gm.sp",
+                                    ("gout_us", "gm_phase_deg", "idd_ua", "gm_us", "gm_lin_err_pct")),
             "without": bench_figures(schematic_netlist, folder / "without", "gm.sp", ("gm_phase_deg",), drop_lead=True),
             "int": bench_figures(schematic_netlist, folder / "int", "gm_int.sp", ("int_loss_pct",))}
 
@@ -314,6 +414,29 @@ def test_hand_output_conductance_against_the_bench(cell, schematic_bench):
     bench = schematic_bench["with"]["gout_us"]
     print(f"g_out hand {cell.hand['g_out'] * 1e6:.3f} uS, bench {bench:.3f} uS")
     assert within(cell.hand["g_out"] * 1e6, bench)
+
+
+def test_hand_intrinsic_q_against_the_bench(cell, schematic_bench):
+    figures = schematic_bench["with"]
+    bench = figures["gm_us"] / (3 * figures["gout_us"])
+    print(f"intrinsic Q hand {cell.hand['q_intrinsic']:.1f}, bench {bench:.1f}")
+    assert within(cell.hand["q_intrinsic"], bench)
+
+
+def test_hand_supply_current_against_the_bench(cell, schematic_bench):
+    # The hand figure counts the bias input as the unit of XMB. It also counts eight top units and the
+    # CMFB diodes at each folding node, where the common-mode loop trims XMQ1 and XMQ2 to the 90 uA
+    # of tail and sink, so it reads about 10 % above the bench.
+    bench = schematic_bench["with"]["idd_ua"]
+    print(f"supply current hand {cell.hand['idd'] * 1e6:.1f} uA, bench {bench:.1f} uA")
+    assert within(cell.hand["idd"] * 1e6, bench, factor=1.2)
+
+
+def test_hand_linear_range_against_the_bench(cell, schematic_bench):
+    bench = schematic_bench["with"]["gm_lin_err_pct"]
+    hand = (1 - cell.hand["ratio_at_vlin"]) * 100
+    print(f"Gm error at {sizing.V_LIN} V hand {hand:.2f} %, bench {bench:.2f} %")
+    assert within(hand, bench)
 
 
 def test_hand_lag_against_the_bench_without_the_lead_capacitor(cell, schematic_bench):
@@ -344,3 +467,86 @@ def test_hand_integrator_loss_against_the_bench(cell, schematic_bench):
 def test_within_catches_a_factor_of_two_and_a_swapped_sign():
     assert within(1.4, 1.0) and within(-0.8, -1.0)
     assert not within(2.0, 1.0) and not within(0.5, 1.0) and not within(-1.0, 1.0)
+
+
+# calibrations re-derived from bench runs
+
+def extracted_figures(path=ROOT / "data" / "gm_cell_extracted_tt.csv"):
+    lines = [line for line in Path(path).read_text().splitlines() if line and not line.startswith("#")]
+    if not lines or lines[0] != "figure,value,unit":
+        raise ValueError(f"{path}: expected the header figure,value,unit")
+    figures = {}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split(",")
+        if len(fields) != 3:
+            raise ValueError(f"{path}: row {number} has {len(fields)} fields")
+        figures[fields[0]] = float(fields[1])
+    return figures
+
+
+def test_extracted_figures_refuse_a_garbled_file(tmp_path):
+    path = tmp_path / "garbled.csv"
+    path.write_text("figure,value,unit\ngm_us;77.7;uS\n")
+    with pytest.raises(ValueError):
+        extracted_figures(path)
+    path.write_text("gm_us,77.7,uS\n")
+    with pytest.raises(ValueError):
+        extracted_figures(path)
+
+
+def drawn_size(netlist, name):
+    """Width and length in um of one device of the schematic netlist, as xschem holds them."""
+    found = re.findall(rf"(?m)^{name} .* w=([0-9.]+)u l=([0-9.]+)u", Path(netlist).read_text())
+    if len(found) != 1:
+        raise ValueError(f"{name} with w and l not found once in {netlist}")
+    return tuple(float(value) for value in found[0])
+
+
+def drawn_degeneration(netlist):
+    return sizing.rppd_resistance(*reversed(drawn_size(netlist, "XRD")))
+
+
+def test_drawn_size_refuses_a_missing_device(tmp_path):
+    netlist = tmp_path / "gm_cell.spice"
+    netlist.write_text("XCD s1 s2 cap_cmim w=4.45u l=4.45u m=1\n")
+    with pytest.raises(ValueError):
+        drawn_size(netlist, "XRD")
+
+
+def test_hand_gm_of_the_drawn_resistor_against_the_extracted_bench(cell, schematic_netlist):
+    # the hand equation on the XRD of the schematic, with the wiring of the layout
+    hand = cell.hand
+    series = drawn_degeneration(schematic_netlist) + sizing.R_WIRE + sizing.R_FOLDS + 2 / hand["gm_in"]
+    gm = sizing.GM_SCALE * hand["alpha"] / series * 1e6
+    bench = extracted_figures()["gm_us"]
+    print(f"Gm hand {gm:.2f} uS, extracted bench {bench:.2f} uS")
+    assert abs(gm / bench - 1) < 0.015
+
+
+def test_gm_scale_from_the_schematic_bench(cell, schematic_netlist, schematic_bench):
+    hand = cell.hand
+    unscaled = hand["alpha"] / (drawn_degeneration(schematic_netlist) + 2 / hand["gm_in"])
+    derived = schematic_bench["with"]["gm_us"] * 1e-6 / unscaled
+    print(f"GM_SCALE {sizing.GM_SCALE}, from the schematic bench {derived:.4f}")
+    assert abs(derived / sizing.GM_SCALE - 1) < 0.015
+
+
+def test_series_wiring_from_the_extracted_and_schematic_benches(cell, schematic_netlist, schematic_bench):
+    # the schematic over the extracted Gm leaves the scale out, so only the series wiring remains
+    ratio = schematic_bench["with"]["gm_us"] / extracted_figures()["gm_us"]
+    derived = (drawn_degeneration(schematic_netlist) + 2 / cell.hand["gm_in"]) * (ratio - 1)
+    print(f"R_WIRE + R_FOLDS {sizing.R_WIRE + sizing.R_FOLDS:.0f} ohm, from the benches {derived:.0f} ohm")
+    assert abs(derived / (sizing.R_WIRE + sizing.R_FOLDS) - 1) < 0.05
+
+
+def test_lead_scale_from_the_schematic_bench(cell, schematic_netlist, schematic_bench):
+    # unscaled lead of the drawn XCD across the drawn XRD, as gm_cell writes it
+    resistance = drawn_degeneration(schematic_netlist)
+    capacitance = sizing.cmim_capacitance(*drawn_size(schematic_netlist, "XCD"))
+    n_deg = cell.hand["gm_in"] * (resistance + sizing.R_WIRE + sizing.R_FOLDS) / 2
+    share = n_deg / (1 + n_deg)
+    hand = math.degrees(2 * math.pi * sizing.F0 * capacitance * resistance * share)
+    bench = schematic_bench["with"]["gm_phase_deg"] - schematic_bench["without"]["gm_phase_deg"]
+    derived = bench / hand
+    print(f"LEAD_SCALE {sizing.LEAD_SCALE}, from the schematic bench {derived:.3f}")
+    assert abs(derived / sizing.LEAD_SCALE - 1) < 0.05

@@ -41,9 +41,6 @@ GATE_TO_POLY_CONTACT = 220   # diffusion edge to gate contact centre
 RPPD_CONTACT = 280           # rppd body end to contact centre
 RPPD_HEAD = 430              # rppd body end to the end of its contact head
 
-# rppd sheet resistance, ohm per square
-RPPD_SHEET = 260.0
-
 
 def check_mos(device, w_nm, l_nm):
     if device not in MOS:
@@ -399,14 +396,6 @@ def generated_mos(device, w, l, name="mos"):
     layout.outline(Box(-diffusion_half - well, min(-w_nm // 2 + shift - max(POLY_ENDCAP, well), pad_bottom),
                        diffusion_half + well, max(gate.y1, w_nm // 2 + shift + well)))
     return layout
-
-
-def rppd_length(ohms, w):
-    """Body length in um of an rppd of the given width that gives ohms, from the sheet resistance alone."""
-    if not ohms > 0:
-        raise ValueError(f"resistance must be positive, not {ohms}")
-    positive_um("w", w)
-    return round(ohms / RPPD_SHEET * w, 2)
 
 
 def generated_rppd(w, l, name="rppd", orientation="0"):

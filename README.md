@@ -42,7 +42,7 @@ The cell's figures are measured on the extracted netlist (R and C) at the five c
 
 Two figures of the repairs are not met, and neither is a row yet, because the locked pending list admits no new row. The free integrator's loss is 2.9 to 4.7% on the extracted cell against the band of 0.288 to 1.868% that the sizing code derives for Q of at least 30 with the Q cell at half the tt loss. The schematic reads 0.33 to 1.78%, so the extraction adds about 2.8% of loss (1.6 degrees of lead) at every corner, and the spread over the corners (1.8%) is wider than the band (1.58%). The layout is 37.45 um by 58.90 um (2206 um2 as signoff measures it) against 1200 um2, because the rows and folded resistors of the repaired circuit (401 um2 of gates, 117 um of rppd) take about 1400 um2 before any packing. The `floating_nodes` row stands open as a fault of the extraction: Magic gives the body of every rppd segment a node of its own, and the own check of the drawn layout finds no floating metal.
 
-You print the headroom of every device with `python3 -m mesta.headroom`, which runs the schematic netlist at the five corners at balance and with the outputs held at +/-0.15 V per side and fails below 50 mV. At commit 70496ed the smallest margin on the schematic is 53.6 mV (XMC1 at ff_hot, outputs at -0.15/+0.15 V). `python3 -m mesta.cm_loop` compares the `gm_cm` bench with a loop gain taken by voltage and current injection on the schematic, which reads 3.5 to 4 degrees more. The hand sizing is printed by `python3 -m mesta.sizing gm_cell`.
+You print the headroom of every device with `python3 -m mesta.headroom`, which runs the schematic netlist at the five corners at balance and with the outputs held at +/-0.15 V per side and fails below 50 mV. At commit 70496ed the smallest margin on the schematic is 53.6 mV (XMC1 at ff_hot, outputs at -0.15/+0.15 V). `python3 -m mesta.cm_loop` compares the `gm_cm` bench with a loop gain taken by voltage and current injection on the schematic, which reads 3.5 to 4 degrees more. The hand sizing is printed by `python3 -m mesta.sizing gm_cell`. Its calibrations are checked by `tests/test_sizing.py` against the committed extracted figures in `data/gm_cell_extracted_tt.csv`, which you make again with the command in its first lines after any change to the layout of `gm_cell`.
 
 ## Loop design in z and s
 
