@@ -13,6 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
+from mesta import spice
+
 REPOSITORY = Path(__file__).resolve().parents[1]
 DEFAULT_TABLE = REPOSITORY / "data" / "gmid_sg13_lv.csv"
 RUN_FOLDER = REPOSITORY / "build" / "gmid"
@@ -67,17 +69,24 @@ def grid(start, stop, step):
 
 
 def kit_ngspice_folder():
-    setting = os.environ.get("PDK_ROOT")
-    if not setting:
-        raise GmidError(f"PDK_ROOT is not set, it must name the folder that holds {KIT}")
-    if not (Path(setting) / KIT).is_dir():
-        raise GmidError(f"PDK_ROOT {setting} holds no {KIT}")
-    root = Path(setting) / KIT / "libs.tech" / "ngspice"
-    if not (root / "models" / "cornerMOSlv.lib").is_file():
-        raise GmidError(f"kit models not found under {root / 'models'}")
+    try:
+        root = spice.kit_ngspice_folder()
+    except spice.SpiceError as error:
+        raise GmidError(str(error)) from None
     if not (root / ".spiceinit").is_file():
         raise GmidError(f"kit .spiceinit not found in {root}")
     return root
+
+
+def device_setting(device, corner):
+    """Model library, temperature and terminal sign of a device at a corner."""
+    if device not in DEVICES:
+        raise GmidError(f"unknown device {device!r}")
+    if corner not in CORNERS:
+        raise GmidError(f"unknown corner {corner!r}")
+    library, temperature = CORNERS[corner]
+    sign = 1.0 if device.endswith("nmos") else -1.0
+    return library, temperature, sign
 
 
 def sweep_vectors(device, lengths):
@@ -89,12 +98,7 @@ def sweep_vectors(device, lengths):
 
 
 def sweep_deck(device, corner, lengths, vgs, vds):
-    if device not in DEVICES:
-        raise GmidError(f"unknown device {device!r}")
-    if corner not in CORNERS:
-        raise GmidError(f"unknown corner {corner!r}")
-    library, temperature = CORNERS[corner]
-    sign = 1.0 if device.endswith("nmos") else -1.0
+    library, temperature, sign = device_setting(device, corner)
     vectors = sweep_vectors(device, lengths)
 
     lines = [f"gm/Id sweep of {device} at {corner}",
@@ -226,12 +230,7 @@ def run_sweep(device, corner, lengths, vgs, vds, run_dir):
 
 def operating_point(device, corner, l_um, vgs, vds, run_dir):
     """The model's own gm and drain current from an op analysis of one device."""
-    if device not in DEVICES:
-        raise GmidError(f"unknown device {device!r}")
-    if corner not in CORNERS:
-        raise GmidError(f"unknown corner {corner!r}")
-    library, temperature = CORNERS[corner]
-    sign = 1.0 if device.endswith("nmos") else -1.0
+    library, temperature, sign = device_setting(device, corner)
     names = {"gm": f"@n.x1.n{device}[gm]", "ids": f"@n.x1.n{device}[ids]"}
     deck = "\n".join([f"operating point of {device} at {corner}",
                       f".lib cornerMOSlv.lib {library}",

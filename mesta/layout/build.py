@@ -144,8 +144,8 @@ def holds_rppd(layout):
     return any(device.device == "rppd" for device in layout.generated)
 
 
-def add_extblock(gds_file, cell):
-    """Draw EXTBlock over each rppd body and its contact heads, which Magic leaves out. Returns the body count."""
+def read_top(gds_file, cell):
+    """The GDS as a KLayout layout, with its cell of the given name."""
     import klayout.db as db
 
     layout = db.Layout()
@@ -156,6 +156,14 @@ def add_extblock(gds_file, cell):
     top = layout.cell(cell)
     if top is None:
         raise BuildError(f"{gds_file} holds no cell {cell}")
+    return layout, top
+
+
+def add_extblock(gds_file, cell):
+    """Draw EXTBlock over each rppd body and its contact heads, which Magic leaves out. Returns the body count."""
+    import klayout.db as db
+
+    layout, top = read_top(gds_file, cell)
     bodies = db.Region(top.begin_shapes_rec(layout.layer(*POLYRES))).merged()
     if bodies.is_empty():
         raise BuildError(f"{gds_file}: {cell} should hold an rppd, but has no PolyRes ({POLYRES[0]}/{POLYRES[1]})")
@@ -172,14 +180,7 @@ def add_notes(gds_file, cell, notes):
     """Write the layout's notes as texts on the kit's text layer, which Magic neither reads nor writes."""
     import klayout.db as db
 
-    layout = db.Layout()
-    try:
-        layout.read(str(gds_file))
-    except RuntimeError as error:
-        raise BuildError(f"{gds_file} could not be read: {error}") from None
-    top = layout.cell(cell)
-    if top is None:
-        raise BuildError(f"{gds_file} holds no cell {cell}")
+    layout, top = read_top(gds_file, cell)
     shapes = top.shapes(layout.layer(*TEXT))
     scale = 0.001 / layout.dbu
     for note in notes:

@@ -573,10 +573,9 @@ def shelf_blocks(shelf):
     return found + (list(shelf["twins"]) if shelf["twins"] else [])
 
 
-def pack_band(blocks, budget, frees=True):
-    """Shelves of at most budget nm: a symmetric block in the middle of each, twins at the two ends, and
-    single-ended blocks in stacks beside the middle one (or, without one, in stacks from the left).
-    With frees=False the single-ended blocks are left for place_frees."""
+def pack_band(blocks, budget):
+    """Shelves of at most budget nm: a symmetric block in the middle of each and twins at the two ends.
+    The single-ended blocks are left for place_frees."""
     centre = sorted((block for block in blocks if block.symmetric), key=lambda block: (-size(block)[0], block.name))
     twins, seen = [], set()
     for block in sorted(blocks, key=lambda block: block.name):
@@ -584,8 +583,6 @@ def pack_band(blocks, budget, frees=True):
             other = next(item for item in blocks if item.name == block.twin)
             twins.append((block, other))
             seen |= {block.name, other.name}
-    free = sorted((block for block in blocks if not block.symmetric and not block.twin),
-                  key=lambda block: (-size(block)[1], -size(block)[0], block.name))
     shelves = [{"centre": block, "twins": None, "left": [], "right": []} for block in centre]
 
     # Put twins where they add the least height
@@ -600,31 +597,6 @@ def pack_band(blocks, budget, frees=True):
         else:
             shelves.append({"centre": None, "twins": pair, "left": [], "right": []})
 
-    # Stack single-ended blocks where they add the least height
-    for block in free if frees else []:
-        options = []
-        for index, shelf in enumerate(shelves):
-            sides = ("left", "right") if shelf["centre"] else ("left",)
-            for side in sides:
-                for position in range(len(shelf[side]) + 1):
-                    stacks = [list(stack) for stack in shelf[side]]
-                    if position == len(stacks):
-                        stacks.append([block])
-                    else:
-                        stacks[position].append(block)
-                    trial = dict(shelf, **{side: stacks})
-                    if shelf_half(trial) <= budget // 2:
-                        grow = shelf_height(trial) - shelf_height(shelf)
-                        options.append((grow, shelf_half(trial) - shelf_half(shelf), index, side, position))
-        if options:
-            _, _, index, side, position = min(options)
-            stacks = shelves[index][side]
-            if position == len(stacks):
-                stacks.append([block])
-            else:
-                stacks[position].append(block)
-        else:
-            shelves.append({"centre": None, "twins": None, "left": [[block]], "right": []})
     return shelves
 
 
@@ -694,7 +666,7 @@ def choose(devices):
 
         # Order the matched shelves, then set each single-ended block near the blocks it joins
         bands = {name: [block for block in blocks if band_of(block) == name] for name in ("nmos", "pmos")}
-        shelves = {name: pack_band(items, budget, frees=False) for name, items in bands.items()}
+        shelves = {name: pack_band(items, budget) for name, items in bands.items()}
         nmos, pmos = order_shelves([shelves["nmos"], shelves["pmos"]])
         shelves = place_frees({"nmos": nmos, "pmos": pmos}, bands, budget)
         content = 2 * max(shelf_half(shelf) for shelf in shelves["nmos"] + shelves["pmos"])
