@@ -37,6 +37,9 @@ SIZED_ATTRIBUTES = {
 }
 LENGTHS = ("w", "l")
 
+# table fields that only the layout reads: the ng of an rppd is the number of segments its bar is drawn in
+LAYOUT_ONLY = {"rppd": ("ng",)}
+
 # xschem symbols that only name nets or decorate the sheet
 WIRING_SYMBOLS = {"devices/ipin.sym", "devices/opin.sym", "devices/iopin.sym",
                   "devices/lab_pin.sym", "devices/lab_wire.sym", "devices/title.sym"}
@@ -234,7 +237,7 @@ def table_values(name, device):
             raise SchematicError(f"{name}: {key} = {count!r} is not a positive integer")
         if key in wanted:
             values[key] = str(count)
-        elif count != 1:
+        elif count != 1 and key not in LAYOUT_ONLY.get(device.model, ()):
             raise SchematicError(f"{name}: {device.model} has no {key}, but the table gives {count}")
     return values
 

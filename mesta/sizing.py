@@ -19,24 +19,30 @@ PEAK_STATE = 1.9
 I_UNIT = 10e-6
 
 # loop filter Q: the specification's floor, the design's floor at every corner, the planned
-# Q-cell ratio k = gQ/(g1 + g2) at tt, and the Q cell's tolerance that the damping must survive
+# Q-cell ratio k = gQ/(g1 + g2) at tt, and the Q cell's tolerance that the damping must survive.
+# k centres the band of integrator loss on the extracted cell's loss over the corners (gm_int bench,
+# 2.59 to 3.73 %, tt 3.16 %, signoff sim signoff/bpdsm.toml gm_int on the layout of this sizing); a
+# smaller k puts the cold corners above the band, a larger one the hot corners below it.
 Q_SPEC = 15.0
 Q_DESIGN = 30.0
-K_Q_CELL = 0.5
+K_Q_CELL = 0.75
 Q_CELL_TOLERANCE = 0.10
 
 # schematic Gm over the hand value at tt, from the gm bench. The hand equation leaves out
 # the gds of the input pair and of the top sources at the folding node.
 GM_SCALE = 1.09
 
-# series wiring between the rppd heads and the pair's sources, both sides,
-# from the extracted gm_cell
-R_WIRE = 117.0
+# series wiring between the rppd heads and the pair's sources, both sides. The gm bench at tt on the
+# extracted and the schematic cell gave the wiring and the fold heads of XRD together: 459 ohm with XRD
+# of 20.1 um in four segments (three folds) and 209 ohm with 20.0 um in two (one fold), both layouts of
+# the top sources at 10 um. Less the kit's heads at the folds (140 ohm a fold) that leaves 39 and 69 ohm
+# of wiring, and the mean is taken. tests/test_sizing.py derives the sum again from
+# data/gm_cell_extracted_tt.csv; it follows the routing of s1 and s2, so it goes stale with the layout.
+R_WIRE = 54.0
 
-# contact heads at the folds of the drawn XRD, which the schematic's straight bar does not have.
-# The gm bench on the extracted gm_cell read 76.30 uS at tt without this term and 77.74 uS with it;
-# the drawn folds make Gm step by about 2% for 0.1 um of bar, so it is set by those runs.
-R_FOLDS = 312.0
+# longest rppd segment before a drawn resistor folds; each fold adds two contact heads in series,
+# which the schematic's straight bar does not have. The layout folds by this length.
+RPPD_SEGMENT_UM = 10.0
 
 # rppd, as the kit's model gives it for a straight bar with two heads
 RPPD_SHEET = 260.0
@@ -61,22 +67,30 @@ C_OVERLAP_N = 0.3e-15
 # cascode bias: voltage across XRN (the sinks' drain voltage plus the body effect of the
 # NMOS cascodes) and across XRC (the top sources' drain voltage less the body effect of the
 # PMOS cascodes), from the headroom run at the five corners
-V_BIAS_N = 0.217
-V_BIAS_P = 0.282
+V_BIAS_N = 0.212
+V_BIAS_P = 0.253
 
 # lead of the capacitor across the degeneration on the schematic over the hand value, from the gm
 # bench with and without XCD at tt. The hand equation leaves out the input gates' own feed into the
 # source nodes, which grows as XCD lowers their impedance.
 LEAD_SCALE = 0.79
 
-# Gm phase at f0 that the lead capacitor leaves at tt, chosen so that the integrator loss
-# sits in the band over the corners
-PHASE_TT_DEG = -0.41
+# Gm phase at f0 of the drawn cell at tt that the lead capacitor aims for. It puts XCD near 2.25 um
+# square, where gm_int runs over XCD sizes on the extracted cell gave the smallest spread of loss over
+# the corners (1.45 % at 2.2 to 2.5 um against 1.79 % at 4.45 um and 1.51 % at 1.5 um).
+PHASE_TT_DEG = 0.72
 
-# integrator loss of the cell at tt, per unit of its admittance at f0, from the gm_int bench on the
-# schematic netlist (signoff sim signoff/bpdsm.toml gm_int --corner tt --schematic). The Q cell is set
-# against the cell's measured loss, so the band is anchored to it.
-INT_LOSS_TT = 0.0107
+# phase lead that the drawn cell has at f0 over its schematic, at tt and with the same XCD: the
+# wiring capacitance at s1 and s2 adds to the lead of XCD. From the gm_int bench at tt on the
+# extracted and on the schematic netlist (int_exc_deg +1.827 and -0.264 deg); the tests re-derive it
+# from data/gm_cell_extracted_tt.csv and a schematic run.
+LAYOUT_LEAD_DEG = 2.09
+
+# integrator loss of the drawn cell at tt, per unit of its admittance at f0, from the gm_int bench on
+# the extracted netlist (signoff sim signoff/bpdsm.toml gm_int --corner tt), as
+# data/gm_cell_extracted_tt.csv holds it. The Q cell is set against the cell's measured loss, so the
+# band is anchored to it.
+INT_LOSS_TT = 0.0316
 
 # next stage's input and the wiring, Q cell and comparator or DAC on one biquad node, per side
 C_NEXT_INPUT = 30e-15
@@ -123,6 +137,20 @@ def rppd_length(resistance, width_um):
 
 def rppd_resistance(l_um, width_um):
     return RPPD_SHEET * l_um / (width_um + RPPD_DW) + 2 * RPPD_HEAD / (width_um * 1e-6)
+
+
+def rppd_segments(l_um, symmetric=False):
+    """Segments that the layout folds an rppd bar of l_um into: at most RPPD_SEGMENT_UM each, an even
+    number for a resistor whose two ends must be mirror images."""
+    if l_um <= 0:
+        raise SizingError(f"an rppd bar of {l_um} um has no segments")
+    count = max(1, math.ceil(round(l_um / RPPD_SEGMENT_UM, 9)))
+    return count + 1 if symmetric and count % 2 else count
+
+
+def fold_resistance(segments, width_um):
+    """The heads that the folds of an rppd drawn in this many segments add in series, two for each fold."""
+    return (segments - 1) * 2 * RPPD_HEAD / (width_um * 1e-6)
 
 
 def cmim_capacitance(w_um, l_um):
@@ -212,7 +240,7 @@ def gm_cell(gm_target=None):
     point_cascode_p = point_at_density(PMOS, l_cascode_p, i_out / w_cascode_p, vds=0.4)
 
     # PMOS mirror units, two fingers each
-    gm_id_mirror_p, l_mirror_p = 19.0, 0.35
+    gm_id_mirror_p, l_mirror_p = 16.0, 0.35
     w_mirror_p, point_mirror_p = width_for_current(PMOS, l_mirror_p, gm_id_mirror_p, I_UNIT, vds=0.3)
     w_mirror_p = snap(w_mirror_p, 2.0)
     point_mirror_p = point_at_density(PMOS, l_mirror_p, I_UNIT / w_mirror_p)
@@ -239,13 +267,30 @@ def gm_cell(gm_target=None):
     g_top = point_mirror_p["gds_id"] * (top_units * I_UNIT + i_cmfb) + point_in["gds_id"] * i_tail
     gm_cascode_p = point_cascode_p["gm_id"] * i_out * BODY_FACTOR
     alpha = gm_cascode_p / (gm_cascode_p + g_top)
-    r_deg = GM_SCALE * alpha / gm_target - 2 / gm_in - R_WIRE - R_FOLDS
+    # The folds add heads, which shorten the bar, which may need fewer folds: take the fewest segments
+    # (an even count, as XRD is symmetric) whose shortened bar still fits them. The layout draws XRD in
+    # that many segments, which the table gives as its ng.
     w_rppd = 0.5
-    l_degeneration = snap(rppd_length(r_deg, w_rppd), 0.1)
+    r_series = GM_SCALE * alpha / gm_target - 2 / gm_in - R_WIRE
+    for segments_deg in range(2, 17, 2):
+        r_folds = fold_resistance(segments_deg, w_rppd)
+        l_degeneration = snap(rppd_length(r_series - r_folds, w_rppd), 0.1)
+        if rppd_segments(l_degeneration, symmetric=True) <= segments_deg:
+            break
+    else:
+        raise SizingError("no even fold count of XRD fits its bar")
     r_deg = rppd_resistance(l_degeneration, w_rppd)
-    n_deg = gm_in * (r_deg + R_WIRE + R_FOLDS) / 2
-    ratio = degenerated_ratio(x, n_deg)
-    gm_hand = GM_SCALE * alpha / (r_deg + R_WIRE + R_FOLDS + 2 / gm_in)
+    n_deg = gm_in * (r_deg + R_WIRE + r_folds) / 2
+    # At the peak the signal current i_peak leaves one cascode with i_out - i_peak and gives the other
+    # i_out + i_peak; in weak inversion their gm follows the current, so the share alpha that reaches the
+    # output falls on one side and rises on the other, and the incremental Gm takes their mean.
+    def alpha_at(current):
+        gm = gm_cascode_p * current / i_out
+        return gm / (gm + g_top)
+
+    alpha_swing = (alpha_at(i_out - i_peak) + alpha_at(i_out + i_peak)) / 2 / alpha
+    ratio = degenerated_ratio(x, n_deg) * alpha_swing
+    gm_hand = GM_SCALE * alpha / (r_deg + R_WIRE + r_folds + 2 / gm_in)
     share = n_deg / (1 + n_deg)
 
     # cascode bias resistors
@@ -268,7 +313,7 @@ def gm_cell(gm_target=None):
     c_source = C_DRAIN_N * tail_units * w_mirror_n
     lag = omega * (c_fold / gm_cascode_p + c_gate_in / gm_in * share + C_OVERLAP_N * w_in / (2 * gm_target))
     lead_source = omega * c_source / 2 * r_deg * share
-    c_lead = (math.radians(PHASE_TT_DEG) + lag - lead_source) / (omega * r_deg * share * LEAD_SCALE)
+    c_lead = (math.radians(PHASE_TT_DEG - LAYOUT_LEAD_DEG) + lag - lead_source) / (omega * r_deg * share * LEAD_SCALE)
     if c_lead <= 0:
         raise SizingError(f"the lag of {math.degrees(lag):.2f} deg needs no lead capacitor")
     w_lead = snap(math.sqrt(c_lead / CMIM_AREA), 0.05)
@@ -283,7 +328,9 @@ def gm_cell(gm_target=None):
     w_mim = snap(math.sqrt(c_mim / CMIM_AREA), 0.25)
 
     # integrator loss per unit Gm, and the band that the loop filter's Q allows about the measured one
-    loss = g_out / gm_target + math.tan(phase)
+    # the drawn cell's loss: its phase is the schematic's and the lead of the layout
+    phase_drawn = phase + math.radians(LAYOUT_LEAD_DEG)
+    loss = g_out / gm_target + math.tan(phase_drawn)
     feed_in = g_out / 2 / gm_target
     lam_tt = INT_LOSS_TT + feed_in
     band_design = loss_band(lam_tt, feed_in, Q_DESIGN)
@@ -292,10 +339,12 @@ def gm_cell(gm_target=None):
     i_top = top_units * I_UNIT
     hand.update({
         "i_tail": i_tail, "i_out": i_out, "i_peak": i_peak, "split": x, "n_deg": n_deg,
-        "ratio_at_vlin": ratio, "gm_in": gm_in, "alpha": alpha, "r_deg": r_deg,
+        "ratio_at_vlin": ratio, "alpha_swing": alpha_swing, "gm_in": gm_in, "alpha": alpha, "r_deg": r_deg,
+        "r_folds": r_folds,
         "gm": gm_hand, "g_up": g_up, "g_down": g_down, "g_out": g_out, "q_intrinsic": gm_hand / (3 * g_out),
         "i_dac": gm_target / 2 * V_LIN / PEAK_STATE, "c_lead": c_lead, "c_fold": c_fold,
         "lag_deg": math.degrees(lag), "lead_deg": math.degrees(phase + lag), "phase_deg": math.degrees(phase),
+        "phase_drawn_deg": math.degrees(phase_drawn),
         "lead_source_deg": math.degrees(lead_source),
         "c_out": c_out, "c_rest": c_rest, "c_mim": cmim_capacitance(w_mim, w_mim), "w_mim": w_mim,
         "loss": loss, "q_int": 1 / loss, "band_design": band_design, "band_spec": band_spec,
@@ -323,7 +372,7 @@ def gm_cell(gm_target=None):
         "XMN2": Device(NMOS, w_mirror_n, l_mirror_n, 2, sink_units),
         "XM1": Device(NMOS, w_in, l_in, fingers_in),
         "XM2": Device(NMOS, w_in, l_in, fingers_in),
-        "XRD": Device("rppd", w_rppd, l_degeneration),
+        "XRD": Device("rppd", w_rppd, l_degeneration, segments_deg),
         "XCD": Device("cap_cmim", w_lead, w_lead),
         "XMPD": Device(PMOS, w_mirror_p, l_mirror_p, 2),
         "XRC": Device("rppd", w_rppd, l_bias_p),
@@ -369,13 +418,14 @@ def report(cell):
         f" ({hand['g_up'] * 1e6:.2f} up, {hand['g_down'] * 1e6:.2f} down per side)",
         f"intrinsic Q      {hand['q_intrinsic']:8.1f}",
         f"folding node     {hand['c_fold'] * 1e15:8.1f} fF",
-        f"phase at f0      {hand['phase_deg']:+8.2f} deg ({hand['lead_deg']:+.2f} lead, {-hand['lag_deg']:+.2f} lag)",
+        f"phase at f0      {hand['phase_deg']:+8.2f} deg on the schematic ({hand['lead_deg']:+.2f} lead,"
+        f" {-hand['lag_deg']:+.2f} lag), {hand['phase_drawn_deg']:+.2f} deg drawn",
         f"lead capacitor   {hand['c_lead'] * 1e15:8.1f} fF",
         f"output cap.      {hand['c_out'] * 1e15:8.1f} fF per side",
         f"node MIM         {hand['c_mim'] * 1e15:8.1f} fF ({hand['w_mim']:g} um square), with"
         f" {C_NEXT_INPUT * 1e15:.0f} fF of next stage and {hand['c_rest'] * 1e15:.1f} fF more per side",
-        f"integrator loss  {hand['loss'] * 100:8.3f} % of Gm by hand (Q_I {hand['q_int']:.1f}),"
-        f" {INT_LOSS_TT * 100:.3f} % by the gm_int bench",
+        f"integrator loss  {hand['loss'] * 100:8.3f} % of Gm by hand, drawn (Q_I {hand['q_int']:.1f}),"
+        f" {INT_LOSS_TT * 100:.3f} % by the gm_int bench on the extracted cell",
         f"Q at tt          {hand['q_tt']:8.1f} with the Q cell at k = {K_Q_CELL}",
         f"loss band        {design_low * 100:.3f} to {design_high * 100:.3f} % for Q at least {Q_DESIGN:g}"
         f" at every corner (Q_I {1 / design_high:.1f} to {1 / design_low:.1f})",

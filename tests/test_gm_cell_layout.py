@@ -297,9 +297,9 @@ def test_nothing_sticks_out_past_the_supply_straps(cell):
     assert cell.bbox == cell.extent
 
 
-@pytest.mark.xfail(strict=True, reason="the rows and folded resistors of the repaired circuit (401 um2 of gates, "
-                                      "117 um of rppd) take about 1400 um2 before any packing, so the cell comes "
-                                      "to about 2200 um2")
+@pytest.mark.xfail(strict=True, reason="the rows and folded resistors of the repaired circuit (336 um2 of gates, "
+                                      "110 um of rppd) with dummies, contact strips, rings and routing come to "
+                                      "about 2120 um2; narrower devices cost the 50 mV margins at 125 C")
 def test_cell_keeps_within_its_area_budget(cell):
     area = cell.bbox.area_um2
     print(f"bounding box {cell.bbox.width / 1000} um x {cell.bbox.height / 1000} um = {area:.0f} um2")

@@ -118,15 +118,6 @@ def test_margin_needs_a_loop_gain_above_one_at_low_frequency():
         cm_loop.margin([1e5, 1e6, 1e7], [0.5 + 0j, 0.2 + 0j, 0.1 + 0j])
 
 
-# the committed schematic, once
-
-@pytest.fixture(scope="module")
-def schematic_netlist(tmp_path_factory):
-    from mesta import schematic
-    folder = tmp_path_factory.mktemp("netlist")
-    return schematic.netlist("gm_cell", schematic.SCHEMATIC_FOLDER, folder / "out", folder / "home")
-
-
 def test_schematic_bench_against_its_loop_gain_at_tt(schematic_netlist, tmp_path, capsys):
     code = cm_loop.main(["--netlist", str(schematic_netlist), "--corners", "tt", "--folder", str(tmp_path)])
     output = capsys.readouterr().out

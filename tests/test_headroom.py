@@ -132,13 +132,6 @@ def test_an_unknown_corner_fails(tmp_path):
 
 # the committed schematic at its tightest corner
 
-@pytest.fixture(scope="module")
-def schematic_netlist(tmp_path_factory):
-    from mesta import schematic
-    folder = tmp_path_factory.mktemp("netlist")
-    return schematic.netlist("gm_cell", schematic.SCHEMATIC_FOLDER, folder / "out", folder / "home")
-
-
 def test_schematic_keeps_its_margins_at_ff_hot(schematic_netlist, tmp_path, capsys):
     code = headroom.main(["--netlist", str(schematic_netlist), "--corners", "ff_hot", "--folder", str(tmp_path)])
     output = capsys.readouterr().out
@@ -152,8 +145,8 @@ def schematic_corner(netlist, folder, name):
 
 
 @pytest.mark.xfail(strict=True, reason="with the common mode left to the cell's own loop, +/-0.3 V across the outputs "
-                                       "moves it (up by about 9 mV at ff_hot, down by 50 to 60 mV when cold) and "
-                                       "XMC2 keeps only about 44 mV at ff_hot; the sense pairs run out of range")
+                                       "moves it (up by about 3 mV at ff_hot, down by 64 to 70 mV when cold) and "
+                                       "XMC1 keeps only about 49 mV at ff_hot; the sense pairs run out of range")
 def test_margins_hold_with_the_common_mode_left_free_at_ff_hot(schematic_netlist, tmp_path):
     run, found = schematic_corner(schematic_netlist, tmp_path, "ff_hot")
     assert headroom.worst(run, headroom.judged_devices(found), headroom.FREE_SWING)[0] >= headroom.LIMIT_V

@@ -112,6 +112,30 @@ def test_ab_pair_is_its_own_mirror_image_with_the_sides_swapped():
     assert pair.terminal("g").box.y0 > row.width
 
 
+@pytest.mark.parametrize("fingers", [8, 16])
+def test_abbabaab_pair_gives_each_side_one_end_and_as_many_islands(fingers):
+    pair = diffpair_cc("sg13_lv_nmos", 1.0, 0.35, fingers, sources="separate", pattern="ABBABAAB")
+    row = pair.rows[0]
+    units = [f.unit for f in row.fingers if not f.dummy]
+    swap = {"A": "B", "B": "A"}
+    print("pair fingers:", "".join("d" if f.dummy else f.unit for f in row.fingers))
+    assert units == [swap[unit] for unit in units[::-1]]
+    assert abs(centroid(row, "A") - centroid(row, "B")) < 1e-6
+    islands = [part for part in "".join("d" if f.dummy else f.unit for f in row.fingers).split("d") if part]
+    assert len(islands) == len(row.islands)
+    assert all(len(set(island)) == 1 for island in islands)
+    assert [island[0] for island in islands].count("A") == [island[0] for island in islands].count("B")
+    dummies = [f.gate for f in row.fingers if f.dummy]
+    assert dummies.count("sa") == dummies.count("sb")
+    assert breaks_have_dummies(row)
+    assert pair.terminal("ga").box.y0 > row.width and pair.terminal("gb").box.y1 < 0
+
+
+def test_abbabaab_pair_refuses_fingers_short_of_two_groups():
+    with pytest.raises(ValueError, match="common-centroid"):
+        diffpair_cc("sg13_lv_nmos", 1.0, 0.35, 4, sources="separate", pattern="ABBABAAB")
+
+
 def test_shared_source_keeps_one_diffusion():
     pair = diffpair_cc("sg13_lv_nmos", 1.0, 0.5, 8)
     assert len(pair.rows[0].islands) == 1

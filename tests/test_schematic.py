@@ -258,13 +258,14 @@ def test_sizes_fails_on_a_swapped_model(tmp_path, capsys):
     assert code == 1 and "XM1" in output
 
 
-def test_sizes_fails_on_fingers_of_a_resistor(tmp_path, capsys, monkeypatch):
+def test_sizes_fails_on_fingers_of_a_capacitor(tmp_path, capsys, monkeypatch):
+    # an rppd's ng is the segment count of its drawn bar, which the schematic does not hold; a MIM has none
     copy_cell(tmp_path)
     devices = dict(table())
-    devices["XRD"] = dataclasses.replace(devices["XRD"], ng=2)
+    devices["XCD"] = dataclasses.replace(devices["XCD"], ng=2)
     monkeypatch.setitem(schematic.CELLS, CELL, lambda: SimpleNamespace(devices=devices))
     code, output = run(["sizes", "--folder", str(tmp_path)], capsys)
-    assert code == 1 and "XRD" in output
+    assert code == 1 and "XCD" in output
 
 
 @pytest.mark.parametrize("width", [0.0, -1.0, float("nan")])
@@ -475,3 +476,15 @@ def test_netlist_fails_without_the_symbol(tmp_path, capsys):
     code, output = run(["netlist", CELL, "--folder", str(tmp_path), "--output", str(tmp_path / "out"),
                         "--home", str(tmp_path / "home")], capsys)
     assert code == 1 and "symbol" in output
+
+
+def test_the_segments_of_an_rppd_stay_out_of_the_schematic():
+    from mesta import schematic, sizing
+    values = schematic.table_values("XRD", sizing.Device("rppd", 0.5, 20.0, 4))
+    assert values == {"w": "0.5u", "l": "20u", "m": "1"}
+
+
+def test_a_count_that_the_symbol_cannot_hold_is_refused():
+    from mesta import schematic, sizing
+    with pytest.raises(schematic.SchematicError, match="has no ng"):
+        schematic.table_values("XCD", sizing.Device("cap_cmim", 2.25, 2.25, 2))

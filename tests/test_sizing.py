@@ -3,7 +3,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -151,9 +150,11 @@ def test_upper_band_refusal_at_its_edge(cell, monkeypatch, scale, refused):
         sizing.gm_cell()
 
 
-@pytest.mark.parametrize("tolerance, refused", [(1.001, True), (0.999, False)])
-def test_lower_band_refusal_at_its_edge(monkeypatch, tolerance, refused):
-    # at k = 0.5 the lower edge reaches the tt loss when the Q cell may be 100 % high
+@pytest.mark.parametrize("scale, refused", [(1.001, True), (0.999, False)])
+def test_lower_band_refusal_at_its_edge(monkeypatch, scale, refused):
+    # the lower edge k (1 + tolerance) lam_tt - feed_in reaches the tt loss lam_tt - feed_in when the
+    # Q cell may be 1/k - 1 high
+    tolerance = (1 / sizing.K_Q_CELL - 1) * scale
     monkeypatch.setattr(sizing.loss_band, "__defaults__", (sizing.K_Q_CELL, tolerance))
     if refused:
         with pytest.raises(sizing.SizingError, match="outside its own band"):
@@ -164,8 +165,8 @@ def test_lower_band_refusal_at_its_edge(monkeypatch, tolerance, refused):
 
 @pytest.mark.parametrize("step, refused", [(-0.001, True), (0.001, False)])
 def test_lead_capacitor_refusal_at_its_edge(cell, monkeypatch, step, refused):
-    # the phase target that the lag less the tails' lead meets with no capacitor
-    edge = cell.hand["lead_source_deg"] - cell.hand["lag_deg"]
+    # the phase target that the lag less the tails' lead and the layout's lead meets with no capacitor
+    edge = cell.hand["lead_source_deg"] - cell.hand["lag_deg"] + sizing.LAYOUT_LEAD_DEG
     monkeypatch.setattr(sizing, "PHASE_TT_DEG", edge + step)
     if refused:
         with pytest.raises(sizing.SizingError, match="needs no lead capacitor"):
@@ -271,15 +272,6 @@ def schematic_operating_point(netlist, folder):
     return run_deck(folder, "op.cir", ("tail_ua", "gm_us"))
 
 
-@pytest.fixture(scope="module")
-def schematic_netlist(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("netlist")
-    result = subprocess.run(["python3", "-m", "mesta.schematic", "netlist", "gm_cell", "--output", str(folder), "--home", str(folder / "home")],
-                            cwd=ROOT, capture_output=True, text=True, timeout=600)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return folder / "gm_cell.spice"
-
-
 def test_hand_operating_point_matches_ngspice(cell, schematic_netlist, tmp_path):
     figures = schematic_operating_point(schematic_netlist, tmp_path)
     print(f"tail {figures['tail_ua']:.2f} uA (hand {cell.hand['i_tail'] * 1e6:.2f}), "
@@ -366,9 +358,6 @@ def bench_parameters(deck):
     return values
 
 
-@pytest.mark.xfail(strict=True, reason="the integrator-loss row is not in the sign-off configuration yet: the extracted "
-                                       "cell reads 2.93 to 4.72 % against the band of 0.288 to 1.868 %, and the locked "
-                                       "pending list admits no new row")
 def test_loss_row_holds_the_band_the_sizing_prints(cell):
     row = spec_row("gm_cell_int_loss")
     low, high = cell.hand["band_design"]
@@ -403,7 +392,7 @@ def schematic_bench(schematic_netlist, tmp_path_factory):
     return {"with": bench_figures(schematic_netlist, folder / "with", "gm.sp",
                                     ("gout_us", "gm_phase_deg", "idd_ua", "gm_us", "gm_lin_err_pct")),
             "without": bench_figures(schematic_netlist, folder / "without", "gm.sp", ("gm_phase_deg",), drop_lead=True),
-            "int": bench_figures(schematic_netlist, folder / "int", "gm_int.sp", ("int_loss_pct",))}
+            "int": bench_figures(schematic_netlist, folder / "int", "gm_int.sp", ("int_loss_pct", "int_exc_deg"))}
 
 
 def within(hand, bench, factor=1.5):
@@ -453,15 +442,23 @@ def test_hand_lead_of_the_capacitor_against_the_bench(cell, schematic_bench):
     assert within(hand, bench)
 
 
-def test_measured_tt_loss_constant_is_the_bench_reading(schematic_bench):
-    bench = schematic_bench["int"]["int_loss_pct"] / 100
+def test_measured_tt_loss_constant_is_the_extracted_bench_reading():
+    bench = extracted_figures()["int_loss_pct"] / 100
+    print(f"INT_LOSS_TT {sizing.INT_LOSS_TT * 100:.3f} %, extracted gm_int bench {bench * 100:.3f} %")
     assert abs(bench / sizing.INT_LOSS_TT - 1) < 0.05
 
 
-def test_hand_integrator_loss_against_the_bench(cell, schematic_bench):
-    bench = schematic_bench["int"]["int_loss_pct"] / 100
-    print(f"integrator loss: hand {cell.hand['loss'] * 100:.3f} %, bench {bench * 100:.3f} %")
+def test_hand_integrator_loss_against_the_extracted_bench(cell):
+    bench = extracted_figures()["int_loss_pct"] / 100
+    print(f"integrator loss of the drawn cell: hand {cell.hand['loss'] * 100:.3f} %, extracted bench {bench * 100:.3f} %")
     assert within(cell.hand["loss"], bench, factor=2.0)
+
+
+def test_layout_lead_from_the_extracted_and_schematic_benches(schematic_bench):
+    # both runs have the XCD of the committed sizes, so their difference is the layout's own lead
+    derived = extracted_figures()["int_exc_deg"] - schematic_bench["int"]["int_exc_deg"]
+    print(f"LAYOUT_LEAD_DEG {sizing.LAYOUT_LEAD_DEG}, from the benches {derived:.3f}")
+    assert abs(derived / sizing.LAYOUT_LEAD_DEG - 1) < 0.15
 
 
 def test_within_catches_a_factor_of_two_and_a_swapped_sign():
@@ -516,7 +513,7 @@ def test_drawn_size_refuses_a_missing_device(tmp_path):
 def test_hand_gm_of_the_drawn_resistor_against_the_extracted_bench(cell, schematic_netlist):
     # the hand equation on the XRD of the schematic, with the wiring of the layout
     hand = cell.hand
-    series = drawn_degeneration(schematic_netlist) + sizing.R_WIRE + sizing.R_FOLDS + 2 / hand["gm_in"]
+    series = drawn_degeneration(schematic_netlist) + sizing.R_WIRE + hand["r_folds"] + 2 / hand["gm_in"]
     gm = sizing.GM_SCALE * hand["alpha"] / series * 1e6
     bench = extracted_figures()["gm_us"]
     print(f"Gm hand {gm:.2f} uS, extracted bench {bench:.2f} uS")
@@ -532,21 +529,55 @@ def test_gm_scale_from_the_schematic_bench(cell, schematic_netlist, schematic_be
 
 
 def test_series_wiring_from_the_extracted_and_schematic_benches(cell, schematic_netlist, schematic_bench):
-    # the schematic over the extracted Gm leaves the scale out, so only the series wiring remains
+    # the schematic over the extracted Gm leaves the scale out, so only the series wiring and the heads
+    # at the folds of the drawn XRD remain
     ratio = schematic_bench["with"]["gm_us"] / extracted_figures()["gm_us"]
     derived = (drawn_degeneration(schematic_netlist) + 2 / cell.hand["gm_in"]) * (ratio - 1)
-    print(f"R_WIRE + R_FOLDS {sizing.R_WIRE + sizing.R_FOLDS:.0f} ohm, from the benches {derived:.0f} ohm")
-    assert abs(derived / (sizing.R_WIRE + sizing.R_FOLDS) - 1) < 0.05
+    series = sizing.R_WIRE + cell.hand["r_folds"]
+    print(f"R_WIRE and the fold heads {series:.0f} ohm, from the benches {derived:.0f} ohm")
+    assert abs(derived / series - 1) < 0.05
 
 
 def test_lead_scale_from_the_schematic_bench(cell, schematic_netlist, schematic_bench):
     # unscaled lead of the drawn XCD across the drawn XRD, as gm_cell writes it
     resistance = drawn_degeneration(schematic_netlist)
     capacitance = sizing.cmim_capacitance(*drawn_size(schematic_netlist, "XCD"))
-    n_deg = cell.hand["gm_in"] * (resistance + sizing.R_WIRE + sizing.R_FOLDS) / 2
+    n_deg = cell.hand["gm_in"] * (resistance + sizing.R_WIRE + cell.hand["r_folds"]) / 2
     share = n_deg / (1 + n_deg)
     hand = math.degrees(2 * math.pi * sizing.F0 * capacitance * resistance * share)
     bench = schematic_bench["with"]["gm_phase_deg"] - schematic_bench["without"]["gm_phase_deg"]
     derived = bench / hand
     print(f"LEAD_SCALE {sizing.LEAD_SCALE}, from the schematic bench {derived:.3f}")
     assert abs(derived / sizing.LEAD_SCALE - 1) < 0.05
+
+
+# folds of the drawn rppd bars
+
+@pytest.mark.parametrize("length, symmetric, segments", [(10.0, False, 1), (10.01, False, 2), (10.0, True, 2),
+                                                         (20.0, True, 2), (20.01, True, 4), (41.0, False, 5)])
+def test_bars_fold_at_the_segment_length(length, symmetric, segments):
+    assert sizing.rppd_segments(length, symmetric) == segments
+
+
+@pytest.mark.parametrize("length", [0.0, -1.0])
+def test_a_bar_without_length_is_refused(length):
+    with pytest.raises(sizing.SizingError):
+        sizing.rppd_segments(length)
+
+
+def test_fold_heads_are_two_kit_heads_a_fold():
+    assert math.isclose(sizing.fold_resistance(4, 0.5), 3 * 2 * sizing.RPPD_HEAD / 0.5e-6)
+    assert sizing.fold_resistance(1, 0.5) == 0
+
+
+def test_degeneration_takes_the_fewest_segments_that_fit_its_bar(cell):
+    device = cell.devices["XRD"]
+    segments = device.ng
+    assert segments % 2 == 0 and sizing.rppd_segments(device.l_um, symmetric=True) <= segments
+    assert math.isclose(cell.hand["r_folds"], sizing.fold_resistance(segments, device.w_um))
+    if segments > 2:
+        # two segments fewer drop two folds of heads, and the longer bar that this asks for needs more
+        fewer = sizing.fold_resistance(segments - 2, device.w_um)
+        longer = sizing.snap(sizing.rppd_length(cell.hand["r_deg"] + cell.hand["r_folds"] - fewer, device.w_um), 0.1)
+        print(f"XRD {device.l_um} um in {segments} segments; in {segments - 2} it would be {longer} um")
+        assert sizing.rppd_segments(longer, symmetric=True) > segments - 2

@@ -132,7 +132,7 @@ C {devices/lab_pin.sym} 20 -460 0 1 {name=l2 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 -340 0 1 {name=l3 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 100 -400 0 1 {name=l4 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=XMPD
-w=18u
+w=10u
 l=0.35u
 ng=2
 m=1
@@ -191,8 +191,8 @@ C {devices/lab_pin.sym} 1320 20 0 1 {name=l37 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 1320 140 0 1 {name=l38 sig_type=std_logic lab=s2}
 C {sg13g2_pr/cap_cmim.sym} 1320 80 0 0 {name=XCD
 model=cap_cmim
-w=4.45u
-l=4.45u
+w=2.25u
+l=2.25u
 m=1
 spiceprefix=""
 }
@@ -200,7 +200,7 @@ C {devices/lab_pin.sym} 1480 20 0 1 {name=l39 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 1480 140 0 1 {name=l40 sig_type=std_logic lab=s2}
 C {sg13g2_pr/rppd.sym} 1480 80 0 0 {name=XRD
 w=0.5u
-l=20.1u
+l=20u
 model=rppd
 body=vss
 spiceprefix=""
@@ -236,7 +236,7 @@ C {devices/lab_pin.sym} 2220 -460 0 1 {name=l50 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2220 -340 0 1 {name=l51 sig_type=std_logic lab=f1}
 C {devices/lab_pin.sym} 2300 -400 0 1 {name=l52 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -400 0 0 {name=XMP1
-w=18u
+w=10u
 l=0.35u
 ng=2
 m=8
@@ -248,7 +248,7 @@ C {devices/lab_pin.sym} 2520 -460 0 1 {name=l54 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2520 -340 0 1 {name=l55 sig_type=std_logic lab=f1}
 C {devices/lab_pin.sym} 2600 -400 0 1 {name=l56 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -400 0 0 {name=XMQ1
-w=18u
+w=10u
 l=0.35u
 ng=2
 m=2
@@ -260,7 +260,7 @@ C {devices/lab_pin.sym} 2820 -460 0 1 {name=l58 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2820 -340 0 1 {name=l59 sig_type=std_logic lab=f2}
 C {devices/lab_pin.sym} 2900 -400 0 1 {name=l60 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -400 0 0 {name=XMQ2
-w=18u
+w=10u
 l=0.35u
 ng=2
 m=2
@@ -272,7 +272,7 @@ C {devices/lab_pin.sym} 3120 -460 0 1 {name=l62 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3120 -340 0 1 {name=l63 sig_type=std_logic lab=f2}
 C {devices/lab_pin.sym} 3200 -400 0 1 {name=l64 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -400 0 0 {name=XMP2
-w=18u
+w=10u
 l=0.35u
 ng=2
 m=8
@@ -356,7 +356,7 @@ C {devices/lab_pin.sym} 3920 -460 0 1 {name=l90 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3920 -340 0 1 {name=l91 sig_type=std_logic lab=vcmfb}
 C {devices/lab_pin.sym} 4000 -400 0 1 {name=l92 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3900 -400 0 0 {name=XMD
-w=18u
+w=10u
 l=0.35u
 ng=2
 m=1
@@ -451,7 +451,7 @@ C {devices/lab_pin.sym} 320 -160 0 1 {name=l121 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 320 -40 0 1 {name=l122 sig_type=std_logic lab=nb}
 C {sg13g2_pr/rppd.sym} 320 -100 0 0 {name=XRN
 w=0.5u
-l=42u
+l=41u
 model=rppd
 body=vss
 spiceprefix=""
@@ -462,7 +462,7 @@ C {devices/lab_pin.sym} 620 -160 0 1 {name=l123 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 620 -40 0 1 {name=l124 sig_type=std_logic lab=vbc}
 C {sg13g2_pr/rppd.sym} 620 -100 0 0 {name=XRC
 w=0.5u
-l=54.6u
+l=49u
 model=rppd
 body=vss
 spiceprefix=""
@@ -474,7 +474,7 @@ C {devices/lab_pin.sym} 4220 -460 0 1 {name=l126 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 4220 -340 0 1 {name=l127 sig_type=std_logic lab=vcmfb}
 C {devices/lab_pin.sym} 4300 -400 0 1 {name=l128 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -400 0 0 {name=XMDL
-w=5u
+w=3u
 l=0.35u
 ng=2
 m=1
@@ -486,7 +486,7 @@ C {devices/lab_pin.sym} 4520 -460 0 1 {name=l130 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 4520 -340 0 1 {name=l131 sig_type=std_logic lab=vcms}
 C {devices/lab_pin.sym} 4600 -400 0 1 {name=l132 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4500 -400 0 0 {name=XMDS
-w=5u
+w=3u
 l=0.35u
 ng=2
 m=4

@@ -2,7 +2,6 @@
 
 from __future__ import annotations
 
-import argparse
 import importlib
 import os
 import re
@@ -11,6 +10,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from mesta.cli import over_cells
 from mesta.layout.devices import generated_mos, generated_rppd
 from mesta.layout.primitives import box_from
 from mesta.layout.primitives.diffpair_cc import diffpair_cc
@@ -248,27 +248,8 @@ def build(cell, root=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m mesta.layout.build", description="Build primitive test cells with Magic.")
-    parser.add_argument("cells", nargs="*", help="test cells to build")
-    parser.add_argument("--all", action="store_true", help="build every test cell")
-    arguments = parser.parse_args(argv)
-    cells = list(CELLS) if arguments.all else arguments.cells
-    if not cells:
-        parser.error("name at least one cell, or --all")
-    failed = 0
-    for cell in cells:
-        print(f"{cell}: building", flush=True)
-        try:
-            gds = build(cell)
-        except (BuildError, ValueError) as error:
-            print(f"{cell}: FAILED: {error}", file=sys.stderr, flush=True)
-            failed += 1
-            continue
-        print(f"{cell}: wrote {gds.relative_to(ROOT)}", flush=True)
-    if failed:
-        print(f"{failed} of {len(cells)} cells failed", file=sys.stderr)
-        return 1
-    return 0
+    return over_cells(argv, "python3 -m mesta.layout.build", "Build primitive test cells with Magic.", CELLS,
+                      lambda cell: build(cell).relative_to(ROOT), (BuildError, ValueError))
 
 
 if __name__ == "__main__":

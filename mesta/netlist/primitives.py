@@ -5,11 +5,11 @@
 
 from __future__ import annotations
 
-import argparse
 import math
 import sys
 from pathlib import Path
 
+from mesta.cli import over_cells
 from mesta.layout.testcells import CELLS
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -154,23 +154,8 @@ def write(cell, root=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m mesta.netlist.primitives", description="Write test cell schematics.")
-    parser.add_argument("cells", nargs="*", help="test cells")
-    parser.add_argument("--all", action="store_true", help="every test cell")
-    arguments = parser.parse_args(argv)
-    cells = list(CELLS) if arguments.all else arguments.cells
-    if not cells:
-        parser.error("name at least one cell, or --all")
-    failed = 0
-    for cell in cells:
-        try:
-            path = write(cell)
-        except SchematicError as error:
-            print(f"{cell}: FAILED: {error}", file=sys.stderr)
-            failed += 1
-            continue
-        print(f"{cell}: wrote {path.relative_to(ROOT)}")
-    return 1 if failed else 0
+    return over_cells(argv, "python3 -m mesta.netlist.primitives", "Write test cell schematics.", CELLS,
+                      lambda cell: write(cell).relative_to(ROOT), (SchematicError,), verb=None)
 
 
 if __name__ == "__main__":

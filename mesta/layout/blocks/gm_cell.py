@@ -9,7 +9,7 @@ import math
 
 from mesta import sizing
 from mesta.layout.devices import MIN_WIDTH, MOS, STRIP_PITCH, generated_cmim, generated_rppd
-from mesta.layout.primitives.diffpair_cc import diffpair_cc
+from mesta.layout.primitives.diffpair_cc import PATTERNS, SPLIT_STRAPS, diffpair_cc
 from mesta.layout.primitives.guard_ring import RING, WELL_ENCLOSURE, guard_ring
 from mesta.layout.primitives.mirror_ratio import fingers_of, interleave, mirror_ratio
 from mesta.layout.primitives.via_strap import paint_stack, via_strap
@@ -63,7 +63,7 @@ PASSIVES = {
 # Devices drawn as pair rows, side A and side B, and the order of their units. Every other MOS device
 # joins the mirror of its model, gate, source and length, and a device alone is a mirror of one.
 PAIRS = {
-    "input_pair": ("XM1", "XM2", "ABBA"),
+    "input_pair": ("XM1", "XM2", "ABBABAAB"),
     "pmos_cascode": ("XMC1", "XMC2", "AB"),
     "nmos_cascode": ("XMK1", "XMK2", "AB"),
 }
@@ -76,7 +76,6 @@ RING_CLEARANCE = 300
 SHELF_GAP = 250
 BLOCK_GAP = 300
 MAX_FINGER = 5000
-RESISTOR_SEGMENT = 10000  # longest rppd segment before the resistor folds; each fold adds two contact heads
 RESISTOR_SPACE = 700
 M1_GAP = 250
 STRAP_M1 = 260
@@ -224,7 +223,7 @@ def check_nets():
         for name in (side_a, side_b):
             if name not in MOS_NETS:
                 raise FloorplanError(f"{group} names {name}, which the net table lacks")
-        if pattern not in ("ABBA", "AB"):
+        if pattern not in PATTERNS:
             raise FloorplanError(f"{group}: unknown pattern {pattern!r}")
     for name, (model, *nets) in PASSIVES.items():
         if len(nets) != 2:
@@ -243,12 +242,13 @@ def total_nm(name, device):
 
 
 def pair_fingers(devices, side_a, side_b, pattern="ABBA"):
-    """Fingers per side and their width in nm: a multiple of 4 (ABBA) or 2 (AB), each at most MAX_FINGER."""
+    """Fingers per side and their width in nm: a multiple of 4 (ABBA), 8 (ABBABAAB) or 2 (AB), each at most
+    MAX_FINGER."""
     a, b = devices[side_a], devices[side_b]
     if (a.w_um, a.l_um, a.ng, a.m) != (b.w_um, b.l_um, b.ng, b.m):
         raise FloorplanError(f"{side_a} and {side_b} differ in size, so they cannot share a pair row")
     total = total_nm(side_a, a)
-    step = 4 if pattern == "ABBA" else 2
+    step = {"ABBA": 4, "ABBABAAB": 8}.get(pattern, 2)
     least = step * math.ceil(a.ng * a.m / step)
     for fingers in range(least, least + 20 * step, step):
         if total % fingers == 0 and (total // fingers) % GRID_NM == 0 and total // fingers <= MAX_FINGER:
@@ -316,8 +316,8 @@ def mirror_row(name, model, finger, length, counts, diode, pairs):
 
 
 @functools.lru_cache(maxsize=None)
-def resistor_row(name, w, l, symmetric):
-    return resistor_block(name, w, l, symmetric)
+def resistor_row(name, w, l, symmetric, segments=1):
+    return resistor_block(name, w, l, symmetric, segments)
 
 
 @functools.lru_cache(maxsize=None)
@@ -438,7 +438,7 @@ def build_blocks(devices, budget):
         device = devices[name]
         if model == "rppd":
             symmetric = partner(first, nets) == second
-            part = resistor_row(name, device.w_um, device.l_um, symmetric)
+            part = resistor_row(name, device.w_um, device.l_um, symmetric, device.ng)
             blocks.append(Block(name, name, "resistor", None, part, {"a": first, "b": second, "shield": "vss"},
                                 {name: 1}, symmetric=symmetric))
         placed[name] = Placed(model, device.w_um, device.l_um, 1, name)
@@ -479,18 +479,20 @@ def shielded(part, supply):
     return SHIELDED[key][1]
 
 
-def resistor_block(name, w, l, symmetric):
+def resistor_block(name, w, l, symmetric, segments=1):
     """An rppd folded into segments in series, standing side by side, under a Metal1 shield.
 
-    Ends a (left) and b (right) are taken up to Metal3. A symmetric resistor gets an even number of
-    segments, so that its two ends are mirror images about its middle. The body of an rppd is a node of
+    Ends a (left) and b (right) are taken up to Metal3. The bar folds into the segments that
+    sizing.rppd_segments gives, or into segments (the ng of the sizing table) where that is more. A
+    symmetric resistor gets an even number of segments, so that its two ends are mirror images about
+    its middle. The body of an rppd is a node of
     its own in Magic's extraction, joined to nothing but by capacitance; the shield ties to vss and gives
     that node one neighbour, the ground, instead of the wires that would otherwise pass over it.
     """
     total = nm(l)
-    count = max(1, math.ceil(total / RESISTOR_SEGMENT))
+    count = max(sizing.rppd_segments(l, symmetric), segments)
     if symmetric and count % 2:
-        count += 1
+        raise FloorplanError(f"{name}: a symmetric resistor needs an even number of segments, not {count}")
     step = 10
     base = total // count // step * step
     lengths = [base] * count
@@ -641,7 +643,7 @@ def order_shelves(bands):
 def reflected(block):
     """Whether a block has gate straps above and below that lead to ports, which route away on both sides."""
     return block.kind == "pair" and "ga" in block.roles and "gb" in block.roles and \
-        block.part.parameters["pattern"] == "ABBA" and block.roles["ga"] in PORTS
+        block.part.parameters["pattern"] in SPLIT_STRAPS and block.roles["ga"] in PORTS
 
 
 def band_of(block):
@@ -657,8 +659,8 @@ def cell_height(shelves):
 
 
 def choose(devices):
-    """The shelf width that gives the smallest cell, with its blocks and shelves in their order."""
-    best = None
+    """Every shelf width that fits the blocks, smallest cell first: (area, budget), blocks, placed, shelves, width."""
+    found = []
     for budget in BUDGETS:
         blocks, placed = build_blocks(devices, budget)
         if max(size(block)[0] for block in blocks) > budget:
@@ -672,11 +674,10 @@ def choose(devices):
         content = 2 * max(shelf_half(shelf) for shelf in shelves["nmos"] + shelves["pmos"])
         width = -(-(content + 2 * (EDGE + RING + RING_CLEARANCE)) // (2 * GRID_NM)) * 2 * GRID_NM
         area = width * cell_height(shelves)
-        if best is None or area < best[0]:
-            best = (area, budget, blocks, placed, shelves, width)
-    if best is None:
+        found.append(((area, budget), blocks, placed, shelves, width))
+    if not found:
         raise FloorplanError(f"a block is wider than the widest shelf of {BUDGETS[-1] / 1000} um")
-    return best[1:]
+    return sorted(found, key=lambda item: item[0])
 
 
 def shelf_places(shelves):
@@ -831,7 +832,18 @@ def draw(devices=None):
     devices = sizing.gm_cell().devices if devices is None else devices
     check_nets()
     check_table(devices)
-    budget, blocks, placed, shelves, width = choose(devices)
+    # The smallest floorplan that routes; a floorplan whose wiring fails gives way to the next in size
+    failures = []
+    for (_, budget), blocks, placed, shelves, width in choose(devices):
+        try:
+            return draw_floorplan(devices, budget, blocks, placed, shelves, width)
+        except (FloorplanError, RoutingError) as error:
+            failures.append(f"{budget / 1000:g} um: {error}")
+    raise FloorplanError(f"no floorplan routes ({len(failures)} tried); the smallest: {failures[0]}")
+
+
+def draw_floorplan(devices, budget, blocks, placed, shelves, width):
+    """The cell drawn on one floorplan: placed, strapped, routed and checked for shorts."""
     nets = all_nets()
     left_nets = orient_twins(blocks, nets)
     top = Layout("gm_cell")
@@ -927,6 +939,9 @@ def route(top, wiring, devices, blocks, bands, straps, axis, left_nets):
                     prefers = [(terminal.box.x0 + terminal.box.x1) // 2]
                 else:
                     prefers = [terminal.box.x0 + PAD, terminal.box.x1 - PAD]
+                    # a wide terminal may also drop from its quarters, where a column beside it is in the way
+                    quarter = (terminal.box.x1 - terminal.box.x0) // 4 // GRID_NM * GRID_NM
+                    prefers += [terminal.box.x0 + quarter, terminal.box.x1 - quarter]
                 joined = 0
                 for prefer in prefers:
                     here = access(kind, terminal.box, net, prefer)

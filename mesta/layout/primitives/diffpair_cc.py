@@ -9,24 +9,30 @@ from mesta.layout.tcl import Box, Layout, Transform
 
 RING_CLEARANCE = 500
 RESISTOR_CLEARANCE = 1000
-PATTERNS = ("ABBA", "AB")
+PATTERNS = ("ABBA", "ABBABAAB", "AB")
+# patterns that put the gate strap of side A above the row and that of side B below it
+SPLIT_STRAPS = ("ABBA", "ABBABAAB")
 
 
 def unit_pattern(units, pattern="ABBA"):
     """Order of units for one row.
 
     ABBA repeats A B B A, which puts both sides' centroids at the middle; units per side must be even.
+    ABBABAAB repeats A B B A B A A B, which also puts both centroids at the middle and gives each side
+    one row end and as many islands as the other, so that with separate sources neither side's source
+    alone faces the ends; units per side must be a multiple of four.
     AB puts side A in the left half and side B in the right half, so that the row is the mirror image of
     itself with the sides swapped.
     """
     if pattern == "AB":
         return "A" * units + "B" * units
-    if pattern != "ABBA":
+    if pattern not in PATTERNS:
         raise ValueError(f"pattern must be one of {', '.join(PATTERNS)}, not {pattern!r}")
-    if units % 2:
-        raise ValueError(f"{units} units per side cannot be common-centroid in one row; "
-                         "use a multiple of 4 fingers per side, or of twice the unit")
-    return "ABBA" * (units // 2)
+    group = len(pattern) // 2
+    if units % group:
+        raise ValueError(f"{units} units per side cannot be common-centroid in one row as {pattern}; "
+                         f"use a multiple of {group} units per side")
+    return pattern * (units // group)
 
 
 def island_dummies(islands, dummies):
@@ -63,7 +69,7 @@ def diffpair_cc(device=None, w=None, l=None, fingers=None, dummies=1, sources="s
     draws its own guard ring (substrate for NMOS, n-well for PMOS) as terminal 'bulk'; without it a PMOS
     row gets an n-well of its own unless well=False.
 
-    ABBA puts gate strap ga above the row and gb below it, and stacks the tracks da, sa, sb, db (or da, s,
+    ABBA and ABBABAAB put gate strap ga above the row and gb below it, and stack the tracks da, sa, sb, db (or da, s,
     db), so that the row is its own mirror image about its middle line with the sides swapped. AB puts
     both straps above, and the tracks of each side over its own half at the same heights.
 
@@ -89,8 +95,8 @@ def diffpair_cc(device=None, w=None, l=None, fingers=None, dummies=1, sources="s
     source = {"A": "s", "B": "s"} if sources == "shared" else {"A": "sa", "B": "sb"}
     drain = {"A": "da", "B": "db"}
     gate = {"A": "g", "B": "g"} if gates == "shared" else {"A": "ga", "B": "gb"}
-    pad = {"A": "top", "B": "top" if pattern == "AB" or gates == "shared" else "bottom"}
-    dummy_pad = {"s": "bottom", "sa": "top" if pattern == "ABBA" else "bottom", "sb": "bottom"}
+    pad = {"A": "top", "B": "top" if pattern not in SPLIT_STRAPS or gates == "shared" else "bottom"}
+    dummy_pad = {"s": "bottom", "sa": "top" if pattern in SPLIT_STRAPS else "bottom", "sb": "bottom"}
     islands = [units] if sources == "shared" else [part for part in _runs(units)]
     row_fingers = []
     for island, (left_count, right_count) in zip(islands, island_dummies(islands, dummies)):
