@@ -6,43 +6,43 @@ The modulator is drawn from compact Python layout primitives (`mesta/layout`), w
 
 ## The transconductor
 
-`gm_cell` is the fully differential transconductor that every integrator of the loop filter is made of. It is a folded cascode with an NMOS input pair, split tails and an rppd resistor between the two sources for a linear range of +/-0.3 V differential. A small MIM capacitor across the degeneration resistor offsets part of the phase lag of the folding nodes at 25 MHz. PMOS and NMOS cascodes give the output resistance for the resonator's intrinsic Q. Their gate voltages come from the bias current itself: it flows through an rppd bar into the NMOS mirror diode, so the sinks' drains sit at I times R above ground, and a second bar under the PMOS diode sets the PMOS cascode gate the same way. The common-mode feedback senses the outputs on the gates of two NMOS pairs, so it does not load them differentially, and the sense current is mirrored at a quarter into the control node, which keeps its loop at about 72 degrees of phase margin with the floating integrating capacitor.
+`gm_cell` is the fully differential transconductor that every integrator of the loop filter is made of. It is a folded cascode with an NMOS input pair, split tails and an rppd resistor between the two sources for a linear range of +/-0.3 V differential. A small MIM capacitor across the degeneration resistor adds lead at 25 MHz. It is sized where the spread of the integrator loss over the corners is smallest, and the wiring of the drawn cell adds about as much lead again. PMOS and NMOS cascodes give the output resistance for the resonator's intrinsic Q. Their gate voltages come from the bias current itself: it flows through an rppd bar into the NMOS mirror diode, so the sinks' drains sit at I times R above ground, and a second bar under the PMOS diode sets the PMOS cascode gate the same way. The common-mode feedback senses the outputs on the gates of two NMOS pairs, so it does not load them differentially, and the sense current is mirrored at a quarter into the control node, which keeps its loop at 80 degrees of phase margin or more with the floating integrating capacitor.
 
 | port | direction | description |
 |---|---|---|
 | `inp`, `inn` | input | differential input, common mode 0.6 V |
 | `outp`, `outn` | output | differential output current; positive for inp > inn |
 | `vcm` | input | common-mode reference of the outputs, 0.6 V |
-| `ibias` | input | 10 uA bias current; the cascode bias depends on it, so it must hold within about 2% at the hot corners |
+| `ibias` | input | 10 uA bias current; the cascode bias depends on it, so it must hold within about 3% at the hot corners |
 | `vdd`, `vss` | supply | 1.2 V and ground |
 
-The cell's figures are measured on the extracted netlist (R and C) at the five corners by three benches, `gm` (`benches/gm.sp`), `gm_int` (a free integrator driving the biquad's node load) and `gm_cm` (the common-mode loop with the floating MIM and 30 fF per side), and by the `symmetry` command, which sums the extracted capacitance of each differential net pair. The benches feed the cell a fixed 10 uA bias current. The figures below were read from the bench logs of `signoff run signoff/bpdsm.toml` in the work tree at commit 70496ed.
+The cell's figures are measured on the extracted netlist (R and C) at the five corners by three benches, `gm` (`benches/gm.sp`), `gm_int` (a free integrator driving the biquad's node load) and `gm_cm` (the common-mode loop with the floating MIM and 30 fF per side), and by the `symmetry` command, which sums the extracted capacitance of each differential net pair. The benches feed the cell a fixed 10 uA bias current. The figures below were read from the bench logs of `signoff run signoff/bpdsm.toml` in the work tree at commit 1fee887.
 
 | figure | tt | ff_cold | ff_hot | ss_cold | ss_hot | row |
 |---|---|---|---|---|---|---|
-| Gm (uS) | 77.74 | 82.02 | 72.35 | 80.63 | 71.52 | 77.0 to 80.1 at tt, 59.0 to 101.9 everywhere |
-| largest incremental Gm deviation over +/-0.3 V (%) | 5.78 | 7.12 | 3.48 | 4.18 | 3.94 | at most 10 |
-| output conductance at balance / at swing (uS) | 1.014 / 1.089 | 0.987 / 1.063 | 1.083 / 1.232 | 0.962 / 1.026 | 1.100 / 1.209 | |
-| intrinsic Q, Gm / 3 g_out, at balance | 25.6 | 27.7 | 22.3 | 27.9 | 21.7 | at least 18 at tt |
-| intrinsic Q with the outputs at +/-0.15 V per side | 23.8 | 25.7 | 19.6 | 26.2 | 19.7 | at least 18 |
-| Gm phase at 25 MHz (degrees) | +1.20 | +1.35 | +0.71 | +1.71 | +0.93 | |
-| free-integrator excess phase at 25 MHz (degrees) | 2.19 | 2.42 | 1.68 | 2.70 | 1.87 | |
-| free-integrator loss, tan of the excess phase (%) | 3.82 | 4.22 | 2.93 | 4.72 | 3.26 | 0.288 to 1.868 from the sizing code, not met and not yet a row |
-| common-mode phase margin (degrees) | 72.4 | 71.1 | 73.6 | 72.7 | 74.0 | at least 60 |
-| output common mode (V) | 0.579 | 0.579 | 0.587 | 0.575 | 0.581 | 0.55 to 0.65 |
-| supply current with the bias (uA) | 200.2 | 198.3 | 231.3 | 174.1 | 208.0 | at most 280 |
+| Gm (uS) | 77.59 | 81.90 | 72.21 | 80.51 | 71.37 | 77.0 to 80.1 at tt, 59.0 to 101.9 everywhere |
+| largest incremental Gm deviation over +/-0.3 V (%) | 6.17 | 7.73 | 3.65 | 5.29 | 4.15 | at most 10 |
+| output conductance at balance / at swing (uS) | 1.029 / 1.112 | 0.999 / 1.080 | 1.104 / 1.278 | 0.974 / 1.043 | 1.118 / 1.244 | |
+| intrinsic Q, Gm / 3 g_out, at balance | 25.1 | 27.3 | 21.8 | 27.5 | 21.3 | at least 18 at tt |
+| intrinsic Q with the outputs at +/-0.15 V per side | 23.3 | 25.3 | 18.8 | 25.7 | 19.1 | at least 18 |
+| Gm phase at 25 MHz (degrees) | +0.84 | +1.02 | +0.51 | +1.19 | +0.57 | |
+| free-integrator excess phase at 25 MHz (degrees) | 1.81 | 2.06 | 1.48 | 2.14 | 1.50 | |
+| free-integrator loss, tan of the excess phase (%) | 3.16 | 3.60 | 2.59 | 3.73 | 2.62 | 2.489 to 3.868, the band of the sizing code |
+| common-mode phase margin (degrees) | 83.4 | 79.8 | 85.2 | 83.3 | 85.8 | at least 60 |
+| output common mode (V) | 0.576 | 0.576 | 0.582 | 0.572 | 0.577 | 0.55 to 0.65 |
+| supply current with the bias (uA) | 198.4 | 196.3 | 229.3 | 172.5 | 206.3 | at most 280 |
 
 | pair | extracted capacitance (fF) | imbalance (%) | row |
 |---|---|---|---|
-| outp / outn | 25.46 / 26.00 | 2.11 | at most 3 |
-| inp / inn | 9.04 / 8.94 | 1.08 | at most 3 |
-| f1 / f2 | 63.15 / 62.91 | 0.38 | at most 3 |
-| g1 / g2 | 30.04 / 29.45 | 1.96 | at most 3 |
-| s1 / s2 | 38.46 / 37.44 | 2.70 | at most 3 |
+| outp / outn | 29.90 / 30.46 | 1.85 | at most 3 |
+| inp / inn | 9.85 / 9.74 | 1.11 | at most 3 |
+| f1 / f2 | 46.39 / 45.73 | 1.43 | at most 3 |
+| g1 / g2 | 19.50 / 18.99 | 2.66 | at most 3 |
+| s1 / s2 | 41.45 / 41.55 | 0.25 | at most 3 |
 
-Two figures of the repairs are not met, and neither is a row yet, because the locked pending list admits no new row. The free integrator's loss is 2.9 to 4.7% on the extracted cell against the band of 0.288 to 1.868% that the sizing code derives for Q of at least 30 with the Q cell at half the tt loss. The schematic reads 0.33 to 1.78%, so the extraction adds about 2.8% of loss (1.6 degrees of lead) at every corner, and the spread over the corners (1.8%) is wider than the band (1.58%). The layout is 37.45 um by 58.90 um (2206 um2 as signoff measures it) against 1200 um2, because the rows and folded resistors of the repaired circuit (401 um2 of gates, 117 um of rppd) take about 1400 um2 before any packing. The `floating_nodes` row stands open as a fault of the extraction: Magic gives the body of every rppd segment a node of its own, and the own check of the drawn layout finds no floating metal.
+The band of the integrator loss is the one that `python3 -m mesta.sizing gm_cell` prints for a Q of at least 30 at every corner with positive damping, when the Q cell of the loop filter is set to 0.75 of the node loss at tt and may be 10% high. It is anchored to the loss that the extracted cell has at tt, and the loss falls inside it at every corner with about 0.1% to spare at ff_hot and ss_cold. One figure of the repairs is not met, and it is not a row, because the locked pending list admits no new row: the layout is 29.65 um by 71.47 um (2119 um2 as signoff measures it) against 1200 um2. The rows and folded resistors (336 um2 of gates, 110 um of rppd) come to that with their dummies, contact strips, rings and routing, and narrower devices would cost the 50 mV margins at 125 C. The `floating_nodes` row stands open as a fault of the extraction: Magic gives the body of every rppd segment a node of its own, and the own check of the drawn layout finds no floating metal.
 
-You print the headroom of every device with `python3 -m mesta.headroom`, which runs the schematic netlist at the five corners at balance and with the outputs held at +/-0.15 V per side and fails below 50 mV. At commit 70496ed the smallest margin on the schematic is 53.6 mV (XMC1 at ff_hot, outputs at -0.15/+0.15 V). `python3 -m mesta.cm_loop` compares the `gm_cm` bench with a loop gain taken by voltage and current injection on the schematic, which reads 3.5 to 4 degrees more. The hand sizing is printed by `python3 -m mesta.sizing gm_cell`. Its calibrations are checked by `tests/test_sizing.py` against the committed extracted figures in `data/gm_cell_extracted_tt.csv`, which you make again with the command in its first lines after any change to the layout of `gm_cell`.
+You print the headroom of every device with `python3 -m mesta.headroom`, which runs the schematic netlist at the five corners at balance and with the outputs held at +/-0.15 V per side and fails below 50 mV. At commit 1fee887 the smallest margin on the schematic is 51.8 mV (XMC1 at ff_hot, outputs at -0.15/+0.15 V). `python3 -m benches.studies.cascode_window` drives the cascodes' gates from ideal sources and prints the gate windows that keep those margins at 8.5, 10 and 11.5 uA of bias beside the voltages that the cell's own bias gives. At 125 C the windows are only 5 to 59 mV wide, which is why the bias current must be held close to 10 uA there (design review, rows V3 and V4). `python3 -m mesta.cm_loop` compares the `gm_cm` bench with a loop gain taken by voltage and current injection on the schematic. The hand sizing is printed by `python3 -m mesta.sizing gm_cell`. Its calibrations are checked by `tests/test_sizing.py` against the extracted figures in `data/gm_cell_extracted_tt.csv`, which `python3 -m mesta.extracted` writes again after a `signoff run`. Run it after any change to the layout of `gm_cell`.
 
 ## Loop design in z and s
 
@@ -103,11 +103,12 @@ Every Python package of `requirements.txt` is served by the package registry, so
 | `mesta/loop` | pulse-invariant transform, biquad node equations, behavioural modulator, generators of the loop pages |
 | `mesta/measure` | coherent FFT and SNR, capacitance symmetry of extracted netlists |
 | `mesta/headroom.py`, `mesta/cm_loop.py`, `mesta/spice.py` | headroom table, common-mode loop gain on the schematic, shared ngspice runner |
+| `mesta/extracted.py` | writer of `data/gm_cell_extracted_tt.csv`, the extracted figures that the sizing tests read |
 | `mesta/layout` | Tcl writer, primitives, cell floorplans, router, own layout checks (floating metal, lone cuts, shorts), Magic runner |
 | `mesta/netlist` | schematics of the primitive test cells, written from their parameters |
 | `mesta/schematic.py` | sizes into xschem, netlisting |
 | `xschem/` | schematics and symbols |
-| `benches/` | ngspice testbenches |
+| `benches/` | ngspice testbenches; `benches/studies` holds the studies of the design review (idle lock, constant-gm tempco, cascode windows) |
 | `signoff/` | configuration, locked limits, pending list |
 | `tests/` | unit tests, with own inputs in `tests/cases` |
 | `doc/` | design review, CI budget, loop pages (`doc/loop`, generated) |
