@@ -130,10 +130,12 @@ def test_an_unknown_corner_fails(tmp_path):
     assert headroom.main(["--netlist", str(STACK), "--corners", "nokit_corner", "--folder", str(tmp_path)]) == 1
 
 
-# the committed schematic at its tightest corner
+# the committed schematic at its two tightest corners; a drift of a few mV in the cascode bias bars
+# (V_BIAS_N and V_BIAS_P of the sizing) takes the PMOS or the NMOS stack below the limit at one of them
 
-def test_schematic_keeps_its_margins_at_ff_hot(schematic_netlist, tmp_path, capsys):
-    code = headroom.main(["--netlist", str(schematic_netlist), "--corners", "ff_hot", "--folder", str(tmp_path)])
+@pytest.mark.parametrize("corner", ["ff_hot", "ss_hot"])
+def test_schematic_keeps_its_margins_at_the_hot_corners(schematic_netlist, tmp_path, capsys, corner):
+    code = headroom.main(["--netlist", str(schematic_netlist), "--corners", corner, "--folder", str(tmp_path)])
     output = capsys.readouterr().out
     print(output)
     assert code == 0 and "PASS" in output
