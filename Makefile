@@ -58,6 +58,7 @@ loop-docs: install
 	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m mesta.loop.printed
 	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m mesta.loop.paper_snr
 	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m mesta.loop.snr_statistics
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m mesta.loop.dither_study
 
 pending:
 	@cat signoff/pending

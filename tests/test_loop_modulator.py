@@ -1,4 +1,5 @@
 """Behavioural modulator tests"""
+import json
 import math
 from pathlib import Path
 
@@ -282,6 +283,121 @@ def test_overload_count_restarts_inside_the_range():
         level = 0.0 if clock == modulator.OVERLOAD_CLOCKS - 1 else 3.01
         watch.update(clock, bit, np.array([[level], [level]]))
     assert watch.overloaded[0] and watch.stop[0] == 2 * modulator.OVERLOAD_CLOCKS
+
+
+# comparator dither
+
+NOISY = dict(noise_x=1e-7, noise_w=1e-7, full_scale=1.0)
+
+# the stored bits were written by the modulator before it had dither
+WITHOUT_DITHER = {
+    "biquad_q30_noise": lambda **options: Biquad.from_q(30, **NOISY).run(
+        Tone.coherent(-6.0, 513, 2048), 2048, seed=5, initial_spread=0.5, **options),
+    "stepped_q30_noise": lambda **options: Biquad.from_q(30, substeps=8, **NOISY).run(
+        Tone.coherent(-6.0, 513, 2048), 512, seed=5, initial_spread=0.5, **options),
+    "discrete_held": lambda **options: DiscreteLoop.second_order().run(
+        HELD, 1024, seed=3, initial_spread=0.5, **options),
+    "biquad_q30_minus_40": lambda **options: Biquad.from_q(30, q_cell_ratio=0.0).run(
+        Tone.coherent(-40.0, 513, 2048), 2304, seed=2, initial_spread=0.5, stop_early=False, **options),
+}
+
+
+@pytest.mark.parametrize("options", [{}, dict(dither=0.0), dict(dither=0)], ids=["default", "zero", "integer_zero"])
+@pytest.mark.parametrize("name", sorted(WITHOUT_DITHER))
+def test_zero_dither_gives_the_stored_bits(name, options):
+    stored = json.loads((CASES / "bits_without_dither.json").read_text())[name]
+    expected = np.unpackbits(np.frombuffer(bytes.fromhex(stored["bits"]), dtype=np.uint8))[:stored["clocks"]]
+    run = WITHOUT_DITHER[name](**options)
+    print(f"{name}: {run.bits.size} bits against {stored['clocks']} stored")
+    assert run.bits.size == stored["clocks"]
+    assert np.array_equal(run.bits > 0, expected.astype(bool))
+
+
+def test_dither_draws_lie_within_the_amplitude():
+    comparator = modulator._Dither([1, 2, 3], 0.3)
+    draws = np.array([comparator.at(clock) for clock in range(4 * modulator.NOISE_BLOCK)])
+    print(f"draws from {draws.min():.4f} to {draws.max():.4f}")
+    assert draws.shape == (4 * modulator.NOISE_BLOCK, 3)
+    assert np.all(np.abs(draws) <= 0.3)
+    assert draws.min() < -0.29 and draws.max() > 0.29
+
+
+def test_dither_repeats_with_its_seed_and_differs_between_seeds():
+    def draws():
+        comparator = modulator._Dither([1, 2], 0.4)
+        return np.array([comparator.at(clock) for clock in range(64)])
+
+    first = draws()
+    again = draws()
+    assert np.array_equal(first, again)
+    assert not np.allclose(first[:, 0], first[:, 1])
+
+    loop = Biquad.from_q(30)
+    tone = Tone.coherent(-20.0, 513, 2048)
+    one = loop.run(tone, 1024, seed=1, initial_spread=0.5, dither=0.4)
+    other = loop.run(tone, 1024, seed=2, initial_spread=0.5, dither=0.4)
+    batch = loop.run_batch([tone, tone], [2, 1], 1024, initial_spread=0.5, dither=0.4)
+    assert not np.array_equal(one.bits, other.bits)
+    assert np.array_equal(batch[1].bits, one.bits) and np.array_equal(batch[0].bits, other.bits)
+
+
+def test_dither_moves_only_decisions_within_its_amplitude():
+    run = Biquad.from_q(30).run(Tone.coherent(-20.0, 513, 2048), 2048, seed=2, initial_spread=0.5, dither=0.3)
+    w_node = run.states[:, 1]
+    moved = run.bits != np.where(w_node > 0.0, 1, -1)
+    print(f"{moved.sum()} of {moved.size} decisions moved, largest |W| moved {np.abs(w_node[moved]).max():.3f}")
+    assert moved.any()
+    assert np.all(np.abs(w_node[moved]) <= 0.3)
+
+
+def test_dither_leaves_the_states_alone():
+    # without input or noise each state follows from the one before and the DAC levels alone
+    loop = Biquad.from_q(30, excess_delay=0.25)
+    run = loop.run(SILENCE, 512, seed=3, initial_spread=0.5, dither=0.5, stop_early=False)
+    transition, early, late, _ = loop._discrete()
+    bits = run.bits.astype(float)
+    expected = (run.states[:-1] @ transition.T + np.outer(bits[:-1], late)
+                + np.outer(np.r_[0.0, bits[:-2]], early))
+    assert np.allclose(run.states[1:], expected, rtol=0, atol=1e-12)
+
+
+def test_dither_keeps_the_initial_states():
+    loop = Biquad.from_q(30, **NOISY)
+    plain = loop.run(HELD, 8, seed=6, initial_spread=0.5)
+    dithered = loop.run(HELD, 8, seed=6, initial_spread=0.5, dither=0.5)
+    assert np.array_equal(plain.states[0], dithered.states[0])
+
+
+def test_stepped_loop_takes_the_same_dither():
+    exact = Biquad.from_q(30).run(HELD, 256, seed=3, initial_spread=0.5, dither=0.4)
+    stepped = Biquad.from_q(30, substeps=64).run(HELD, 256, seed=3, initial_spread=0.5, dither=0.4)
+    plain = Biquad.from_q(30).run(HELD, 256, seed=3, initial_spread=0.5)
+    assert np.array_equal(exact.bits, stepped.bits)
+    assert not np.array_equal(exact.bits, plain.bits)
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3, 4])
+def test_dither_frees_a_q30_loop_at_minus_40_dbfs(seed):
+    run = Biquad.from_q(30).run(Tone.coherent(-40.0, 513, 2048), SETTLING + 2048, seed=seed,
+                                initial_spread=0.5, stop_early=False, dither=0.6)
+    power = spectrum.power_spectrum(run.bits[SETTLING:].astype(float))[513]
+    expected = (10 ** (-40 / 20) * 2048 / 2) ** 2
+    print(f"seed {seed}: tone bin power {power:.3g}, expected about {expected:.3g}")
+    assert power > 0.25 * expected
+
+
+@pytest.mark.parametrize("dither", [-1e-12, -0.4, float("nan"), float("inf"), "0.4", True],
+                         ids=["just_negative", "negative", "nan", "inf", "text", "bool"])
+@pytest.mark.parametrize("loop", [Biquad.from_q(30), Biquad.from_q(30, substeps=4), DiscreteLoop.second_order()],
+                         ids=["biquad", "stepped", "discrete"])
+def test_bad_dither_is_refused(loop, dither):
+    with pytest.raises(ModulatorError, match="dither"):
+        loop.run(HELD, 16, dither=dither)
+
+
+@pytest.mark.parametrize("dither", [0.0, 1e-12])
+def test_dither_at_and_just_past_zero_is_taken(dither):
+    assert Biquad.from_q(30).run(HELD, 16, dither=dither).bits.size == 16
 
 
 # arguments

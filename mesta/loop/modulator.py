@@ -163,15 +163,18 @@ class _Settings:
     stop_early: bool
     linear_range: float | None
     initial_spread: float
+    dither: float = 0.0
 
 
-def _settings(clocks, history, stop_early, linear_range, initial_spread):
+def _settings(clocks, history, stop_early, linear_range, initial_spread, dither=0.0):
     clocks = _count(clocks, "clocks")
     if linear_range is not None and _finite(linear_range, "linear_range") <= 0:
         raise ModulatorError("linear_range must be positive")
     if _finite(initial_spread, "initial_spread") < 0:
         raise ModulatorError("initial_spread must not be negative")
-    return _Settings(clocks, bool(history), bool(stop_early), linear_range, float(initial_spread))
+    if _finite(dither, "dither") < 0:
+        raise ModulatorError("dither must not be negative")
+    return _Settings(clocks, bool(history), bool(stop_early), linear_range, float(initial_spread), float(dither))
 
 
 def _batch(tones, seeds):
@@ -185,6 +188,29 @@ def _batch(tones, seeds):
     for seed in seeds:
         _count(seed, "seed", 0)
     return tones, seeds
+
+
+class _Dither:
+    """Comparator dither, uniform on +/-amplitude V_FS, one stream a run
+
+    Each stream is a child of the run's seed, so the initial states and the
+    noise draw the same numbers with and without dither.
+    """
+
+    def __init__(self, seeds, amplitude):
+        self.amplitude = amplitude
+        self.streams = [np.random.default_rng(np.random.SeedSequence(seed).spawn(1)[0])
+                        for seed in seeds] if amplitude > 0 else []
+        self.block = None
+
+    def at(self, clock):
+        if not self.streams:
+            return 0.0
+        offset = clock % NOISE_BLOCK
+        if offset == 0:
+            self.block = np.stack([stream.uniform(-self.amplitude, self.amplitude, NOISE_BLOCK)
+                                   for stream in self.streams], axis=1)
+        return self.block[offset]
 
 
 class _Watch:
@@ -312,9 +338,9 @@ class _LinearLoop:
         return self.run_batch([tone], [seed], clocks, **options)[0]
 
     def run_batch(self, tones, seeds, clocks, history=True, stop_early=True,
-                  linear_range=None, initial_spread=0.0, peak_points=1):
+                  linear_range=None, initial_spread=0.0, peak_points=1, dither=0.0):
         tones, seeds = _batch(tones, seeds)
-        settings = _settings(clocks, history, stop_early, linear_range, initial_spread)
+        settings = _settings(clocks, history, stop_early, linear_range, initial_spread, dither)
         peak_points = _count(peak_points, "peak_points")
         transition, early, late, output = self._discrete()
         self._prepare(tones)
@@ -333,6 +359,7 @@ class _LinearLoop:
         observers = self._observers(peak_points)
         past = [np.zeros(batch) for _ in range(self.delay + 2)]
         watch = _Watch(batch, settings)
+        comparator = _Dither(seeds, settings.dither)
 
         for clock in range(settings.clocks):
             offset = clock % NOISE_BLOCK
@@ -343,9 +370,9 @@ class _LinearLoop:
                                       for generator in generators])
                     drive_block = drive_block + np.einsum("ij,bkj->kib", noise_factor, draws)
 
-            # decide on the state at the clock edge
+            # decide on the state at the clock edge, the dither added at the comparator only
             decision = sum(output[i] * state[i] for i in range(size))
-            bit = np.where(decision > 0.0, 1.0, -1.0)
+            bit = np.where(decision + comparator.at(clock) > 0.0, 1.0, -1.0)
             bits[:, clock] = bit
             if record is not None:
                 record[:, clock, :] = state.T
@@ -615,9 +642,9 @@ class Biquad(_ContinuousLoop):
         return self._run_stepped(tones, seeds, clocks, **options)
 
     def _run_stepped(self, tones, seeds, clocks, history=True, stop_early=True,
-                     linear_range=None, initial_spread=0.0, peak_points=1):
+                     linear_range=None, initial_spread=0.0, peak_points=1, dither=0.0):
         tones, seeds = _batch(tones, seeds)
-        settings = _settings(clocks, history, stop_early, linear_range, initial_spread)
+        settings = _settings(clocks, history, stop_early, linear_range, initial_spread, dither)
         _count(peak_points, "peak_points")
         batch = len(tones)
         w0 = self.resonance
@@ -663,9 +690,10 @@ class Biquad(_ContinuousLoop):
         peak = np.zeros((2, batch))
         previous = np.zeros(batch)
         watch = _Watch(batch, settings)
+        comparator = _Dither(seeds, settings.dither)
 
         for clock in range(settings.clocks):
-            bit = np.where(w_node > 0.0, 1.0, -1.0)
+            bit = np.where(w_node + comparator.at(clock) > 0.0, 1.0, -1.0)
             bits[:, clock] = bit
             state = np.array([x_node, w_node])
             if record is not None:

@@ -48,17 +48,18 @@ You print the headroom of every device with `python3 -m mesta.headroom`, which r
 
 The loop is designed in z and mapped to s by the pulse-invariant transform of Shoaie and Snelgrove (Section II). `mesta/loop/transform.py` maps a discrete loop H(z) to the continuous filter H(s) for NRZ, RZ and HZ DAC pulses and for any rectangular pulse within the clock period, with single and repeated poles. The clock period is normalised to T = 1. Every result is checked by sampling its pulse response at t = nT against h(n) of H(z) for n up to 64, to 1e-9. `mesta/loop/biquad.py` holds the node equations of the biquad with the sign convention of the transconductor table, and its tests show that the NRZ-sampled response at W is 0, 1, 0, -1 and that the damping changes sign where gQ reaches g1 + g2.
 
-`mesta/loop/modulator.py` is the behavioural modulator: the discrete loop, the biquad integrated exactly between clock edges (its bitstream equals the discrete loop's over 4096 samples), and a general rational H(s) loop. It takes finite Q, detune, excess loop delay, DAC imbalance, noise at X and W and a transconductor's large-signal curve from a table. It stops a run and flags it as `stalled` or `overloaded` after 256 clocks, as the `mod` bench will. `mesta/measure/spectrum.py` takes the 2048-point coherent FFT, the in-band SNR (bins 510 to 514, tone at bin 513) and the best of several levels.
+`mesta/loop/modulator.py` is the behavioural modulator: the discrete loop, the biquad integrated exactly between clock edges (its bitstream equals the discrete loop's over 4096 samples), and a general rational H(s) loop. It takes finite Q, detune, excess loop delay, DAC imbalance, noise at X and W, a transconductor's large-signal curve from a table and uniform dither of +/-D V_FS at the comparator (the `dither` option of a run, drawn from the run's seed and added to the decision only). It stops a run and flags it as `stalled` or `overloaded` after 256 clocks, as the `mod` bench will. `mesta/measure/spectrum.py` takes the 2048-point coherent FFT, the in-band SNR (bins 510 to 514, tone at bin 513) and the best of several levels.
 
-Three generated pages record what the module found. You regenerate all three with `make loop-docs`.
+Four generated pages record what the module found. You regenerate all four with `make loop-docs`.
 
 | page | generator | content |
 |---|---|---|
 | `doc/loop/printed_coefficients.md` | `python3 -m mesta.loop.printed` | every printed coefficient of the paper against the recomputed one, with the disagreements; the signal gain at f0, pi/(2 sqrt 2) |
 | `doc/loop/paper_snr.md` | `python3 -m mesta.loop.paper_snr` | the paper's SNRs of Section II against the behavioural modulator |
 | `doc/loop/snr_statistics.md` | `python3 -m mesta.loop.snr_statistics` | the spread of one SNR reading, of the best of three levels and of fitted SNR-against-level curves |
+| `doc/loop/dither_q.md` | `python3 -m mesta.loop.dither_study` | a -40 dBFS tone and the SNR at -6 and -3 dBFS over Q and comparator dither, and the least Q that passes both |
 
-Two results of the statistics page bear on the `mod` bench that is still to be written. With a rectangular window, leakage of the shaped out-of-band noise sets an in-band floor that caps the reading near 46 to 50 dB as soon as the loop carries noise. At -40 dBFS a loop with Q of 15 to 100 can settle into a pattern with no power in band, held at one level or alternating every clock, so a toggle count alone does not show that the tone passes.
+Two results of the statistics page bear on the `mod` bench that is still to be written. With a rectangular window, leakage of the shaped out-of-band noise sets an in-band floor that caps the reading near 46 to 50 dB as soon as the loop carries noise. At -40 dBFS a loop with Q of 15 to 100 can settle into a pattern with no power in band, held at one level or alternating every clock, so a toggle count alone does not show that the tone passes. The dither page finds that comparator dither frees the tone, and that Q = 60 with D = 0.4 V_FS is the least Q of the study at which the tone passes within 0.8 to 1.2 of its level at every seed while the peak SNR meets the 45 dB row.
 
 ## Running it
 
