@@ -72,6 +72,41 @@ def test_pmos_cells_use_the_well_as_bulk():
         assert all(words[4] == "vdd" and model(words) == "sg13_lv_pmos" for words in devices(schematic(cell)))
 
 
+@pytest.mark.parametrize("cell, units, dummies", [
+    ("mim_array_cc_a", [4], 12),
+    ("mim_array_cc_b", [12], 18),
+    ("mim_array_cc_c", [8, 8], 20),
+])
+def test_mim_array_holds_its_units_both_ways_round_and_its_dummies(cell, units, dummies):
+    lines = devices(schematic(cell))
+    ports = list(CELLS[cell]["ports"])
+    dummy = [words for words in lines if words[1] == words[2] == "vss"]
+    working = [words for words in lines if words not in dummy]
+    print(f"{cell}: {len(working)} units and {len(dummy)} dummies")
+    assert len(lines) == sum(units) + dummies
+    assert len(dummy) == dummies and len(working) == sum(units)
+    assert all(model(words) == "cap_cmim" for words in lines)
+    side = CELLS[cell]["parameters"]["unit"]
+    assert all(size(words, "w") == size(words, "l") == side for words in lines)
+    for index, count in enumerate(units):
+        a, b = ports[2 * index], ports[2 * index + 1]
+        plates = [tuple(words[1:3]) for words in working]
+        assert plates.count((a, b)) == plates.count((b, a)) == count // 2
+
+
+@pytest.mark.parametrize("units", [[4], [8], [12], [16], [20], [4, 4], [8, 8], [4, 12], [12, 16]])
+def test_mim_array_dummy_count_agrees_with_the_layout(units):
+    from mesta.layout.primitives.mim_array_cc import mim_array_cc
+
+    cell = "mim_array_cc_c" if len(units) == 2 else "mim_array_cc_a"
+    cells = copy.deepcopy(CELLS)
+    cells[cell]["parameters"]["units"] = units
+    written = sum(words[1] == words[2] == "vss" for words in devices(schematic(cell, cells)))
+    drawn = sum(item.dummy for item in mim_array_cc(2.0, units).units)
+    print(f"{units}: {written} dummies written, {drawn} drawn")
+    assert written == drawn
+
+
 @pytest.mark.parametrize("cell, change, message", [
     ("diffpair_cc_a", {"device": "nokit_nmos"}, "unknown device"),
     ("diffpair_cc_a", {"w": -1.0}, "positive"),
@@ -82,6 +117,11 @@ def test_pmos_cells_use_the_well_as_bulk():
     ("mirror_ratio_a", {"l": float("nan")}, "number"),
     ("guard_ring_a", {"kind": "nokit_well"}, "ring kind"),
     ("via_strap_a", {"box": None}, "missing"),
+    ("mim_array_cc_a", {"unit": None}, "missing"),
+    ("mim_array_cc_a", {"unit": 0.0}, "positive"),
+    ("mim_array_cc_a", {"units": []}, "list"),
+    ("mim_array_cc_a", {"units": [0]}, "at least 2"),
+    ("mim_array_cc_a", {"units": [3]}, "even"),
 ])
 def test_bad_parameters_fail(cell, change, message):
     with pytest.raises(SchematicError, match=message):

@@ -5,10 +5,11 @@ import shutil
 import pytest
 
 from mesta.layout import build
-from mesta.layout.checks import lone_cuts
+from mesta.layout.checks import floating_metal, grown_nets, lone_cuts, shorts
 from mesta.layout.devices import DOUBLE_MIN_PITCH, STRIP_PITCH, Finger, generated_mos, generated_rppd, mos_row
 from mesta.layout.primitives.diffpair_cc import diffpair_cc
 from mesta.layout.primitives.guard_ring import guard_ring, is_closed
+from mesta.layout.primitives.mim_array_cc import centre_of, grid_shape, mim_array_cc, picture, ring_gaps
 from mesta.layout.primitives.mirror_ratio import BREAK, fingers_of, interleave, mirror_ratio, mirrored
 from mesta.layout.primitives.via_strap import via_positions, via_strap
 from mesta.layout.tcl import Box
@@ -376,6 +377,105 @@ def test_via_strap_refuses_bad_parameters(parameters, message):
         via_strap(**parameters)
 
 
+# MIM array
+
+MIM_CASES = [(2.0, [4]), (3.5, [12]), (5.0, [8, 8]), (2.0, [8]), (2.0, [16]), (2.0, [4, 12]), (2.5, [12, 12])]
+
+
+@pytest.mark.parametrize("unit, units", MIM_CASES)
+def test_mim_classes_have_their_centroids_at_the_array_centre(unit, units):
+    array = mim_array_cc(unit, units)
+    centre_x, centre_y = centre_of(array)
+    print(f"{units} of {unit} um, grid {array.grid}:")
+    print(picture(array))
+    for capacitor in range(len(units)):
+        for orientation in (0, 1):
+            members = [item for item in array.units if item.capacitor == capacitor and item.orientation == orientation]
+            x = sum(item.x for item in members) / len(members)
+            y = sum(item.y for item in members) / len(members)
+            print(f"  capacitor {capacitor + 1}, orientation {orientation}: {len(members)} units, "
+                  f"centroid off the centre by ({(x - centre_x) / 1000:.3f}, {(y - centre_y) / 1000:.3f}) um")
+            assert x == pytest.approx(centre_x, abs=1e-6) and y == pytest.approx(centre_y, abs=1e-6)
+
+
+@pytest.mark.parametrize("unit, units", MIM_CASES)
+def test_mim_capacitors_split_their_plates_evenly(unit, units):
+    array = mim_array_cc(unit, units)
+    for capacitor, ((a, b), count) in enumerate(zip(array.nets, units)):
+        members = [item for item in array.units if item.capacitor == capacitor]
+        tops = [item.top for item in members]
+        print(f"{units}: capacitor {capacitor + 1} has {tops.count(a)} tops on {a} and {tops.count(b)} on {b}")
+        assert len(members) == count
+        assert tops.count(a) == tops.count(b) == count // 2
+        assert all({item.top, item.bottom} == {a, b} for item in members)
+
+
+@pytest.mark.parametrize("unit, units", MIM_CASES)
+def test_mim_dummy_ring_is_closed(unit, units):
+    array = mim_array_cc(unit, units)
+    rows, columns = array.grid
+    dummies = [item for item in array.units if item.dummy]
+    print(f"{units}: {len(dummies)} dummies around {rows} by {columns}")
+    assert ring_gaps(array) == []
+    assert len(dummies) == 2 * (rows + columns) + 4
+    assert all(item.top == item.bottom == "dummy" for item in dummies)
+    assert not any(item.dummy for item in array.units if 0 < item.row <= rows and 0 < item.column <= columns)
+
+
+def test_a_missing_dummy_opens_the_ring():
+    array = mim_array_cc(2.0, [4])
+    array.units = [item for item in array.units if (item.row, item.column) != (0, 2)]
+    assert ring_gaps(array) == [(0, 2)]
+
+
+@pytest.mark.parametrize("unit, units", MIM_CASES[:3])
+def test_mim_plates_reach_their_own_nets_only(unit, units):
+    import klayout.db as db
+
+    array = mim_array_cc(unit, units)
+    seeds = {net: [(terminal.layer, terminal.box) for terminal in terminals] for net, terminals in array.terminals.items()}
+    assert shorts(array.layout, seeds) == []
+    assert floating_metal(array.layout) == []
+    assert lone_cuts(array.layout) == []
+    grown = grown_nets(array.layout, seeds)
+    for item in array.units:
+        for net, pad in ((item.top, item.top_pad), (item.bottom, item.bottom_pad)):
+            region = db.Region(db.Box(pad.x0, pad.y0, pad.x1, pad.y1))
+            reached = [name for name in grown if not grown[name]["m5"].interacting(region).is_empty()]
+            assert reached == [net], (item, reached)
+    print(f"{units}: {len(array.units)} units reach their nets, no shorts, no floating metal, no lone cuts")
+
+
+def test_mim_terminals_are_spines_on_metal3():
+    assert set(mim_array_cc(2.0, [4]).terminals) == {"a", "b", "dummy"}
+    array = mim_array_cc(2.0, [4, 4])
+    assert set(array.terminals) == {"a1", "b1", "a2", "b2", "dummy"}
+    assert all(terminal.layer == "m3" for terminals in array.terminals.values() for terminal in terminals)
+    assert all(len(terminals) == 2 for terminals in array.terminals.values())
+
+
+@pytest.mark.parametrize("total, shape", [(4, (2, 2)), (8, (2, 4)), (12, (3, 4)), (16, (4, 4)), (20, (4, 5)), (28, (4, 7))])
+def test_mim_grid_is_the_most_nearly_square(total, shape):
+    assert grid_shape(total) == shape
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"unit": None}, "missing"),
+    ({"units": None}, "missing"),
+    ({"unit": -2.0}, "positive"),
+    ({"unit": 2.005}, "multiple of 10 nm"),
+    ({"units": 8}, "list"),
+    ({"units": []}, "list"),
+    ({"units": [6]}, "multiple of 4"),
+    ({"units": [4.0]}, "whole number"),
+    ({"units": [4, 4, 4]}, "at most 2"),
+])
+def test_mim_array_refuses_bad_parameters(change, message):
+    parameters = {"unit": 2.0, "units": [4]} | change
+    with pytest.raises(ValueError, match=message):
+        mim_array_cc(**parameters)
+
+
 # Limits, each met and just missed
 
 @pytest.mark.parametrize("make, good, bad", [
@@ -385,6 +485,12 @@ def test_via_strap_refuses_bad_parameters(parameters, message):
     (lambda side: guard_ring("nwell", (0.0, 0.0, side, side)), 0.3, 0.295),
     (lambda height: via_strap("m1", "m2", (0.0, 0.0, 0.3, height)), 0.48, 0.475),
     (lambda side: via_strap("m1", "m2", (0.0, 0.0, side, 1.0)), 0.3, 0.295),
+    (lambda unit: mim_array_cc(unit, [4]), 2.0, 1.99),
+    (lambda unit: mim_array_cc(unit, [4]), 30.0, 30.01),
+    (lambda count: mim_array_cc(2.0, [count]), 4, 3),
+    (lambda count: mim_array_cc(2.0, [count]), 8, 7),
+    (lambda count: mim_array_cc(2.0, [32, count]), 32, 36),
+    (lambda capacitors: mim_array_cc(2.0, [4] * capacitors), 2, 3),
 ])
 def test_limits(make, good, bad):
     make(good)
@@ -486,6 +592,23 @@ def test_magic_builds_a_via_strap_cell(tmp_path):
     strap = via_strap(**build.CELLS["via_strap_a"]["parameters"])
     assert cuts == 2 * strap.via_counts["via1"]
     assert not db.Region(top.begin_shapes_rec(layout.layer(*build.EXTBLOCK))).is_empty()
+
+
+@pytest.mark.magic
+def test_magic_builds_a_mim_array_cell(tmp_path):
+    if shutil.which("magic") is None:
+        pytest.fail("magic is not on PATH")
+    import klayout.db as db
+
+    print("running Magic on mim_array_cc_a")
+    gds = build.build("mim_array_cc_a", root=tmp_path)
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell("mim_array_cc_a")
+    mims = db.Region(top.begin_shapes_rec(layout.layer(36, 0))).merged().count()
+    array = mim_array_cc(**build.CELLS["mim_array_cc_a"]["parameters"])
+    print(f"{mims} MIM shapes for {len(array.units)} units")
+    assert mims == len(array.units)
 
 
 # Build failures

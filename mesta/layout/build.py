@@ -15,6 +15,7 @@ from mesta.layout.devices import generated_mos, generated_rppd
 from mesta.layout.primitives import box_from
 from mesta.layout.primitives.diffpair_cc import diffpair_cc
 from mesta.layout.primitives.guard_ring import guard_ring
+from mesta.layout.primitives.mim_array_cc import mim_array_cc
 from mesta.layout.primitives.mirror_ratio import mirror_ratio
 from mesta.layout.primitives.via_strap import via_stack, via_strap
 from mesta.layout.tcl import Box, Layout, Transform
@@ -58,6 +59,8 @@ def draw(cell):
         terminals = diffpair_cc(**parameters, name=cell).place_into(top)
     elif kind == "mirror_ratio":
         terminals = mirror_ratio(**parameters, name=cell).place_into(top)
+    elif kind == "mim_array_cc":
+        terminals = mim_array_cc(**parameters, name=cell).place_into(top)
     elif kind == "guard_ring":
         terminals = draw_ring_cell(top, entry)
     elif kind == "via_strap":

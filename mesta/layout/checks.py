@@ -127,8 +127,8 @@ def lone_cuts(layout, layers=("via1", "via2", "via3", "via4"), outside=()):
     return lone
 
 
-def shorts(layout, seeds):
-    """Pairs of nets whose metal meets, each net grown from its seed boxes through metals and vias.
+def grown_nets(layout, seeds):
+    """Each net's metal by layer, grown from its seed boxes through metals and vias.
 
     seeds maps a net to (layer, Box) pairs that are known to carry it, such as the terminals of rows.
     """
@@ -155,6 +155,12 @@ def shorts(layout, seeds):
             if not more:
                 break
         grown[net] = joined
+    return grown
+
+
+def shorts(layout, seeds):
+    """Pairs of nets whose metal meets, each net grown from its seed boxes (see grown_nets)."""
+    grown = grown_nets(layout, seeds)
     found = []
     nets = sorted(grown)
     for index, first in enumerate(nets):

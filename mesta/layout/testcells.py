@@ -3,7 +3,8 @@
 # Plain data only: the layout builder and the schematic writer both read this module, and it must import
 # neither of them. Ports are listed in .subckt order, each with the terminal role that carries it.
 # Lengths are in um. A guard ring cell holds one kit device (content) in its ring. A via strap cell holds two
-# straps (left and right) joined through an rppd between their bottom metals, in a substrate ring.
+# straps (left and right) joined through an rppd between their bottom metals, in a substrate ring. A MIM array
+# cell holds cap_cmim units of unit by unit um, with units giving the count of each capacitor.
 
 CELLS = {
     "diffpair_cc_a": {
@@ -75,5 +76,20 @@ CELLS = {
         "parameters": {"bottom": "m2", "top": "m5", "box": (0.0, 0.0, 0.6, 3.0)},
         "resistor": {"w": 1.0, "l": 3.0},
         "ports": {"a": "left.top", "b": "right.top", "vss": "bulk"},
+    },
+    "mim_array_cc_a": {
+        "primitive": "mim_array_cc",
+        "parameters": {"unit": 2.0, "units": [4]},
+        "ports": {"a": "a", "b": "b", "vss": "dummy"},
+    },
+    "mim_array_cc_b": {
+        "primitive": "mim_array_cc",
+        "parameters": {"unit": 3.5, "units": [12]},
+        "ports": {"a": "a", "b": "b", "vss": "dummy"},
+    },
+    "mim_array_cc_c": {
+        "primitive": "mim_array_cc",
+        "parameters": {"unit": 5.0, "units": [8, 8]},
+        "ports": {"xp": "a1", "xn": "b1", "wp": "a2", "wn": "b2", "vss": "dummy"},
     },
 }

@@ -122,6 +122,38 @@ def strap_devices(parameters, ports, resistor):
                  resistor["w"], resistor["l"])]
 
 
+def cmim(name, top, bottom, side):
+    return f"X{name} {top} {bottom} cap_cmim w={um(side)} l={um(side)} m=1"
+
+
+def mim_array_devices(parameters, ports):
+    """Half of each capacitor's units with the top plate on a, half on b, and the ring of dummies on their own net.
+
+    The ring holds one unit on every place around the most nearly square grid of all the units. A dummy has
+    both plates on one net, so LVS drops it on both sides; the layout tests check that the ring is closed.
+    """
+    needed(parameters, "unit", "units")
+    side = length("unit", parameters["unit"])
+    units = parameters["units"]
+    if not isinstance(units, (list, tuple)) or not units:
+        raise SchematicError(f"units must be a list of unit counts, not {units!r}")
+    names = [("a", "b")] if len(units) == 1 else [(f"a{index}", f"b{index}") for index in range(1, len(units) + 1)]
+    lines = []
+    for index, ((a, b), capacitor_units) in enumerate(zip(names, units), 1):
+        if count(f"unit count of capacitor {index}", capacitor_units, 2) % 2:
+            raise SchematicError(f"capacitor {index} needs an even unit count to split its plates evenly, not {capacitor_units}")
+        a, b = port_of(ports, a), port_of(ports, b)
+        for unit in range(capacitor_units):
+            top, bottom = (a, b) if unit < capacitor_units // 2 else (b, a)
+            lines.append(cmim(f"C{index}_{unit + 1}", top, bottom, side))
+    total = sum(units)
+    rows = max(divisor for divisor in range(1, total + 1) if total % divisor == 0 and divisor * divisor <= total)
+    ring = 2 * (rows + total // rows) + 4
+    dummy = port_of(ports, "dummy")
+    lines += [cmim(f"D{unit}", dummy, dummy, side) for unit in range(1, ring + 1)]
+    return lines
+
+
 def schematic(cell, cells=CELLS):
     """The .subckt of a test cell, as text."""
     if cell not in cells:
@@ -139,6 +171,8 @@ def schematic(cell, cells=CELLS):
         lines = ring_devices(parameters, ports, entry.get("content") or {})
     elif kind == "via_strap":
         lines = strap_devices(parameters, ports, entry.get("resistor") or {})
+    elif kind == "mim_array_cc":
+        lines = mim_array_devices(parameters, ports)
     else:
         raise SchematicError(f"{cell}: unknown primitive {kind!r}")
     return "\n".join([f"* {cell}: schematic written from its parameter set",
