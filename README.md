@@ -4,6 +4,20 @@ Mesta is a second-order Gm-C bandpass delta-sigma modulator for a 25 MHz IF on I
 
 The modulator is drawn from compact Python layout primitives (`mesta/layout`), which write Magic Tcl, one cell per file. Every device comes from Magic's generators for the kit or is painted directly. Schematics are xschem, benches are ngspice decks, and the sizes come from hand equations in `mesta/sizing.py` with a gm/Id table built from the kit models.
 
+## Layout primitives
+
+Each primitive is a Python function that returns a drawn cell with named terminals, and each has three test cells of its own parameters that are signed off for DRC and LVS. The schematic of a test cell is written from its parameters by code apart from the code that places the devices (`mesta/netlist/primitives.py`).
+
+| primitive | what it draws | test cells |
+|---|---|---|
+| `diffpair_cc` | a differential pair in one row, ABBA or ABBABAAB, with dummies at every diffusion break | `diffpair_cc_a` to `_c` |
+| `mirror_ratio` | interdigitated reference and outputs of a mirror, symmetric for any unit counts | `mirror_ratio_a` to `_c` |
+| `guard_ring` | a substrate or n-well ring around a device | `guard_ring_a` to `_c` |
+| `via_strap` | a via stack strap between two metals | `via_strap_a` to `_c` |
+| `mim_array_cc` | cap_cmim units of one or two floating capacitors in a common-centroid grid, half of each capacitor's units with the top plate on each side, in a ring of dummy units tied to `vss` | `mim_array_cc_a` to `_c` |
+
+The dummy units of `mim_array_cc` have both plates on `vss`, so LVS drops them from both sides and only the layout tests check the ring. The array has no substrate tie of its own, and each unit keeps its own top plate, so a 5 um unit sits on a pitch of 9.96 um by 8.62 um.
+
 ## The transconductor
 
 `gm_cell` is the fully differential transconductor that every integrator of the loop filter is made of. It is a folded cascode with an NMOS input pair, split tails and an rppd resistor between the two sources for a linear range of +/-0.3 V differential. A small MIM capacitor across the degeneration resistor adds lead at 25 MHz. It is sized where the spread of the integrator loss over the corners is smallest, and the wiring of the drawn cell adds about as much lead again. PMOS and NMOS cascodes give the output resistance for the resonator's intrinsic Q. Their gate voltages come from the bias current itself: it flows through an rppd bar into the NMOS mirror diode, so the sinks' drains sit at I times R above ground, and a second bar under the PMOS diode sets the PMOS cascode gate the same way. The common-mode feedback senses the outputs on the gates of two NMOS pairs, so it does not load them differentially, and the sense current is mirrored at a quarter into the control node, which keeps its loop at 80 degrees of phase margin or more with the floating integrating capacitor.
