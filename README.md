@@ -56,7 +56,7 @@ The cell's figures are measured on the extracted netlist (R and C) at the five c
 
 The band of the integrator loss is the one that `python3 -m mesta.sizing gm_cell` prints for a Q of at least 30 at every corner with positive damping, when the Q cell of the loop filter is set to 0.75 of the node loss at tt and may be 10% high. It is anchored to the loss that the extracted cell has at tt, and the loss falls inside it at every corner with about 0.1% to spare at ff_hot and ss_cold. One figure of the repairs is not met: the layout is 29.65 um by 71.47 um (2119 um2 as signoff measures it) against 1200 um2. The row `gm_cell_area` prints it as a stretch row, because the locked pending list admits no new row. The rows and folded resistors (336 um2 of gates, 110 um of rppd) come to that with their dummies, contact strips, rings and routing, and narrower devices would cost the 50 mV margins at 125 C. The `floating_nodes` row stands open as a fault of the extraction: Magic gives the body of every rppd segment a node of its own, and the own check of the drawn layout finds no floating metal.
 
-You print the headroom of every device with `python3 -m mesta.headroom`, which runs the schematic netlist at the five corners at balance and with the outputs held at +/-0.15 V per side and fails below 50 mV. At commit 1fee887 the smallest margin on the schematic is 51.8 mV (XMC1 at ff_hot, outputs at -0.15/+0.15 V). `python3 -m benches.studies.cascode_window` drives the cascodes' gates from ideal sources and prints the gate windows that keep those margins at 8.5, 10 and 11.5 uA of bias beside the voltages that the cell's own bias gives. At 125 C the windows are only 5 to 59 mV wide, which is why the bias current must be held close to 10 uA there (design review, rows V3 and V4). `python3 -m mesta.cm_loop` compares the `gm_cm` bench with a loop gain taken by voltage and current injection on the schematic. The hand sizing is printed by `python3 -m mesta.sizing gm_cell`. Its calibrations are checked by `tests/test_sizing.py` against the extracted figures in `data/gm_cell_extracted_tt.csv`, which `python3 -m mesta.extracted` writes again after a `signoff run`. Run it after any change to the layout of `gm_cell`.
+You print the headroom of every device with `python3 -m mesta.headroom`, which runs the schematic netlist at the five corners at balance and with the outputs held at +/-0.15 V per side and fails below 50 mV. At commit 1fee887 the smallest margin on the schematic is 51.8 mV (XMC1 at ff_hot, outputs at -0.15/+0.15 V). `python3 -m benches.studies.cascode_window` drives the cascodes' gates from ideal sources and prints the gate windows that keep those margins at 8.5, 10 and 11.5 uA of bias beside the voltages that the cell's own bias gives. At 125 C the windows are only 5 to 59 mV wide, which is why the bias current must be held close to 10 uA there (design review, rows V3 and V4). `python3 -m benches.studies.gm_trim_options` compares two ways of trimming the Gm with a 4-bit code, switched degeneration and output current steering, on the schematic netlist. At tt, ff_cold and ss_hot it prints the Gm, the largest incremental Gm deviation over +/-0.3 V, the Gm phase and the free-integrator loss at 25 MHz for codes 0 to 15. It also prints the code that brings f0 nearest to 25 MHz with the MIM at 0.9, 1 and 1.1 times its value, and the devices that each trim adds. `python3 -m mesta.cm_loop` compares the `gm_cm` bench with a loop gain taken by voltage and current injection on the schematic. The hand sizing is printed by `python3 -m mesta.sizing gm_cell`. Its calibrations are checked by `tests/test_sizing.py` against the extracted figures in `data/gm_cell_extracted_tt.csv`, which `python3 -m mesta.extracted` writes again after a `signoff run`. Run it after any change to the layout of `gm_cell`.
 
 ## Loop design in z and s
 
