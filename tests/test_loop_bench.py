@@ -1,0 +1,286 @@
+"""Loop filter bench on an ideal biquad"""
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from mesta import spice
+from mesta.measure import loop_bench as bench
+from mesta.measure import resonance
+
+IDEAL = Path(__file__).parent / "cases" / "ideal_biquad.spice"
+KNOWN = {"gm_low": 65e-6, "gm_step": 2e-6, "c": 0.5e-12, "g1": 1e-6, "g2": 3e-6, "gq": 2e-6}
+
+
+def variant(folder, **changes):
+    """The ideal biquad with some of its known values replaced"""
+    text = IDEAL.read_text()
+    for name, value in changes.items():
+        old = f"{name}_known="
+        start = text.index(old) + len(old)
+        end = text.index(" ", start)
+        text = text[:start] + value + text[end:]
+    path = Path(folder) / "biquad.spice"
+    path.write_text(text)
+    return path
+
+
+def bench_run(netlist, folder, capsys, corner="tt"):
+    print(f"loop bench on {Path(netlist).name} at {corner}")
+    code = bench.main(["--netlist", str(netlist), "--corner", corner, "--folder", str(folder)])
+    output = capsys.readouterr().out
+    print(output)
+    return code, spice.figures(output), output
+
+
+def hand(code, gm_low=KNOWN["gm_low"], gm_step=KNOWN["gm_step"], gq=KNOWN["gq"]):
+    """f0 and Q of the node equations at one code: a0 = (Gm^2 + g1 (g2 - gQ))/C^2, a1 = (g1 + g2 - gQ)/C"""
+    gm = gm_low + gm_step * code
+    c, g1, g2 = KNOWN["c"], KNOWN["g1"], KNOWN["g2"]
+    w0 = math.sqrt(gm * gm + g1 * (g2 - gq)) / c
+    return w0 / (2 * math.pi), w0 / ((g1 + g2 - gq) / c)
+
+
+def hand_offsets(vos_x, vos_w, code):
+    """DC X and W of the node equations with the input offsets of the cells that sense X and W"""
+    gm = KNOWN["gm_low"] + KNOWN["gm_step"] * code
+    g1, loss = KNOWN["g1"], KNOWN["g2"] - KNOWN["gq"]
+    # 0 = -gm (W - vos_w) - g1 X and 0 = gm (X - vos_x) - loss W
+    x, w = np.linalg.solve([[-g1, -gm], [gm, -loss]], [-gm * vos_w, gm * vos_x])
+    return x, w
+
+
+def nearest(table):
+    return min(table, key=lambda code: (abs(table[code][0] - 25e6), code))
+
+
+# the ideal biquad at tt
+
+@pytest.fixture(scope="module")
+def ideal(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("ideal")
+    print("loop bench on the ideal biquad at tt")
+    points = bench.run(bench.header_file(spice.corner_named("tt"), folder), IDEAL, folder)
+    return points, folder
+
+
+def test_every_code_reads_the_node_equations(ideal):
+    points, _ = ideal
+    assert sorted(points) == list(range(16))
+    for code, point in points.items():
+        f0, q = hand(code)
+        print(f"code {code:2d}: f0 {point.fit.f0_hz / 1e6:.5f} MHz (hand {f0 / 1e6:.5f}), Q {point.fit.q:.4f} (hand {q:.4f})")
+        assert math.isclose(point.fit.f0_hz, f0, rel_tol=1e-6) and math.isclose(point.fit.q, q, rel_tol=1e-4)
+
+
+def test_command_prints_the_figures_at_the_code_nearest_25_mhz(tmp_path, capsys):
+    code, figures, _ = bench_run(IDEAL, tmp_path, capsys)
+    table = {code: hand(code) for code in range(16)}
+    best = nearest(table)
+    assert code == 0 and best == 7
+    assert figures["trim_code"] == best
+    assert math.isclose(figures["f0_mhz"], table[best][0] / 1e6, rel_tol=1e-6)
+    assert math.isclose(figures["q"], table[best][1], rel_tol=1e-4)
+    assert figures["dc_x_mv"] < 1e-6 and figures["dc_w_mv"] < 1e-6
+
+
+def test_deck_sets_the_trim_bits_of_each_code(ideal):
+    _, folder = ideal
+    deck = (folder / "run.sp").read_text()
+    assert deck.count("\nop\n") == 16 and deck.count(f"\nac {bench.SWEEP}\n") == 16
+    block = deck.split("alter vbit0")[6]
+    assert block.startswith(" dc=1") and "alter vbit1 dc=0" in block and "alter vbit2 dc=1" in block
+    assert "alter vbit3 dc=0" in block and "wrdata ac_05.txt h" in block
+
+
+def test_ports_are_bound_by_name_in_the_order_of_the_netlist(tmp_path, capsys):
+    text = IDEAL.read_text().replace(".subckt biquad up un xp xn wp wn trim0 trim1 trim2 trim3 vcm ibias vdd vss",
+                                     ".subckt biquad vss vdd trim3 trim2 trim1 trim0 wn wp xn xp un up vcm ibias")
+    netlist = tmp_path / "reordered.spice"
+    netlist.write_text(text)
+    code, figures, _ = bench_run(netlist, tmp_path / "run", capsys)
+    assert code == 0 and figures["trim_code"] == 7
+    assert math.isclose(figures["f0_mhz"], hand(7)[0] / 1e6, rel_tol=1e-6)
+
+
+# trim search at the ends of the range
+
+@pytest.mark.parametrize("gm_low, expected", [("80u", 0), ("45u", 15)])
+def test_search_reaches_either_end_of_the_code(tmp_path, capsys, gm_low, expected):
+    code, figures, _ = bench_run(variant(tmp_path, gm_low=gm_low), tmp_path / "run", capsys)
+    f0, q = hand(expected, gm_low=float(gm_low[:-1]) * 1e-6)
+    assert code == 0 and figures["trim_code"] == expected
+    assert math.isclose(figures["f0_mhz"], f0 / 1e6, rel_tol=1e-6) and math.isclose(figures["q"], q, rel_tol=1e-4)
+
+
+# DC balance
+
+@pytest.mark.parametrize("node", ["x", "w"])
+@pytest.mark.parametrize("offset, passed", [("5.05m", False), ("4.95m", True)])
+def test_a_dc_differential_past_5_mv_fails(tmp_path, capsys, node, offset, passed):
+    code, figures, output = bench_run(variant(tmp_path, **{f"vos_{node}": offset}), tmp_path / "run", capsys)
+    volts = float(offset[:-1]) * 1e-3
+    x, w = hand_offsets(volts if node == "x" else 0.0, volts if node == "w" else 0.0, 7)
+    print(f"hand: X {x * 1e3:.4f} mV, W {w * 1e3:.4f} mV")
+    assert (code == 0) is passed and ("FAIL" in output) is not passed
+    assert math.isclose(figures["dc_x_mv"], abs(x) * 1e3, rel_tol=1e-5, abs_tol=1e-4)
+    assert math.isclose(figures["dc_w_mv"], abs(w) * 1e3, rel_tol=1e-5, abs_tol=1e-4)
+
+
+def point(dc_x_v=0.0, dc_w_v=0.0, f0=25e6, q=40.0, code=0):
+    return bench.Point(code, resonance.Resonance(f0, q, f0), dc_x_v, dc_w_v)
+
+
+@pytest.mark.parametrize("dc_x_v, dc_w_v, failed", [
+    (4.999e-3, 0.0, []), (5.001e-3, 0.0, ["dc_x_mv"]), (-5.001e-3, 0.0, ["dc_x_mv"]),
+    (0.0, -4.999e-3, []), (0.0, 5.001e-3, ["dc_w_mv"]), (6e-3, -6e-3, ["dc_x_mv", "dc_w_mv"]),
+])
+def test_dc_limit_is_sharp_on_either_sign(dc_x_v, dc_w_v, failed):
+    _, problems = bench.judge({0: point(dc_x_v, dc_w_v)})
+    assert [problem.split()[0] for problem in problems] == failed
+
+
+def test_dc_is_judged_at_the_chosen_code():
+    points = {0: point(9e-3, f0=22e6), 1: point(1e-3, f0=25.1e6, code=1)}
+    figures, problems = bench.judge(points)
+    assert figures["trim_code"] == 1 and figures["dc_x_mv"] == pytest.approx(1.0) and not problems
+
+
+# an oscillating resonator
+
+def test_negative_q_is_printed_with_its_sign(tmp_path, capsys):
+    code, figures, output = bench_run(variant(tmp_path, gq="5u"), tmp_path / "run", capsys)
+    f0, q = hand(7, gq=5e-6)
+    print(f"hand: f0 {f0 / 1e6:.5f} MHz, Q {q:.4f}")
+    assert code == 0 and figures["trim_code"] == 7 and q < 0
+    assert math.isclose(figures["f0_mhz"], f0 / 1e6, rel_tol=1e-6) and math.isclose(figures["q"], q, rel_tol=1e-4)
+    assert "q = -" in output
+
+
+# failures
+
+def test_a_netlist_without_the_cell_fails(tmp_path, capsys):
+    netlist = tmp_path / "other.spice"
+    netlist.write_text(IDEAL.read_text().replace(".subckt biquad", ".subckt resonator"))
+    code, figures, output = bench_run(netlist, tmp_path / "run", capsys)
+    assert code == 1 and "no .subckt biquad" in output and not figures
+
+
+def test_a_missing_netlist_fails(tmp_path, capsys):
+    code, _, output = bench_run(tmp_path / "missing.spice", tmp_path / "run", capsys)
+    assert code == 1 and "not found" in output
+
+
+def test_a_cell_with_other_ports_fails(tmp_path, capsys):
+    netlist = tmp_path / "ports.spice"
+    netlist.write_text(IDEAL.read_text().replace(" trim3 vcm", " vcm"))
+    code, _, output = bench_run(netlist, tmp_path / "run", capsys)
+    assert code == 1 and "the bench drives" in output
+
+
+def test_one_code_without_a_resonance_fails_the_bench(tmp_path, capsys):
+    # code 15 alone gets a Gm that puts its f0 far below the sweep
+    text = IDEAL.read_text().replace("bgm gm vss v = ", "bgm gm vss v = v(code,vss) > 14.5 ? 1u : ")
+    netlist = tmp_path / "dead.spice"
+    netlist.write_text(text)
+    code, figures, output = bench_run(netlist, tmp_path / "run", capsys)
+    assert code == 1 and "no fit at code 15" in output and not figures
+
+
+def test_an_ngspice_error_fails_the_bench(tmp_path, capsys):
+    netlist = tmp_path / "broken.spice"
+    netlist.write_text(IDEAL.read_text().replace("cx xp xn {c_known}", "cx xp xn {c_unknown}"))
+    code, figures, output = bench_run(netlist, tmp_path / "run", capsys)
+    assert code == 1 and "FAIL" in output and not figures
+
+
+@pytest.mark.parametrize("line", [
+    "op simulation(s) aborted", "doAnalyses: iteration limit reached", "Error: no such vector h",
+    "ac simulation(s) aborted", "Too few parameters for subcircuit type \"biquad\" (instance: xxloop)",
+])
+def test_log_lines_that_void_a_run(ideal, line):
+    _, folder = ideal
+    log = (folder / "run.log").read_text()
+    assert bench.log_failure(log) is None
+    assert bench.log_failure(log + line + "\n") == line
+
+
+def test_an_unknown_corner_fails(tmp_path, capsys):
+    code, _, output = bench_run(IDEAL, tmp_path, capsys, corner="nokit_corner")
+    assert code == 1 and "nokit_corner" in output
+
+
+def response_file(folder, lines):
+    path = Path(folder) / bench.result_name(3)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("lines, message", [
+    ([" frequency       h               h", " 1.0e+07  x  0.0"], "not a number"),
+    ([" frequency       h               h", " 1.0e+07  1.0"], "three columns"),
+    ([" frequency       h               h"], "three columns"),
+    ([" frequency       v(wp)", " 1.0e+07  1.0"], "begin with"),
+    ([], "begin with"),
+])
+def test_a_garbled_ac_file_is_refused(tmp_path, lines, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.read_response(response_file(tmp_path, lines))
+
+
+def copy_run(ideal, folder):
+    _, source = ideal
+    for code in bench.CODES:
+        name = bench.result_name(code)
+        (Path(folder) / name).write_text((source / name).read_text())
+    return spice.figures((source / "run.log").read_text())
+
+
+def test_a_garbled_ac_result_fails_the_fit(ideal, tmp_path):
+    found = copy_run(ideal, tmp_path)
+    path = tmp_path / bench.result_name(4)
+    lines = path.read_text().splitlines()
+    lines[40] = " 1.50000000e+07  nan  0.0"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(bench.BenchError, match="no fit at code 4: .*not finite"):
+        bench.collect(tmp_path, found)
+
+
+def test_a_missing_ac_result_fails(ideal, tmp_path):
+    found = copy_run(ideal, tmp_path)
+    (tmp_path / bench.result_name(9)).unlink()
+    with pytest.raises(bench.BenchError, match="no AC result ac_09.txt"):
+        bench.collect(tmp_path, found)
+
+
+def test_a_missing_dc_figure_fails(ideal, tmp_path):
+    found = copy_run(ideal, tmp_path)
+    del found["dc_w_12"]
+    with pytest.raises(spice.SpiceError, match="dc_w_12 not printed at code 12"):
+        bench.collect(tmp_path, found)
+
+
+def test_old_results_are_cleared_before_a_run(tmp_path, capsys):
+    # a run that stops early must not be completed by the files of an earlier one
+    assert bench_run(IDEAL, tmp_path, capsys)[0] == 0
+    netlist = tmp_path / "broken.spice"
+    netlist.write_text(IDEAL.read_text().replace("cx xp xn {c_known}", "cx xp xn {c_unknown}"))
+    assert bench_run(netlist, tmp_path, capsys)[0] == 1
+    assert not list(tmp_path.glob("ac_*.txt"))
+
+
+# under sign-off
+
+def test_signoff_environment_sets_the_header_netlist_and_folder(tmp_path, capsys, monkeypatch):
+    header = bench.header_file(spice.corner_named("ss_hot"), tmp_path)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(IDEAL))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_hot")
+    assert bench.main([]) == 0
+    output = capsys.readouterr().out
+    print(output)
+    deck = (tmp_path / "run.sp").read_text()
+    assert f'.include "{header.resolve()}"' in deck and f'.include "{IDEAL.resolve()}"' in deck
+    assert "at ss_hot" in output and spice.figures(output)["trim_code"] == 7
