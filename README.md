@@ -116,7 +116,7 @@ Every Python package of `requirements.txt` is served by the package registry, so
 | `mesta/sizing.py` | hand equations |
 | `mesta/gmid.py` | gm/Id table generator and lookup |
 | `mesta/loop` | pulse-invariant transform, biquad node equations, behavioural modulator, generators of the loop pages |
-| `mesta/measure` | coherent FFT and SNR, capacitance symmetry of extracted netlists, resonance fit and trim search of the loop filter |
+| `mesta/measure` | coherent FFT and SNR, capacitance symmetry of extracted netlists, resonance fit and trim search of the loop filter, and the `loop` bench command (`python3 -m mesta.measure.loop_bench`), tested on an ideal biquad until the filter is built |
 | `mesta/headroom.py`, `mesta/cm_loop.py`, `mesta/spice.py` | headroom table, common-mode loop gain on the schematic, shared ngspice runner |
 | `mesta/extracted.py` | writer of `data/gm_cell_extracted_tt.csv`, the extracted figures that the sizing tests read |
 | `mesta/layout` | Tcl writer, primitives, cell floorplans, router, own layout checks (floating metal, lone cuts, shorts), Magic runner |
