@@ -49,3 +49,18 @@ The run of `.ci/run` on a clean clone at commit 70496ed (8 cores, empty HOME) to
 | faults, `primitive_unit_dropped` | 3 s |
 
 The unit tests run with one BLAS thread (`make test` sets `OPENBLAS_NUM_THREADS=1`), because the loop module's numpy work otherwise spreads over the cores for no gain in wall time. The pages of the loop module (`make loop-docs`) are not part of CI. The statistics page takes about one and a half minutes on one core.
+
+## After the loss band of gm_cell, the MIM array and the loop filter's first parts
+
+The run of `.ci/run` on a clean clone at commit fea6415 (8 cores, empty HOME) took 342 s of wall time in all. These are the wall times of its steps, read from its own output.
+
+| step | wall time |
+|---|---|
+| unit tests, 1188 passed and 11 listed misses | 102 s |
+| drc, 16 cells (the three `mim_array_cc` test cells added) | 10 s |
+| lvs, 16 cells | 2 s |
+| pex, 16 cells | 4 s |
+| spec, the `gm`, `gm_int` and `gm_cm` benches at five corners and the `symmetry` command | 193 s |
+| faults, `primitive_unit_dropped` | 5 s |
+
+The unit tests grew by the real runs of the new studies' tests (one trim candidate at tt, the plain bias reference at tt) and of the `loop` bench on its ideal biquad. The studies themselves are not part of CI: `gm_trim_options` takes about 3 minutes, `flat_bias` about 10 s, `cascode_window` about 4 minutes on one core, and the dither page (`make loop-docs`) about 10 s.
