@@ -88,7 +88,7 @@ The first of them creates a virtual environment in `build/venv` and installs the
 
 `.ci/run` checks that the machine's tools and the kit are there, runs both commands with an empty temporary `HOME` and prints `signoff/pending`. It takes `PDK_ROOT` from its environment and stops when it is unset. Other targets are `make loop-docs` (regenerates the pages of the loop module), `make gmid` (rebuilds the committed gm/Id table `data/gmid_sg13_lv.csv` with ngspice), `make sizes` (writes the sizes of `mesta/sizing.py` into the xschem schematics, which carry a note saying so) and `make check-sizes`.
 
-The two studies of the second review run from the project's root with `python3 benches/studies/idle_lock.py` and `python3 -m benches.studies.run_deck benches/studies/constant_gm_tempco.sp`, which writes into `build/studies/` and sets the kit's ngspice start-up whatever `PDK` your shell holds. The studies of the loop filter's parts run the same way: `python3 -m benches.studies.gm_trim_options` (about 3 minutes) compares two Gm trims of gm_cell, and `python3 -m benches.studies.flat_bias` (about 10 seconds) compares three bias references over the corners, the supply and mismatch (design review, rows V7 and V8).
+The two studies of the second review run from the project's root with `python3 benches/studies/idle_lock.py` and `python3 -m benches.studies.run_deck benches/studies/constant_gm_tempco.sp`, which writes into `build/studies/` and sets the kit's ngspice start-up whatever `PDK` your shell holds. The studies of the loop filter's parts run the same way: `python3 -m benches.studies.gm_trim_options` (about 3 minutes) compares two Gm trims of gm_cell, `python3 -m benches.studies.flat_bias` (about 10 seconds) compares three bias references over the corners, the supply and mismatch, and `python3 -m benches.studies.resonator_q` (about 4 minutes a corner on the extracted cell) fits f0 and Q of a resonator of two gm_cells with no Q cell (design review, rows V7 to V9).
 
 ## Sign-off
 
@@ -123,7 +123,7 @@ Every Python package of `requirements.txt` is served by the package registry, so
 | `mesta/netlist` | schematics of the primitive test cells, written from their parameters |
 | `mesta/schematic.py` | sizes into xschem, netlisting |
 | `xschem/` | schematics and symbols |
-| `benches/` | ngspice testbenches; `benches/studies` holds the studies of the design review (idle lock, constant-gm tempco, cascode windows, Gm trim options, flat bias) |
+| `benches/` | ngspice testbenches; `benches/studies` holds the studies of the design review (idle lock, constant-gm tempco, cascode windows, Gm trim options, flat bias, resonator Q) |
 | `signoff/` | configuration, locked limits, pending list |
 | `tests/` | unit tests, with own inputs in `tests/cases` |
 | `doc/` | design review, CI budget, loop pages (`doc/loop`, generated) |
