@@ -31,15 +31,21 @@ class Corner:
     res: str = "typ"
 
 
-def corners(path=LIMITS):
-    """The sign-off corners of the locked limits file, in its order."""
+def limits_table(path=LIMITS):
+    """The locked limits file, read."""
     path = Path(path)
     if not path.is_file():
         raise SpiceError(f"limits file {path} not found")
     try:
-        table = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise SpiceError(f"{path}: {error}") from error
+
+
+def corners(path=LIMITS):
+    """The sign-off corners of the locked limits file, in its order."""
+    path = Path(path)
+    table = limits_table(path)
     found = []
     for entry in table.get("corner", []):
         try:

@@ -166,7 +166,7 @@ def test_tails_hold_with_the_inputs_at_swing_at_ss_cold(schematic_netlist, tmp_p
 @pytest.mark.xfail(strict=True, reason="the cascode bias is the bias current through rppd bars, so a bias current "
                                        "that rises with temperature as a constant-gm reference gives (13.3 uA at "
                                        "125 C) moves vbc and the sinks' drains by 60 to 90 mV; the margins hold "
-                                       "only within about 2% of 10 uA at the hot corners")
+                                       "only within about 3% of 10 uA at the hot corners")
 def test_margins_hold_with_a_bias_current_proportional_to_temperature(schematic_netlist, tmp_path, monkeypatch):
     monkeypatch.setattr(headroom, "BIAS_A", 10e-6 * 398.15 / 300.15)
     run, found = schematic_corner(schematic_netlist, tmp_path, "ff_hot")

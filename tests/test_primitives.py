@@ -577,17 +577,24 @@ def test_rows_are_named_with_their_dummies():
 
 # Magic on one small cell
 
-@pytest.mark.magic
-def test_magic_builds_a_via_strap_cell(tmp_path):
+def magic_top(cell, folder):
+    """Layout and top cell of a test cell that Magic builds into folder"""
     if shutil.which("magic") is None:
         pytest.fail("magic is not on PATH")
     import klayout.db as db
 
-    print("running Magic on via_strap_a")
-    gds = build.build("via_strap_a", root=tmp_path)
+    print(f"running Magic on {cell}")
+    gds = build.build(cell, root=folder)
     layout = db.Layout()
     layout.read(str(gds))
-    top = layout.cell("via_strap_a")
+    return layout, layout.cell(cell)
+
+
+@pytest.mark.magic
+def test_magic_builds_a_via_strap_cell(tmp_path):
+    import klayout.db as db
+
+    layout, top = magic_top("via_strap_a", tmp_path)
     cuts = db.Region(top.begin_shapes_rec(layout.layer(19, 0))).count()
     strap = via_strap(**build.CELLS["via_strap_a"]["parameters"])
     assert cuts == 2 * strap.via_counts["via1"]
@@ -596,15 +603,9 @@ def test_magic_builds_a_via_strap_cell(tmp_path):
 
 @pytest.mark.magic
 def test_magic_builds_a_mim_array_cell(tmp_path):
-    if shutil.which("magic") is None:
-        pytest.fail("magic is not on PATH")
     import klayout.db as db
 
-    print("running Magic on mim_array_cc_a")
-    gds = build.build("mim_array_cc_a", root=tmp_path)
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.cell("mim_array_cc_a")
+    layout, top = magic_top("mim_array_cc_a", tmp_path)
     mims = db.Region(top.begin_shapes_rec(layout.layer(36, 0))).merged().count()
     array = mim_array_cc(**build.CELLS["mim_array_cc_a"]["parameters"])
     print(f"{mims} MIM shapes for {len(array.units)} units")

@@ -15,7 +15,11 @@ def test_a_missing_ac_result_fails(tmp_path):
         study.read_response(tmp_path / "response.txt")
 
 
-@pytest.mark.parametrize("text, message", [("1 2 x\n" * 6, "cannot read"), ("1 2\n" * 6, "not rows"), ("1 2 3\n" * 3, "not rows")])
+HEADER = " frequency w w\n"
+
+
+@pytest.mark.parametrize("text, message", [(HEADER + "1 2 x\n" * 6, "not a number"), (HEADER + "1 2\n" * 6, "three columns"),
+                                           ("1 2 3\n" * 3, "begin with"), (" frequency h h\n" + "1 2 3\n" * 6, "begin with")])
 def test_a_garbled_ac_result_fails(tmp_path, text, message):
     path = tmp_path / "response.txt"
     path.write_text(text)

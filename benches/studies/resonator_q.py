@@ -11,8 +11,6 @@ import argparse
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from mesta import sizing, spice
 from mesta.measure import resonance
 
@@ -41,23 +39,17 @@ def deck(corner, subckt, loaded, mim_um, folder):
         lines += ["vcmi cmi 0 0.6",
                   "ibl1 vdd ibl1 dc 10u", "xload1 cmi cmi xp xn vcm ibl1 vdd 0 gm_cell",
                   "ibl2 vdd ibl2 dc 10u", "xload2 cmi cmi wp wn vcm ibl2 vdd 0 gm_cell"]
-    lines += [".control", "op", "ac lin 401 15meg 35meg",
-              f"wrdata {folder / 'response.txt'} v(wp)-v(wn)", ".endc", ".end", ""]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "op", "ac lin 401 15meg 35meg",
+              "let w = v(wp) - v(wn)", f"wrdata {folder / 'response.txt'} w", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def read_response(path):
-    """Frequencies and complex W from an ngspice wrdata file of one complex vector."""
-    path = Path(path)
-    if not path.is_file():
-        raise StudyError(f"no AC result in {path}")
+    """Frequencies and complex W from the wrdata file of the AC run"""
     try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise StudyError(f"cannot read the AC result in {path}") from error
-    if table.shape[1] != 3 or table.shape[0] < 5:
-        raise StudyError(f"the AC result in {path} has {table.shape} values, not rows of frequency, real and imaginary")
-    return table[:, 0], table[:, 1] + 1j * table[:, 2]
+        return resonance.read_ac(path, "w")
+    except resonance.ResonanceError as error:
+        raise StudyError(str(error)) from None
 
 
 def run(corner, subckt, loaded, mim_um, folder):

@@ -4,13 +4,14 @@ import argparse
 import math
 import numbers
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
+from mesta import spice
 from mesta.loop.modulator import Biquad, Tone
 from mesta.measure import spectrum
+from mesta.loop.page import write_or_check
 
 REPOSITORY = Path(__file__).resolve().parents[2]
 DOCUMENT = REPOSITORY / "doc" / "loop" / "dither_q.md"
@@ -92,12 +93,10 @@ def tone_ratio(bits, level_dbfs, gain, tone_bin=TONE_BIN):
 def snr_floor(path=LIMITS):
     """Least SNR of the binding snr row of the limits file, in dB"""
     path = Path(path)
-    if not path.is_file():
-        raise DitherStudyError(f"limits file {path} not found")
     try:
-        table = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise DitherStudyError(f"{path}: {error}") from error
+        table = spice.limits_table(path)
+    except spice.SpiceError as error:
+        raise DitherStudyError(str(error)) from error
     rows = [row for row in table.get("spec", []) if row.get("name") == "snr" and not row.get("stretch", False)]
     if len(rows) != 1 or "min" not in rows[0]:
         raise DitherStudyError(f"{path} holds no single binding snr row with a min")
@@ -320,16 +319,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     text = render(collect(report=lambda line: print(line, flush=True)))
-    if arguments.check:
-        if not arguments.output.is_file() or arguments.output.read_text() != text:
-            print(f"{arguments.output} is stale; run {COMMAND}")
-            return 1
-        print(f"{arguments.output} is up to date")
-        return 0
-    arguments.output.parent.mkdir(parents=True, exist_ok=True)
-    arguments.output.write_text(text)
-    print(f"dither_study: wrote {arguments.output}")
-    return 0
+    return write_or_check(arguments.output, text, arguments.check, COMMAND, "dither_study: ")
 
 
 if __name__ == "__main__":

@@ -14,6 +14,7 @@ from sympy.parsing.sympy_parser import (convert_xor, implicit_multiplication, pa
 
 from mesta.loop import biquad, transform
 from mesta.loop.transform import p, s, z
+from mesta.loop.page import write_or_check
 
 REPOSITORY = Path(__file__).resolve().parents[2]
 DOCUMENT = REPOSITORY / "doc" / "loop" / "printed_coefficients.md"
@@ -641,16 +642,7 @@ def main(argv=None):
 
     print("recomputing the printed coefficients", flush=True)
     text = render()
-    if arguments.check:
-        if not arguments.output.is_file() or arguments.output.read_text() != text:
-            print(f"{arguments.output} is stale; run {COMMAND}")
-            return 1
-        print(f"{arguments.output} is up to date")
-        return 0
-    arguments.output.parent.mkdir(parents=True, exist_ok=True)
-    arguments.output.write_text(text)
-    print(f"wrote {arguments.output}")
-    return 0
+    return write_or_check(arguments.output, text, arguments.check, COMMAND, "")
 
 
 if __name__ == "__main__":

@@ -8,7 +8,6 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
 
 from mesta import spice
 from mesta.measure import resonance
@@ -98,19 +97,10 @@ def deck(header, netlist, order, title=f"loop bench of {CELL}"):
 
 def read_response(path):
     """Frequencies and complex W/U of one code from its wrdata file"""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"ngspice wrote no AC result {path.name}")
-    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not rows or [word.lower() for word in rows[0]] != ["frequency", "h", "h"]:
-        raise BenchError(f"{path.name} does not begin with the columns frequency, h, h")
     try:
-        table = np.array([[float(word) for word in row] for row in rows[1:]], dtype=float)
-    except ValueError as error:
-        raise BenchError(f"{path.name} holds a value that is not a number: {error}") from None
-    if table.ndim != 2 or table.shape[0] == 0 or table.shape[1] != 3:
-        raise BenchError(f"{path.name} is not a table of three columns")
-    return table[:, 0], table[:, 1] + 1j * table[:, 2]
+        return resonance.read_ac(path, "h")
+    except resonance.ResonanceError as error:
+        raise BenchError(str(error)) from None
 
 
 def collect(folder, found, codes=CODES):

@@ -2,6 +2,7 @@
 
 import math
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -43,6 +44,24 @@ def _response(frequencies, values):
     if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
         raise ResonanceError("the frequencies must be positive and rising")
     return frequency, value
+
+
+def read_ac(path, vector):
+    """Frequencies and complex values of one vector from an ngspice wrdata file written with wr_singlescale
+    and wr_vecnames"""
+    path = Path(path)
+    if not path.is_file():
+        raise ResonanceError(f"ngspice wrote no AC result {path.name}")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not rows or [word.lower() for word in rows[0]] != ["frequency", vector, vector]:
+        raise ResonanceError(f"{path.name} does not begin with the columns frequency, {vector}, {vector}")
+    try:
+        table = np.array([[float(word) for word in row] for row in rows[1:]], dtype=float)
+    except ValueError as error:
+        raise ResonanceError(f"{path.name} holds a value that is not a number: {error}") from None
+    if table.ndim != 2 or table.shape[0] == 0 or table.shape[1] != 3:
+        raise ResonanceError(f"{path.name} is not a table of three columns")
+    return table[:, 0], table[:, 1] + 1j * table[:, 2]
 
 
 def fit(frequencies, values):
