@@ -25,7 +25,7 @@ SIZES_RECORD = f"T {{{SIZES_NOTE}}} -20 -680 0 0 0.4 0.4 {{}}\n"
 HEADER_TAGS = set("vGKVSE")
 
 # sizing function of each cell
-CELLS = {"gm_cell": sizing.gm_cell}
+CELLS = {"gm_cell": sizing.gm_cell, "mim_int": sizing.mim_int}
 
 # kit symbols and the attributes that carry their sizes
 KIT_LIBRARY = "sg13g2_pr"
@@ -91,6 +91,7 @@ class Schematic:
     path: Path
     text: str
     devices: dict
+    subcells: dict = field(default_factory=dict)
 
 
 # reading
@@ -163,8 +164,16 @@ def read_attributes(text, start, end, path, line):
         position = match.end()
 
 
-def parse(text, path="schematic"):
+def project_symbol(symbol, folder):
+    """True for the symbol of one of the project's own cells, which a block schematic places"""
+    return Path(symbol).parent == Path(".") and (Path(folder) / symbol).is_file() and symbol.endswith(".sym")
+
+
+def parse(text, path="schematic", subcells=None):
+    """Sized kit devices of a schematic by name; subcells, where given, collects the instances of the project's
+    own cells, whose symbols lie beside the schematic."""
     devices = {}
+    folder = Path(path).parent
     for tag, line, fields in records(text, path):
         if tag != "C":
             continue
@@ -177,14 +186,21 @@ def parse(text, path="schematic"):
                             read_attributes(text, block_start, block_end, path, line))
         if symbol in WIRING_SYMBOLS:
             continue
+        if subcells is not None and project_symbol(symbol, folder):
+            if "name" not in instance.attributes:
+                raise SchematicError(f"{path}:{line}: {symbol} instance has no name")
+            if instance.name in subcells or instance.name in devices:
+                raise SchematicError(f"{path}:{line}: instance {instance.name} appears twice")
+            subcells[instance.name] = instance
+            continue
         if Path(symbol).parent.name != KIT_LIBRARY or instance.kind not in SIZED_ATTRIBUTES:
             raise SchematicError(f"{path}:{line}: symbol {symbol} is neither a sized kit device nor a pin or label")
         if "name" not in instance.attributes:
             raise SchematicError(f"{path}:{line}: {symbol} instance has no name")
-        if instance.name in devices:
+        if instance.name in devices or (subcells and instance.name in subcells):
             raise SchematicError(f"{path}:{line}: device {instance.name} appears twice")
         devices[instance.name] = instance
-    if not devices:
+    if not devices and not subcells:
         raise SchematicError(f"{path}: no kit device found")
     return devices
 
@@ -194,7 +210,9 @@ def read(path):
     if not path.is_file():
         raise SchematicError(f"schematic {path} not found")
     text = path.read_text()
-    return Schematic(path, text, parse(text, path))
+    subcells = {}
+    devices = parse(text, path, subcells)
+    return Schematic(path, text, devices, subcells)
 
 
 def symbol_pins(path):
@@ -381,7 +399,7 @@ def netlist(cell="gm_cell", schematic_folder=SCHEMATIC_FOLDER, output_folder=NET
     # xschem keeps only the last --tcl option, so both settings go in one
     command = [executable, "-n", "-s", "-q", "-x",
                "--rcfile", str(root / KIT / "libs.tech" / "xschem" / "xschemrc"),
-               "--tcl", "set undo_type memory; set top_is_subckt 1",
+               "--tcl", f"set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :{schematic_folder.resolve()}",
                "-o", str(output_folder), "--netlist_filename", output.name,
                str(schematic.path.resolve())]
     environment = dict(os.environ, HOME=str(home.resolve()), PDK_ROOT=str(root), PDK=KIT,
@@ -409,11 +427,95 @@ def netlist(cell="gm_cell", schematic_folder=SCHEMATIC_FOLDER, output_folder=NET
     if not elements:
         raise SchematicError(f".subckt {cell} is empty")
     names = {words[0] for words in elements}
-    absent = sorted(set(schematic.devices) - names)
+    absent = sorted((set(schematic.devices) | set(schematic.subcells)) - names)
     if absent:
         raise SchematicError(f"devices missing from the netlist: {' '.join(absent)}")
     print(f"schematic: wrote {output} with {len(elements)} elements")
     return output
+
+
+# block schematics
+
+BLOCK_NOTE = "Written by python3 -m mesta.schematic block {cell} from the connection table in mesta/blocks.py"
+PORT_SYMBOLS = {"in": "devices/ipin.sym", "out": "devices/opin.sym", "inout": "devices/iopin.sym"}
+INSTANCE_PITCH = 600
+
+
+def symbol_pin_places(path):
+    """{pin: (x, y)} of a symbol, the centre of each pin box"""
+    path = Path(path)
+    if not path.is_file():
+        raise SchematicError(f"symbol {path} not found")
+    text = path.read_text()
+    places = {}
+    for tag, line, fields in records(text, path):
+        if tag == "B" and len(fields) == 6 and fields[0] == ("word", "5"):
+            attributes = read_attributes(text, fields[5][1], fields[5][2], path, line)
+            if "name" in attributes:
+                x0, y0, x1, y1 = (float(word) for _, word in fields[1:5])
+                places[attributes["name"].value] = ((x0 + x1) / 2, (y0 + y1) / 2)
+    if not places:
+        raise SchematicError(f"symbol {path} has no pins")
+    return places
+
+
+def block_symbol(cell, ports):
+    """A box symbol with the ports ({name: direction}) down its two sides in .subckt order"""
+    half = (len(ports) + 1) // 2
+    height = 40 * half + 40
+    lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}",
+             'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}', "V {}", "S {}", "E {}",
+             f"L 4 -100 -20 100 -20 {{}}", f"L 4 100 -20 100 {height} {{}}", f"L 4 100 {height} -100 {height} {{}}",
+             f"L 4 -100 {height} -100 -20 {{}}"]
+    for index, port in enumerate(ports):
+        left = index < half
+        y = 40 * (index if left else index - half) + 20
+        x = -140 if left else 140
+        lines += [f"B 5 {x - 2.5:g} {y - 2.5:g} {x + 2.5:g} {y + 2.5:g} {{name={port} dir={ports[port]}}}",
+                  f"L 4 {x} {y} {x + 40 if left else x - 40} {y} {{}}",
+                  f"T {{{port}}} {-95 if left else 95} {y - 6} 0 {0 if left else 1} 0.2 0.2 {{}}"]
+    lines += [f"T {{@symname}} -95 {height + 4} 0 0 0.25 0.25 {{}}", "T {@name} -95 -42 0 0 0.25 0.25 {}"]
+    return "\n".join(lines) + "\n"
+
+
+def block_schematic(cell, ports, instances, folder=SCHEMATIC_FOLDER):
+    """The block's schematic: each instance with a net label on every pin, and the ports"""
+    lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
+             f"T {{{BLOCK_NOTE.format(cell=cell)}}} -20 -680 0 0 0.4 0.4 {{}}"]
+    label = 0
+    for index, (name, (subcell, nets)) in enumerate(instances.items()):
+        pins = symbol_pin_places(Path(folder) / f"{subcell}.sym")
+        if list(pins) != symbol_pins(Path(folder) / f"{subcell}.sym"):
+            raise SchematicError(f"{subcell}.sym names a pin twice")
+        if set(pins) != set(nets):
+            raise SchematicError(f"{name}: the table connects {' '.join(sorted(nets))}, "
+                                 f"{subcell}.sym has {' '.join(sorted(pins))}")
+        x, y = INSTANCE_PITCH * (index % 4), INSTANCE_PITCH * (index // 4)
+        lines.append(f"C {{{subcell}.sym}} {x} {y} 0 0 {{name={name}}}")
+        for pin, (px, py) in pins.items():
+            label += 1
+            flip = 1 if px > 0 else 0
+            lines.append(f"C {{devices/lab_pin.sym}} {x + px:g} {y + py:g} 0 {flip} "
+                         f"{{name=l{label} sig_type=std_logic lab={nets[pin]}}}")
+    for index, port in enumerate(ports):
+        lines.append(f"C {{{PORT_SYMBOLS[ports[port]]}}} -400 {-600 + 50 * index} 0 0 "
+                     f"{{name=p{index + 1} lab={port}}}")
+    return "\n".join(lines) + "\n"
+
+
+def write_block(cell, folder=SCHEMATIC_FOLDER):
+    from mesta.blocks import BLOCKS
+    if cell not in BLOCKS:
+        raise SchematicError(f"no connection table for block {cell}")
+    ports, instances = BLOCKS[cell]
+    used = {net for _, nets in instances.values() for net in nets.values()}
+    unused = sorted(set(ports) - used)
+    if unused:
+        raise SchematicError(f"{cell}: ports {' '.join(unused)} reach no instance")
+    folder = Path(folder)
+    (folder / f"{cell}.sym").write_text(block_symbol(cell, ports))
+    (folder / f"{cell}.sch").write_text(block_schematic(cell, ports, instances, folder))
+    return folder / f"{cell}.sch"
 
 
 # command line
@@ -432,6 +534,9 @@ def main(arguments=None):
         command = commands.add_parser(name, help=text)
         command.add_argument("cells", nargs="*", default=sorted(CELLS))
         command.add_argument("--folder", type=Path, default=SCHEMATIC_FOLDER)
+    writer = commands.add_parser("block", help="write a block's schematic and symbol from its connection table")
+    writer.add_argument("cell")
+    writer.add_argument("--folder", type=Path, default=SCHEMATIC_FOLDER)
     netlister = commands.add_parser("netlist", help="netlist a schematic with xschem")
     netlister.add_argument("cell", nargs="?", default="gm_cell")
     netlister.add_argument("--folder", type=Path, default=SCHEMATIC_FOLDER)
@@ -442,6 +547,9 @@ def main(arguments=None):
     try:
         if options.command == "netlist":
             netlist(options.cell, options.folder, options.output, options.home)
+            return 0
+        if options.command == "block":
+            print(f"schematic: wrote {write_block(options.cell, options.folder)}")
             return 0
         failed = False
         for cell in options.cells:

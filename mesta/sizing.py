@@ -28,6 +28,10 @@ Q_DESIGN = 30.0
 K_Q_CELL = 0.75
 Q_CELL_TOLERANCE = 0.10
 
+# Q that the Q-trim search of the loop bench aims for at every corner: with comparator dither of 0.4 V_FS it
+# is the least Q at which the behavioural loop passes a -40 dBFS tone at its level (design review V6)
+Q_TRIM_TARGET = 60.0
+
 # schematic Gm over the hand value at tt, from the gm bench. The hand equation leaves out
 # the gds of the input pair and of the top sources at the folding node.
 GM_SCALE = 1.09
@@ -96,6 +100,10 @@ INT_LOSS_TT = 0.0316
 C_NEXT_INPUT = 30e-15
 C_NODE_OTHER = 20e-15
 
+# units of each integrating capacitor; a multiple of 4, so that each plate orientation has its centroid
+# at the centre of the array
+MIM_UNITS = 8
+
 
 class SizingError(Exception):
     pass
@@ -155,6 +163,14 @@ def fold_resistance(segments, width_um):
 
 def cmim_capacitance(w_um, l_um):
     return CMIM_AREA * w_um * l_um + CMIM_FRINGE * 2 * (w_um + l_um)
+
+
+def cmim_side(capacitance):
+    """Side in um of the square cap_cmim of this capacitance, fringe counted."""
+    if capacitance <= 0:
+        raise SizingError(f"a MIM unit of {capacitance} F has no size")
+    area, fringe = CMIM_AREA, 4 * CMIM_FRINGE
+    return (-fringe + math.sqrt(fringe * fringe + 4 * area * capacitance)) / (2 * area)
 
 
 def width_for_current(device, l_um, gm_id, current, vds, corner="tt"):
@@ -395,6 +411,35 @@ def gm_cell(gm_target=None):
     return GmCell(devices=devices, hand=hand)
 
 
+@dataclass
+class Block:
+    devices: dict
+    hand: dict = field(default_factory=dict)
+
+
+def mim_int(units=MIM_UNITS):
+    """The integrating capacitors of X and W, each units of cap_cmim, half with the top plate on each side.
+
+    Each capacitor is the node MIM of the transconductor's sizing, the effective 0.5 pF less the cells and
+    wiring on the node.
+    """
+    if isinstance(units, bool) or not isinstance(units, int) or units < 4 or units % 4:
+        raise SizingError(f"an integrating capacitor needs a multiple of 4 units, not {units!r}")
+    target = gm_cell().hand["c_mim"]
+    unit_target = target / units
+    side = snap(cmim_side(unit_target), 0.05)
+    unit = cmim_capacitance(side, side)
+    half = units // 2
+    devices = {
+        "XCX1": Device("cap_cmim", side, side, m=half),
+        "XCX2": Device("cap_cmim", side, side, m=half),
+        "XCW1": Device("cap_cmim", side, side, m=half),
+        "XCW2": Device("cap_cmim", side, side, m=half),
+    }
+    hand = {"target": target, "unit": unit, "side": side, "units": units, "capacitance": units * unit}
+    return Block(devices=devices, hand=hand)
+
+
 def point_cs_cgg(width_um):
     """Gate capacitance of one common-mode sense device on an output."""
     return gmid.lookup(NMOS, "tt", 1.0, 19.0, vds=0.3)["cgg_per_um"] * width_um
@@ -434,16 +479,32 @@ def report(cell):
         f"DAC current      {hand['i_dac'] * 1e6:8.2f} uA",
         f"supply current   {hand['idd'] * 1e6:8.1f} uA",
     ]
-    lines += [f"{name:6s} {dev.model:13s} w={dev.w_um:g} l={dev.l_um:g} ng={dev.ng} m={dev.m}"
-              for name, dev in cell.devices.items()]
-    return "\n".join(lines)
+    return "\n".join(lines + table_lines(cell.devices))
+
+
+def table_lines(devices):
+    return [f"{name:6s} {dev.model:13s} w={dev.w_um:g} l={dev.l_um:g} ng={dev.ng} m={dev.m}"
+            for name, dev in devices.items()]
+
+
+def mim_report(block):
+    hand = block.hand
+    lines = [
+        f"node MIM target  {hand['target'] * 1e15:8.1f} fF for each capacitor",
+        f"unit             {hand['unit'] * 1e15:8.2f} fF ({hand['side']:g} um square), {hand['units']} units",
+        f"capacitance      {hand['capacitance'] * 1e15:8.1f} fF for each capacitor",
+    ]
+    return "\n".join(lines + table_lines(block.devices))
+
+
+REPORTS = {"gm_cell": lambda: report(gm_cell()), "mim_int": lambda: mim_report(mim_int())}
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m mesta.sizing")
-    parser.add_argument("cell", choices=["gm_cell"])
-    parser.parse_args(arguments)
-    print(report(gm_cell()))
+    parser.add_argument("cell", choices=sorted(REPORTS))
+    options = parser.parse_args(arguments)
+    print(REPORTS[options.cell]())
 
 
 if __name__ == "__main__":

@@ -91,27 +91,27 @@ def header(corner):
         ""])
 
 
-def run(deck, folder, timeout=TIMEOUT_S):
-    """Run a deck in batch in its own folder; returns the printed 'name = value' figures and the log."""
+def run(deck, folder, timeout=TIMEOUT_S, name="run"):
+    """Run a deck in batch in its own folder as NAME.sp; returns the printed 'name = value' figures and the log."""
     executable = shutil.which("ngspice")
     if executable is None:
         raise SpiceError("ngspice not found on PATH")
     kit = kit_ngspice_folder()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.log").unlink(missing_ok=True)
-    (folder / "run.sp").write_text(deck)
+    (folder / f"{name}.log").unlink(missing_ok=True)
+    (folder / f"{name}.sp").write_text(deck)
     shutil.copy(kit / ".spiceinit", folder / ".spiceinit")
 
     # one thread, and the kit named here whatever the shell says
     environment = dict(os.environ, PDK_ROOT=str(kit.parents[2]), PDK=KIT, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run([executable, "-b", "run.sp"], cwd=folder, env=environment,
+        result = subprocess.run([executable, "-b", f"{name}.sp"], cwd=folder, env=environment,
                                 capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired as error:
         raise SpiceError(f"ngspice did not finish within {timeout} s in {folder}") from error
     log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
+    (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise SpiceError(f"ngspice exited with {result.returncode} in {folder}")
     errors = [line for line in log.splitlines() if re.match(r"(?i)\s*error", line)]

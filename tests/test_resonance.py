@@ -88,3 +88,35 @@ def test_a_code_just_past_the_f0_limit_is_still_the_search_result():
 def test_search_refuses_a_garbled_code_table(found):
     with pytest.raises(resonance.ResonanceError):
         resonance.best_code(found)
+
+
+# Q-trim search
+
+@pytest.mark.parametrize("table, expected", [
+    ({0: 30.0, 1: 45.0, 2: 60.0, 3: 95.0, 4: -200.0}, 2),
+    ({0: 30.0, 1: 59.99, 2: 60.01, 3: 95.0}, 2),
+    ({0: 30.0, 1: 59.99, 2: -80.0}, 1),
+    ({0: 61.0, 1: 90.0}, 0),
+    ({0: 40.0, 1: 55.0, 2: 55.0, 3: -30.0}, 1),
+    ({0: -400.0, 1: -90.0, 2: -40.0}, 0),
+    ({3: math.inf, 1: 20.0}, 3),
+])
+@pytest.mark.parametrize("order", [1, -1])
+def test_q_search_rules(table, expected, order):
+    ordered = dict(list(table.items())[::order])
+    print(f"Q by code {ordered}: expect code {expected}")
+    assert resonance.best_q_code(ordered, 60.0) == expected
+
+
+@pytest.mark.parametrize("table, target, message", [
+    ({}, 60.0, "no Q code"),
+    ({0: float("nan")}, 60.0, "not a number"),
+    ({0: "60"}, 60.0, "not a number"),
+    ({True: 60.0}, 60.0, "not a Q code"),
+    ({-1: 60.0}, 60.0, "not a Q code"),
+    ({0: 60.0}, 0.0, "not a positive number"),
+    ({0: 60.0}, float("nan"), "not a positive number"),
+])
+def test_q_search_refuses_garbled_tables(table, target, message):
+    with pytest.raises(resonance.ResonanceError, match=message):
+        resonance.best_q_code(table, target)

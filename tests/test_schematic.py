@@ -139,7 +139,7 @@ def test_table_shares_sizes_as_the_design_names_them():
 def test_sizes_leaves_committed_schematic_unchanged(tmp_path, capsys):
     path = copy_cell(tmp_path)
     before = path.read_text()
-    code, output = run(["sizes", "--folder", str(tmp_path)], capsys)
+    code, output = run(["sizes", CELL, "--folder", str(tmp_path)], capsys)
     assert code == 0 and "(0 changed)" in output
     assert path.read_text() == before
 
@@ -152,8 +152,8 @@ def test_sizes_restores_every_changed_size(tmp_path, capsys):
         set_attribute(path, name, "m", "7")
         if device.model.startswith("sg13"):
             set_attribute(path, name, "ng", "3")
-    assert run(["check", "--folder", str(tmp_path)], capsys)[0] == 1
-    assert run(["sizes", "--folder", str(tmp_path)], capsys)[0] == 0
+    assert run(["check", CELL, "--folder", str(tmp_path)], capsys)[0] == 1
+    assert run(["sizes", CELL, "--folder", str(tmp_path)], capsys)[0] == 0
     assert path.read_text() == committed
 
 
@@ -167,7 +167,7 @@ def test_committed_schematic_names_the_generator_of_its_sizes():
 def test_check_finds_a_missing_sizes_note(tmp_path, capsys):
     path = copy_cell(tmp_path)
     path.write_text(path.read_text().replace(schematic.SIZES_RECORD, ""))
-    code, output = run(["check", "--folder", str(tmp_path)], capsys)
+    code, output = run(["check", CELL, "--folder", str(tmp_path)], capsys)
     assert code == 1 and "note on the generator of the sizes is missing" in output
 
 
@@ -175,7 +175,7 @@ def test_sizes_restores_the_sizes_note(tmp_path, capsys):
     path = copy_cell(tmp_path)
     committed = path.read_text()
     path.write_text(committed.replace(schematic.SIZES_RECORD, ""))
-    code, output = run(["sizes", "--folder", str(tmp_path)], capsys)
+    code, output = run(["sizes", CELL, "--folder", str(tmp_path)], capsys)
     assert code == 0 and "sizes note (added)" in output
     assert path.read_text() == committed
 
@@ -190,7 +190,7 @@ def just_off(value, factor):
 def test_check_finds_a_width_just_off(tmp_path, capsys, factor):
     path = copy_cell(tmp_path)
     set_attribute(path, "XMB", "w", just_off(table()["XMB"].w_um, factor))
-    code, output = run(["check", "--folder", str(tmp_path)], capsys)
+    code, output = run(["check", CELL, "--folder", str(tmp_path)], capsys)
     assert code == 1 and "XMB: w" in output
 
 
@@ -198,7 +198,7 @@ def test_check_finds_a_width_just_off(tmp_path, capsys, factor):
 def test_check_finds_a_length_just_off(tmp_path, capsys, factor):
     path = copy_cell(tmp_path)
     set_attribute(path, "XRD", "l", just_off(table()["XRD"].l_um, factor))
-    code, output = run(["check", "--folder", str(tmp_path)], capsys)
+    code, output = run(["check", CELL, "--folder", str(tmp_path)], capsys)
     assert code == 1 and "XRD: l" in output
 
 
@@ -206,7 +206,7 @@ def test_check_finds_a_length_just_off(tmp_path, capsys, factor):
 def test_check_finds_a_multiplier_one_off(tmp_path, capsys, step):
     path = copy_cell(tmp_path)
     set_attribute(path, "XMT1", "m", str(table()["XMT1"].m + step))
-    code, output = run(["check", "--folder", str(tmp_path)], capsys)
+    code, output = run(["check", CELL, "--folder", str(tmp_path)], capsys)
     assert code == 1 and "XMT1: m" in output
 
 
@@ -214,21 +214,21 @@ def test_check_finds_a_multiplier_one_off(tmp_path, capsys, step):
 def test_check_finds_fingers_one_off(tmp_path, capsys, step):
     path = copy_cell(tmp_path)
     set_attribute(path, "XM1", "ng", str(max(table()["XM1"].ng + step, 0)))
-    code, output = run(["check", "--folder", str(tmp_path)], capsys)
+    code, output = run(["check", CELL, "--folder", str(tmp_path)], capsys)
     assert code == 1 and "XM1: ng" in output
 
 
 def test_check_finds_a_width_without_unit(tmp_path, capsys):
     path = copy_cell(tmp_path)
     set_attribute(path, "XM2", "w", f"{table()['XM2'].w_um:g}")
-    code, output = run(["check", "--folder", str(tmp_path)], capsys)
+    code, output = run(["check", CELL, "--folder", str(tmp_path)], capsys)
     assert code == 1 and "XM2: w" in output
 
 
 def test_check_fails_on_an_expression(tmp_path, capsys):
     path = copy_cell(tmp_path)
     set_attribute(path, "XM2", "l", "{li}")
-    code, output = run(["check", "--folder", str(tmp_path)], capsys)
+    code, output = run(["check", CELL, "--folder", str(tmp_path)], capsys)
     assert code == 1 and "XM2: l" in output
 
 
@@ -238,23 +238,23 @@ def test_sizes_fails_on_a_missing_device(tmp_path, capsys):
     path = copy_cell(tmp_path)
     drop_device(path, "XMR2")
     before = path.read_text()
-    code, output = run(["sizes", "--folder", str(tmp_path)], capsys)
+    code, output = run(["sizes", CELL, "--folder", str(tmp_path)], capsys)
     assert code == 1 and "XMR2" in output
     assert path.read_text() == before
-    assert run(["check", "--folder", str(tmp_path)], capsys)[0] == 1
+    assert run(["check", CELL, "--folder", str(tmp_path)], capsys)[0] == 1
 
 
 def test_sizes_fails_on_a_device_the_table_lacks(tmp_path, capsys):
     path = copy_cell(tmp_path)
     set_attribute(path, "XMR2", "name", "XMR9")
-    code, output = run(["sizes", "--folder", str(tmp_path)], capsys)
+    code, output = run(["sizes", CELL, "--folder", str(tmp_path)], capsys)
     assert code == 1 and "XMR9" in output and "XMR2" in output
 
 
 def test_sizes_fails_on_a_swapped_model(tmp_path, capsys):
     path = copy_cell(tmp_path)
     set_attribute(path, "XM1", "model", "sg13_lv_pmos")
-    code, output = run(["sizes", "--folder", str(tmp_path)], capsys)
+    code, output = run(["sizes", CELL, "--folder", str(tmp_path)], capsys)
     assert code == 1 and "XM1" in output
 
 
@@ -264,7 +264,7 @@ def test_sizes_fails_on_fingers_of_a_capacitor(tmp_path, capsys, monkeypatch):
     devices = dict(table())
     devices["XCD"] = dataclasses.replace(devices["XCD"], ng=2)
     monkeypatch.setitem(schematic.CELLS, CELL, lambda: SimpleNamespace(devices=devices))
-    code, output = run(["sizes", "--folder", str(tmp_path)], capsys)
+    code, output = run(["sizes", CELL, "--folder", str(tmp_path)], capsys)
     assert code == 1 and "XCD" in output
 
 
@@ -275,7 +275,7 @@ def test_sizes_fails_on_a_width_that_is_no_size(tmp_path, capsys, monkeypatch, w
     devices = dict(table())
     devices["XMB"] = dataclasses.replace(devices["XMB"], w_um=width)
     monkeypatch.setitem(schematic.CELLS, CELL, lambda: SimpleNamespace(devices=devices))
-    code, output = run(["sizes", "--folder", str(tmp_path)], capsys)
+    code, output = run(["sizes", CELL, "--folder", str(tmp_path)], capsys)
     assert code == 1 and "XMB" in output
     assert path.read_text() == before
 
@@ -295,7 +295,7 @@ def test_unbalanced_braces_fail(tmp_path, capsys):
 def test_a_stray_closing_brace_fails(tmp_path, capsys):
     path = copy_cell(tmp_path)
     path.write_text(path.read_text().replace("\nE {}\n", "\nE {}}\n", 1))
-    code, output = run(["check", "--folder", str(tmp_path)], capsys)
+    code, output = run(["check", CELL, "--folder", str(tmp_path)], capsys)
     assert code == 1 and "closing brace" in output
 
 
@@ -313,12 +313,12 @@ def test_a_missing_attribute_block_fails(tmp_path, capsys):
 def test_an_attribute_given_twice_fails(tmp_path, capsys):
     path = copy_cell(tmp_path)
     set_attribute(path, "XMD", "m", "1 m=2")
-    code, output = run(["check", "--folder", str(tmp_path)], capsys)
+    code, output = run(["check", CELL, "--folder", str(tmp_path)], capsys)
     assert code == 1 and "given twice" in output
 
 
 def test_a_missing_schematic_fails(tmp_path, capsys):
-    code, output = run(["check", "--folder", str(tmp_path)], capsys)
+    code, output = run(["check", CELL, "--folder", str(tmp_path)], capsys)
     assert code == 1 and "not found" in output
 
 
@@ -488,3 +488,58 @@ def test_a_count_that_the_symbol_cannot_hold_is_refused():
     from mesta import schematic, sizing
     with pytest.raises(schematic.SchematicError, match="has no ng"):
         schematic.table_values("XCD", sizing.Device("cap_cmim", 2.25, 2.25, 2))
+
+
+# block schematics
+
+BLOCK_PORTS = {"up": "in", "un": "in", "xp": "inout", "xn": "inout", "wp": "inout", "wn": "inout", "vcm": "in",
+               "ibias": "in", "vdd": "inout", "vss": "inout"}
+BLOCK = {
+    "xgmx": ("gm_cell", {"inp": "up", "inn": "un", "outp": "xp", "outn": "xn", "vcm": "vcm", "ibias": "ibias",
+                         "vdd": "vdd", "vss": "vss"}),
+    "xgmf": ("gm_cell", {"inp": "xp", "inn": "xn", "outp": "wn", "outn": "wp", "vcm": "vcm", "ibias": "ibias",
+                         "vdd": "vdd", "vss": "vss"}),
+    "xmim": ("mim_int", {"xp": "xp", "xn": "xn", "wp": "wp", "wn": "wn", "vss": "vss"}),
+}
+
+
+def block_folder(tmp_path, instances=BLOCK):
+    for cell in ("gm_cell", "mim_int"):
+        for suffix in (".sch", ".sym"):
+            (tmp_path / f"{cell}{suffix}").write_text((schematic.SCHEMATIC_FOLDER / f"{cell}{suffix}").read_text())
+    (tmp_path / "pair.sym").write_text(schematic.block_symbol("pair", BLOCK_PORTS))
+    (tmp_path / "pair.sch").write_text(schematic.block_schematic("pair", BLOCK_PORTS, instances, tmp_path))
+    return tmp_path
+
+
+def test_block_schematic_netlists_each_instance_on_its_nets(tmp_path):
+    folder = block_folder(tmp_path)
+    found = schematic.read(folder / "pair.sch")
+    assert sorted(found.subcells) == ["xgmf", "xgmx", "xmim"] and not found.devices
+    output = schematic.netlist("pair", folder, folder / "out", folder / "home")
+    ports, elements = schematic.subcircuit(output.read_text(), "pair")
+    print(" ".join(ports))
+    assert ports == list(BLOCK_PORTS)
+    lines = {words[0]: words[1:] for words in elements}
+    for name, (cell, nets) in BLOCK.items():
+        pins = schematic.symbol_pins(schematic.SCHEMATIC_FOLDER / f"{cell}.sym")
+        print(name, " ".join(lines[name]))
+        assert lines[name] == [nets[pin] for pin in pins] + [cell]
+
+
+def test_block_schematic_refuses_a_pin_the_symbol_lacks(tmp_path):
+    instances = dict(BLOCK, xmim=("mim_int", {"xp": "xp", "xn": "xn", "wp": "wp", "wn": "wn", "vdd": "vdd"}))
+    with pytest.raises(schematic.SchematicError, match="xmim: the table connects"):
+        block_folder(tmp_path, instances)
+
+
+def test_block_schematic_refuses_a_missing_symbol(tmp_path):
+    instances = dict(BLOCK, xq=("nokit_cell", {"a": "xp"}))
+    with pytest.raises(schematic.SchematicError, match="nokit_cell.sym not found"):
+        block_folder(tmp_path, instances)
+
+
+def test_block_symbol_lists_the_ports_in_order():
+    text = schematic.block_symbol("pair", BLOCK_PORTS)
+    path_pins = [line.split("name=")[1].split()[0] for line in text.splitlines() if line.startswith("B 5")]
+    assert path_pins == list(BLOCK_PORTS)

@@ -9,19 +9,28 @@ from dataclasses import dataclass
 from pathlib import Path
 
 
-from mesta import spice
+from mesta import sizing, spice
 from mesta.measure import resonance
 
 CELL = "biquad"
-PORTS = ("up", "un", "xp", "xn", "wp", "wn", "trim0", "trim1", "trim2", "trim3", "vcm", "ibias", "vdd", "vss")
+PORTS = ("up", "un", "xp", "xn", "wp", "wn", "trim0", "trim1", "trim2", "trim3", "qtrim0", "qtrim1", "qtrim2",
+         "ibdac", "vdd", "vss")
 NETLIST = spice.REPOSITORY / "build" / "netlist" / f"{CELL}.spice"
 FOLDER = spice.REPOSITORY / "build" / "loop_bench"
 BITS = 4
+Q_BITS = 3
 CODES = tuple(range(2 ** BITS))
+Q_CODES = tuple(range(2 ** Q_BITS))
 CM_V = 0.6
-BIAS_A = 10e-6
 DC_LIMIT_MV = 5.0
 SWEEP = "dec 400 8meg 80meg"
+
+# The f0 search runs with the Q cell at its lowest code, where the damping is positive at every corner,
+# and the Q search then runs at the chosen f0 code.
+F0_SEARCH_Q_CODE = 0
+
+# The DAC's bias output ends on a diode's voltage, as the DAC replica will load it.
+IBDAC_V = 0.65
 
 # The 1 GH inductors hold X and W at balance for the AC run. Each sits behind a resistor that is
 # opened for the operating point, because a closed hold would read every DC differential as zero.
@@ -43,6 +52,7 @@ class BenchError(Exception):
 @dataclass(frozen=True)
 class Point:
     code: int
+    q_code: int
     fit: resonance.Resonance
     dc_x_v: float
     dc_w_v: float
@@ -61,36 +71,46 @@ def ports(netlist):
     return found
 
 
-def result_name(code):
-    return f"ac_{code:02d}.txt"
+def tag(code, q_code):
+    return f"t{code:02d}_q{q_code}"
 
 
-def deck(header, netlist, order, title=f"loop bench of {CELL}"):
-    """The bench deck: every code in turn, an operating point with the holds open, then the AC run"""
+def result_name(code, q_code):
+    return f"ac_{tag(code, q_code)}.txt"
+
+
+RESULTS = "ac_t*_q*.txt"
+
+
+def deck(header, netlist, order, pairs, title=f"loop bench of {CELL}"):
+    """The bench deck: every (trim code, Q code) pair in turn, an operating point with the holds open, then the AC run"""
     nets = {port: "0" if port == "vss" else port for port in PORTS}
     lines = [title, f'.include "{header}"', f'.include "{netlist}"',
-             "vsup vdd 0 {vdd}", f"vref vcm 0 {CM_V:g}", f"ibias vdd ibias dc {BIAS_A:g}",
+             "vsup vdd 0 {vdd}", f"vdac ibdac 0 {IBDAC_V:g}",
              f"vcmi cmi 0 {CM_V:g}", "vup up cmi dc 0 ac 0.5", "vun un cmi dc 0 ac 0.5 180"]
 
     # drive each trim input to 0 or vdd from a 0/1 source
-    for bit in range(BITS):
-        lines += [f"vbit{bit} bit{bit} 0 dc 0", f"etrim{bit} trim{bit} 0 bit{bit} 0 {{vdd}}"]
+    for prefix, bits in (("trim", BITS), ("qtrim", Q_BITS)):
+        for bit in range(bits):
+            lines += [f"v{prefix}bit{bit} {prefix}bit{bit} 0 dc 0", f"e{prefix}{bit} {prefix}{bit} 0 {prefix}bit{bit} 0 {{vdd}}"]
 
     # place the holds and the cell
     for name, (positive, negative) in HOLDS.items():
         lines += [f"rhold{name} {positive} hold{name} {HOLD_CLOSED_OHM:g}", f"lhold{name} hold{name} {negative} {HOLD_H:g}"]
     lines += [f"xloop {' '.join(nets[port] for port in order)} {CELL}"]
 
-    # run an operating point and an AC sweep per code
+    # run an operating point and an AC sweep per pair
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
-    for code in CODES:
-        lines += [f"alter vbit{bit} dc={code >> bit & 1}" for bit in range(BITS)]
+    for code, q_code in pairs:
+        lines += [f"alter vtrimbit{bit} dc={code >> bit & 1}" for bit in range(BITS)]
+        lines += [f"alter vqtrimbit{bit} dc={q_code >> bit & 1}" for bit in range(Q_BITS)]
         lines += [f"alter rhold{name} = {HOLD_OPEN_OHM:g}" for name in HOLDS]
         lines += ["op"]
         for name, (positive, negative) in HOLDS.items():
-            lines += [f"let dc_{name}_{code} = v({positive}) - v({negative})", f"print dc_{name}_{code}"]
+            lines += [f"let dc_{name}_{tag(code, q_code)} = v({positive}) - v({negative})",
+                      f"print dc_{name}_{tag(code, q_code)}"]
         lines += [f"alter rhold{name} = {HOLD_CLOSED_OHM:g}" for name in HOLDS]
-        lines += [f"ac {SWEEP}", "let h = (v(wp) - v(wn))/(v(up) - v(un))", f"wrdata {result_name(code)} h"]
+        lines += [f"ac {SWEEP}", "let h = (v(wp) - v(wn))/(v(up) - v(un))", f"wrdata {result_name(code, q_code)} h"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -103,31 +123,39 @@ def read_response(path):
         raise BenchError(str(error)) from None
 
 
-def collect(folder, found, codes=CODES):
-    """Fit and DC differentials of every code from one run's printed figures and AC files"""
+def collect(folder, found, pairs):
+    """Fit and DC differentials of every pair from one run's printed figures and AC files"""
     points = {}
-    for code in codes:
-        where = f" at code {code}"
-        dc_x = spice.need(found, f"dc_x_{code}", where)
-        dc_w = spice.need(found, f"dc_w_{code}", where)
-        frequency, response = read_response(Path(folder) / result_name(code))
+    for code, q_code in pairs:
+        where = f" at trim code {code}, Q code {q_code}"
+        dc_x = spice.need(found, f"dc_x_{tag(code, q_code)}", where)
+        dc_w = spice.need(found, f"dc_w_{tag(code, q_code)}", where)
+        frequency, response = read_response(Path(folder) / result_name(code, q_code))
         try:
             fitted = resonance.fit(frequency, response)
         except resonance.ResonanceError as error:
             raise BenchError(f"no fit{where}: {error}") from None
-        points[code] = Point(code, fitted, dc_x, dc_w)
+        points[(code, q_code)] = Point(code, q_code, fitted, dc_x, dc_w)
     return points
 
 
-def judge(points, limit_mv=DC_LIMIT_MV):
-    """Figures at the code of the trim search, and the reasons to fail"""
-    best = resonance.best_code({code: point.fit.f0_hz for code, point in points.items()})
-    chosen = points[best]
-    figures = {"f0_mhz": chosen.fit.f0_hz / 1e6, "q": chosen.fit.q, "trim_code": best,
-               "dc_x_mv": abs(chosen.dc_x_v) * 1e3, "dc_w_mv": abs(chosen.dc_w_v) * 1e3}
-    problems = [f"{name} is {figures[name]:.4f} mV at code {best}, above {limit_mv:g} mV"
+def figures_of(point, limit_mv=DC_LIMIT_MV):
+    """Figures of one pair, and the reasons to fail"""
+    figures = {"f0_mhz": point.fit.f0_hz / 1e6, "q": point.fit.q, "trim_code": point.code, "q_code": point.q_code,
+               "dc_x_mv": abs(point.dc_x_v) * 1e3, "dc_w_mv": abs(point.dc_w_v) * 1e3}
+    problems = [f"{name} is {figures[name]:.4f} mV at trim code {point.code}, Q code {point.q_code}, above {limit_mv:g} mV"
                 for name in ("dc_x_mv", "dc_w_mv") if figures[name] > limit_mv]
     return figures, problems
+
+
+def search_f0(points):
+    """The trim code nearest 25 MHz among the points of the f0 search"""
+    return resonance.best_code({point.code: point.fit.f0_hz for point in points.values()})
+
+
+def search_q(points, target=sizing.Q_TRIM_TARGET):
+    """The Q code of the search among the points of the Q search"""
+    return resonance.best_q_code({point.q_code: point.fit.q for point in points.values()}, target)
 
 
 def log_failure(log):
@@ -136,21 +164,30 @@ def log_failure(log):
     return failed.group(0).strip() if failed else None
 
 
-def run(header, netlist, folder):
-    """Points of every code from one ngspice run in folder"""
+def run(header, netlist, folder, pairs, name="run"):
+    """Points of every (trim code, Q code) pair from one ngspice run in folder"""
     folder = Path(folder)
     order = ports(netlist)
 
     # clear old results so that a missing file is noticed
     folder.mkdir(parents=True, exist_ok=True)
-    for code in CODES:
-        (folder / result_name(code)).unlink(missing_ok=True)
+    for old in folder.glob(RESULTS):
+        old.unlink()
 
-    found, log = spice.run(deck(Path(header).resolve(), Path(netlist).resolve(), order), folder)
+    found, log = spice.run(deck(Path(header).resolve(), Path(netlist).resolve(), order, pairs), folder, name=name)
     failed = log_failure(log)
     if failed:
         raise BenchError(f"ngspice reported in {folder}: {failed}")
-    return collect(folder, found)
+    return collect(folder, found, pairs)
+
+
+def search(header, netlist, folder):
+    """The f0 search over the trim codes, then the Q search at the chosen code: both tables and the chosen point"""
+    f0_points = run(header, netlist, folder, [(code, F0_SEARCH_Q_CODE) for code in CODES], name="f0_search")
+    code = search_f0(f0_points)
+    q_points = run(header, netlist, folder, [(code, q_code) for q_code in Q_CODES], name="q_search")
+    q_code = search_q(q_points)
+    return f0_points, q_points, q_points[(code, q_code)]
 
 
 def header_file(corner, folder):
@@ -164,15 +201,38 @@ def header_file(corner, folder):
 
 def printed(figures):
     return [f"f0_mhz = {figures['f0_mhz']:.6f}", f"q = {figures['q']:.4f}", f"trim_code = {figures['trim_code']}",
-            f"dc_x_mv = {figures['dc_x_mv']:.4f}", f"dc_w_mv = {figures['dc_w_mv']:.4f}"]
+            f"q_code = {figures['q_code']}", f"dc_x_mv = {figures['dc_x_mv']:.4f}", f"dc_w_mv = {figures['dc_w_mv']:.4f}"]
+
+
+def table(points, chosen):
+    """The pairs of one run, the one that its search chose marked"""
+    lines = ["loop: trim  Q code   f0 (MHz)          Q   X (mV)   W (mV)"]
+    for point in points.values():
+        mark = "   chosen" if (point.code, point.q_code) in chosen else ""
+        lines.append(f"loop: {point.code:4d} {point.q_code:7d} {point.fit.f0_hz / 1e6:10.4f} {point.fit.q:10.3f} "
+                     f"{point.dc_x_v * 1e3:8.3f} {point.dc_w_v * 1e3:8.3f}{mark}")
+    return lines
+
+
+def fixed_pair(text):
+    """TRIM,QTRIM of --fixed as two codes in range"""
+    try:
+        code, q_code = (int(word) for word in text.split(","))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"--fixed takes TRIM,QTRIM, not {text!r}") from None
+    if code not in CODES or q_code not in Q_CODES:
+        raise argparse.ArgumentTypeError(f"codes {text} lie outside 0 to {CODES[-1]} and 0 to {Q_CODES[-1]}")
+    return code, q_code
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m mesta.measure.loop_bench",
-                                     description="f0, Q and DC balance of the loop filter at the trim code nearest 25 MHz.")
+                                     description="f0, Q and DC balance of the loop filter after the f0 and Q trim "
+                                                 "searches, or at fixed codes.")
     parser.add_argument("--netlist", type=Path, help="netlist holding .subckt biquad (default: $SIGNOFF_NETLIST)")
     parser.add_argument("--corner", help="corner of the limits file (default: the header in $SIGNOFF_HEADER, else tt)")
     parser.add_argument("--folder", type=Path, help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--fixed", type=fixed_pair, metavar="TRIM,QTRIM", help="run these codes alone, no search")
     options = parser.parse_args(arguments)
     start = time.monotonic()
     try:
@@ -188,18 +248,23 @@ def main(arguments=None):
             header = header_file(corner, folder)
         netlist = options.netlist or Path(os.environ.get("SIGNOFF_NETLIST") or NETLIST)
 
-        points = run(header, netlist, folder)
-        figures, problems = judge(points)
+        if options.fixed:
+            tables = [run(header, netlist, folder, [options.fixed], name="fixed")]
+            chosen = tables[0][options.fixed]
+        else:
+            *tables, chosen = search(header, netlist, folder)
+        figures, problems = figures_of(chosen)
     except (BenchError, spice.SpiceError, resonance.ResonanceError, OSError) as error:
         print(f"loop: FAIL {error}")
         return 1
 
-    # report every code, then the figures
-    print(f"loop: {CELL} from {netlist} at {name}, {len(points)} codes in {time.monotonic() - start:.1f} s")
-    print("loop: code   f0 (MHz)          Q   X (mV)   W (mV)")
-    for code, point in points.items():
-        print(f"loop: {code:4d} {point.fit.f0_hz / 1e6:10.4f} {point.fit.q:10.3f} {point.dc_x_v * 1e3:8.3f} "
-              f"{point.dc_w_v * 1e3:8.3f}" + ("   chosen" if code == figures["trim_code"] else ""))
+    # report every pair, then the figures
+    runs = sum(len(points) for points in tables)
+    print(f"loop: {CELL} from {netlist} at {name}, {runs} AC runs in {time.monotonic() - start:.1f} s")
+    marks = [{(chosen.code, F0_SEARCH_Q_CODE)}, {(chosen.code, chosen.q_code)}][-len(tables):]
+    for points, mark in zip(tables, marks):
+        for line in table(points, mark):
+            print(line)
     for line in printed(figures):
         print(line)
     for problem in problems:

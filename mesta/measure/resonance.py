@@ -106,3 +106,25 @@ def best_code(f0_by_code, target_hz=TARGET_HZ):
             raise ResonanceError(f"f0 {f0!r} of code {code} is not a frequency")
     ranked = sorted(f0_by_code, key=lambda code: (round(abs(f0_by_code[code] / target_hz - 1) / TIE), code))
     return ranked[0]
+
+
+def best_q_code(q_by_code, target):
+    """The Q-trim code of the search: the lowest code whose Q reaches the target, so that the Q cell keeps the
+    most damping that still does; where none reaches it, the code of the highest positive Q (the lower code of
+    two equal); where no Q is positive, the lowest code, whose Q cell pushes least past the loss."""
+    if not q_by_code:
+        raise ResonanceError("no Q code was run")
+    if not (isinstance(target, (int, float)) and math.isfinite(target) and target > 0):
+        raise ResonanceError(f"Q target {target!r} is not a positive number")
+    for code, q in q_by_code.items():
+        if isinstance(code, bool) or not isinstance(code, int) or code < 0:
+            raise ResonanceError(f"code {code!r} is not a Q code")
+        if not (isinstance(q, (int, float)) and not math.isnan(q)):
+            raise ResonanceError(f"Q {q!r} of code {code} is not a number")
+    reaching = [code for code, q in q_by_code.items() if q >= target]
+    if reaching:
+        return min(reaching)
+    positive = [code for code, q in q_by_code.items() if q > 0]
+    if positive:
+        return min(positive, key=lambda code: (-q_by_code[code], code))
+    return min(q_by_code)
