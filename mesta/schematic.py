@@ -25,7 +25,7 @@ SIZES_RECORD = f"T {{{SIZES_NOTE}}} -20 -680 0 0 0.4 0.4 {{}}\n"
 HEADER_TAGS = set("vGKVSE")
 
 # sizing function of each cell
-CELLS = {"gm_cell": sizing.gm_cell, "mim_int": sizing.mim_int}
+CELLS = {"gm_cell": sizing.gm_cell, "mim_int": sizing.mim_int, "bias": sizing.bias}
 
 # kit symbols and the attributes that carry their sizes
 KIT_LIBRARY = "sg13g2_pr"
@@ -33,12 +33,13 @@ SIZED_ATTRIBUTES = {
     "sg13_lv_nmos": ("w", "l", "ng", "m"),
     "sg13_lv_pmos": ("w", "l", "ng", "m"),
     "rppd": ("w", "l", "m"),
+    "rsil": ("w", "l", "m"),
     "cap_cmim": ("w", "l", "m"),
 }
 LENGTHS = ("w", "l")
 
-# table fields that only the layout reads: the ng of an rppd is the number of segments its bar is drawn in
-LAYOUT_ONLY = {"rppd": ("ng",)}
+# table fields that only the layout reads: the ng of a resistor is the number of segments its bar is drawn in
+LAYOUT_ONLY = {"rppd": ("ng",), "rsil": ("ng",)}
 
 # xschem symbols that only name nets or decorate the sheet
 WIRING_SYMBOLS = {"devices/ipin.sym", "devices/opin.sym", "devices/iopin.sym",

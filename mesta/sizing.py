@@ -411,6 +411,199 @@ def gm_cell(gm_target=None):
     return GmCell(devices=devices, hand=hand)
 
 
+# bias: weak-inversion constant-gm core. I R over UT ln K of a kit run at tt (the core with a straight
+# 550 um rsil, 9.73 uA through 7.57 kohm). XM1 sits in moderate inversion and the drain of XM2 some
+# 0.15 V above that of XM1, which the weak-inversion form leaves out.
+BIAS_SCALE = 1.369
+BIAS_RATIO = 8
+
+# rsil, as the kit's model gives it: sheet, width offset, head (rz of each end) and temperature terms
+RSIL_SHEET = 7.0
+RSIL_DW = 0.01
+RSIL_HEAD = 4.5e-6
+RSIL_TC1 = 3100e-6
+RSIL_TC2 = 0.3e-6
+RSIL_SEGMENTS = 20
+
+# resistance that the drawn core adds to its folded rsil (wiring, contacts), and the rise of the output
+# current from tt to the hot corners. Both come from the bias bench on the extracted and the schematic
+# cell with a 518.4 um rsil: 9.373 uA extracted against 10.351 uA on the schematic at tt, which is the
+# fold heads and 400 ohm more, and 9.915 and 9.767 uA at ff_hot and ss_hot. The hand rise, PTAT over
+# rsil, leaves out the moderate inversion of XM1 and the wiring, which rises less with temperature.
+RSIL_WIRE = 400.0
+BIAS_HOT_RISE = 1.050
+
+# Pelgrom coefficients of the kit's mismatch models (delvto_mm in V um, factuo_mm per um), per device
+AVT = {NMOS: 3.9e-3, PMOS: 2.2e-3}
+ABETA = {NMOS: 0.005, PMOS: 0.0033}
+
+# bias budgets: hand sigma of one output, the whole cell's supply current, the drop on the cascode
+# bar (the mirror's source-drain voltage less the cascode's Vsg step) and the vcm divider's current
+BIAS_SIGMA = 0.010
+BIAS_IDD = 100e-6
+V_CASCODE_BAR = 0.20
+I_VCM = 5e-6
+BIAS_OUTPUTS = 6
+HOT_C = 125.0
+ROOM_C = 27.0
+
+
+def rsil_resistance(l_um, width_um, segments=1):
+    """An rsil bar drawn in segments in series, each with its two heads."""
+    return RSIL_SHEET * l_um / (width_um + RSIL_DW) + 2 * segments * RSIL_HEAD / (width_um * 1e-6)
+
+
+def rsil_length(resistance, width_um, segments=1):
+    body = resistance - 2 * segments * RSIL_HEAD / (width_um * 1e-6)
+    if body <= 0:
+        raise SizingError(f"{resistance:.0f} ohm is below the heads of {segments} rsil segments")
+    return body / RSIL_SHEET * (width_um + RSIL_DW)
+
+
+def rsil_scale(temp_c):
+    rise = temp_c - ROOM_C
+    return 1 + RSIL_TC1 * rise + RSIL_TC2 * rise * rise
+
+
+def thermal_voltage(temp_c):
+    return 8.617333262e-5 * (temp_c + 273.15)
+
+
+def pair_sigma(model, gm_id, area_um2):
+    """Relative current sigma of two equal devices of area_um2 each at gm_id, from the Pelgrom coefficients."""
+    if area_um2 <= 0:
+        raise SizingError(f"a device of {area_um2} um2 has no mismatch figure")
+    return math.hypot(gm_id * AVT[model], ABETA[model]) * math.sqrt(2 / area_um2)
+
+
+@dataclass
+class Bias:
+    devices: dict
+    hand: dict = field(default_factory=dict)
+
+
+def bias(current=I_UNIT, ratio=BIAS_RATIO, outputs=BIAS_OUTPUTS):
+    if not current > 0:
+        raise SizingError(f"bias current must be positive, not {current}")
+    if isinstance(ratio, bool) or not isinstance(ratio, int) or ratio < 2:
+        raise SizingError(f"the core's ratio K must be a whole number of at least 2, not {ratio}")
+    hand = {"current": current, "ratio": ratio}
+
+    # core pair: XM1 of four units, XM2 of K times as many
+    unit_n, l_core, units_core = 10.0, 2.0, 4
+    w_core = unit_n * units_core
+    area_core = w_core * l_core
+    slope = gmid.slope_factor(gmid.default_table(), NMOS, "tt", l_core, 0.3)
+
+    # resistor: the current at the hot corners lands on the target, so tt sits below it by the
+    # measured rise; the hand rise is PTAT over rsil
+    rise = (thermal_voltage(HOT_C) / thermal_voltage(ROOM_C)) / rsil_scale(HOT_C)
+    i_room = current / BIAS_HOT_RISE
+    drop = BIAS_SCALE * thermal_voltage(ROOM_C) * math.log(ratio)
+    r_core = drop / i_room
+    w_rsil = 0.5
+    l_rsil = snap(rsil_length(r_core - RSIL_WIRE, w_rsil, RSIL_SEGMENTS), 0.1)
+    r_drawn = rsil_resistance(l_rsil, w_rsil, RSIL_SEGMENTS) + RSIL_WIRE
+    r_straight = rsil_resistance(l_rsil, w_rsil)
+    i_hand = drop / r_drawn
+    slope_ppm = (1 / (ROOM_C + 273.15) - RSIL_TC1) * 1e6
+
+    # mismatch: the pair's offset over n I R, the PMOS ratio of the core over the loop's ln K gain, and
+    # each output against the PMOS diode
+    sigma_pair = AVT[NMOS] * math.sqrt(1 / area_core + 1 / (ratio * area_core)) / (slope * drop)
+    unit_p, l_mirror, units_p = 10.0, 3.0, 2
+    w_mirror = unit_p * units_p
+    point_mirror = point_at_density(PMOS, l_mirror, current / w_mirror)
+    sigma_mirror = pair_sigma(PMOS, point_mirror["gm_id"], w_mirror * l_mirror)
+    sigma_loop = sigma_mirror * thermal_voltage(ROOM_C) / drop
+    sigma_core = math.hypot(sigma_pair, sigma_loop)
+    sigma_output = math.hypot(sigma_core, sigma_mirror)
+
+    # PMOS cascodes on a bar under the diode
+    w_cascode, l_cascode = 15.0, 0.5
+    point_cascode = point_at_density(PMOS, l_cascode, current / w_cascode)
+    w_rppd = 0.5
+    l_bar = snap(rppd_length(V_CASCODE_BAR / current, w_rppd), 0.1)
+    v_mirror = point_mirror["vgs"] - point_cascode["vgs"] + current * rppd_resistance(l_bar, w_rppd)
+    v_saturation = 2 / point_mirror["gm_id"]
+    compliance = VDD - v_mirror - 2 / point_cascode["gm_id"]
+
+    # vcm divider
+    l_divider = snap(rppd_length(VDD / 2 / I_VCM, w_rppd), 0.1)
+    i_divider = VDD / (2 * rppd_resistance(l_divider, w_rppd))
+
+    # supply: both core branches, the outputs and the divider
+    idd = (2 + outputs) * current + i_divider
+
+    hand.update({
+        "slope_factor": slope, "drop": drop, "r_core": r_core, "r_drawn": r_drawn, "r_straight": r_straight,
+        "i_hand": i_hand, "i_room": i_room, "hot_rise": rise, "slope_ppm": slope_ppm,
+        "i_schematic": drop / r_straight,
+        "sigma_pair": sigma_pair, "sigma_loop": sigma_loop, "sigma_core": sigma_core,
+        "sigma_mirror": sigma_mirror, "sigma_output": sigma_output,
+        "gm_id_mirror": point_mirror["gm_id"], "gm_id_cascode": point_cascode["gm_id"],
+        "v_mirror": v_mirror, "v_saturation": v_saturation, "compliance": compliance,
+        "i_divider": i_divider, "idd": idd,
+    })
+    if sigma_output > BIAS_SIGMA:
+        raise SizingError(f"hand sigma {sigma_output:.2%} of an output is above the budget of {BIAS_SIGMA:.1%}")
+    if v_mirror < v_saturation:
+        raise SizingError(f"the mirror's {v_mirror * 1e3:.0f} mV leaves it out of saturation"
+                          f" ({v_saturation * 1e3:.0f} mV)")
+    if idd > BIAS_IDD:
+        raise SizingError(f"supply current {idd * 1e6:.1f} uA is above {BIAS_IDD * 1e6:.0f} uA")
+
+    devices = {
+        "XM1": Device(NMOS, unit_n, l_core, 2, units_core),
+        "XM2": Device(NMOS, unit_n, l_core, 2, ratio * units_core),
+        "XM3": Device(NMOS, 4.0, l_core, 2),
+        "XM4": Device(NMOS, unit_n, 0.5, 2, units_core),
+        "XR1": Device("rsil", w_rsil, l_rsil, RSIL_SEGMENTS),
+        "XM5": Device(PMOS, unit_p, l_mirror, 2, units_p),
+        "XM6": Device(PMOS, unit_p, l_mirror, 2, units_p),
+        "XMC5": Device(PMOS, w_cascode, l_cascode, 2),
+        "XMC6": Device(PMOS, w_cascode, l_cascode, 2),
+        "XRB": Device("rppd", w_rppd, l_bar),
+    }
+    for index in range(1, outputs + 1):
+        devices[f"XMO{index}"] = Device(PMOS, unit_p, l_mirror, 2, units_p)
+        devices[f"XMCO{index}"] = Device(PMOS, w_cascode, l_cascode, 2)
+    devices |= {
+        "XS1": Device(PMOS, 0.6, 10.0, 2),
+        "XS2": Device(NMOS, unit_n, l_core, 2, 2),
+        "XS3": Device(NMOS, 1.0, 1.0, 2),
+        "XRV1": Device("rppd", w_rppd, l_divider),
+        "XRV2": Device("rppd", w_rppd, l_divider),
+    }
+    return Bias(devices=devices, hand=hand)
+
+
+def report_bias(cell):
+    hand = cell.hand
+    lines = [
+        f"core current     {hand['i_hand'] * 1e6:8.3f} uA at 27 C by hand, drawn rsil with its folds"
+        f" ({hand['i_schematic'] * 1e6:.3f} uA with the schematic's straight bar)",
+        f"target           {hand['current'] * 1e6:8.3f} uA at the hot corners, {BIAS_HOT_RISE:.3f} times tt (measured)",
+        f"temperature      {hand['slope_ppm']:+8.0f} ppm/K at 27 C (PTAT over rsil), {hand['hot_rise']:.4f} times"
+        f" the 27 C current at 125 C",
+        f"core drop        {hand['drop'] * 1e3:8.2f} mV across the rsil, K = {hand['ratio']},"
+        f" n = {hand['slope_factor']:.3f}",
+        f"core resistor    {hand['r_drawn'] / 1e3:8.3f} kohm drawn, {hand['r_straight'] / 1e3:.3f} kohm straight",
+        f"sigma pair       {hand['sigma_pair']:8.2%}",
+        f"sigma loop       {hand['sigma_loop']:8.2%} (PMOS ratio of the core over ln K)",
+        f"sigma core       {hand['sigma_core']:8.2%}",
+        f"sigma mirror     {hand['sigma_mirror']:8.2%} (gm/Id {hand['gm_id_mirror']:.1f} /V)",
+        f"sigma output     {hand['sigma_output']:8.2%} of each output current, budget {BIAS_SIGMA:.1%}",
+        f"mirror Vsd       {hand['v_mirror'] * 1e3:8.0f} mV against {hand['v_saturation'] * 1e3:.0f} mV of saturation",
+        f"compliance       {hand['compliance']:8.3f} V at an output",
+        f"vcm divider      {hand['i_divider'] * 1e6:8.2f} uA",
+        f"supply current   {hand['idd'] * 1e6:8.1f} uA",
+    ]
+    lines += [f"{name:6s} {dev.model:13s} w={dev.w_um:g} l={dev.l_um:g} ng={dev.ng} m={dev.m}"
+              for name, dev in cell.devices.items()]
+    return "\n".join(lines)
+
+
 @dataclass
 class Block:
     devices: dict
@@ -497,15 +690,21 @@ def mim_report(block):
     return "\n".join(lines + table_lines(block.devices))
 
 
-REPORTS = {"gm_cell": lambda: report(gm_cell()), "mim_int": lambda: mim_report(mim_int())}
+REPORTS = {"gm_cell": lambda: report(gm_cell()), "mim_int": lambda: mim_report(mim_int()),
+           "bias": lambda: report_bias(bias())}
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m mesta.sizing")
     parser.add_argument("cell", choices=sorted(REPORTS))
     options = parser.parse_args(arguments)
-    print(REPORTS[options.cell]())
+    try:
+        print(REPORTS[options.cell]())
+    except SizingError as error:
+        print(f"sizing: FAIL {error}")
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    raise SystemExit(main())

@@ -288,7 +288,7 @@ def test_unbalanced_braces_fail(tmp_path, capsys):
     instance = schematic.parse(text, path)["XM1"]
     path.write_text(text[:instance.block_end] + text[instance.block_end + 1:])
     for command in ("sizes", "check"):
-        code, output = run([command, "--folder", str(tmp_path)], capsys)
+        code, output = run([command, CELL, "--folder", str(tmp_path)], capsys)
         assert code == 1 and "never closed" in output
 
 
@@ -306,7 +306,7 @@ def test_a_missing_attribute_block_fails(tmp_path, capsys):
     opening = text.rindex("{", 0, instance.block_start)
     path.write_text(text[:opening] + text[instance.block_end + 1:])
     for command in ("sizes", "check"):
-        code, output = run([command, "--folder", str(tmp_path)], capsys)
+        code, output = run([command, CELL, "--folder", str(tmp_path)], capsys)
         assert code == 1 and "attributes" in output
 
 

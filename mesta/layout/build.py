@@ -32,6 +32,7 @@ RING_CLEARANCE = 500
 POLYRES = (128, 0)
 GATPOLY = (5, 0)
 EXTBLOCK = (111, 0)
+RSIL_MARK = (24, 0)        # RES over an rsil body, whose EXTBlock Magic draws itself
 TEXT = (63, 0)             # LVSTEXT: names no net
 EXTBLOCK_ENCLOSURE = 180   # Rppd.d
 EXTBLOCK_SPACE = 310       # EXTB.b; gaps between the blocks of folded segments are filled
@@ -168,6 +169,8 @@ def add_extblock(gds_file, cell):
 
     layout, top = read_top(gds_file, cell)
     bodies = db.Region(top.begin_shapes_rec(layout.layer(*POLYRES))).merged()
+    # Leave out the rsil bodies: an EXTBlock grown over their heads puts their contacts under Rppd.c
+    bodies -= bodies.interacting(db.Region(top.begin_shapes_rec(layout.layer(*RSIL_MARK))))
     if bodies.is_empty():
         raise BuildError(f"{gds_file}: {cell} should hold an rppd, but has no PolyRes ({POLYRES[0]}/{POLYRES[1]})")
     heads = db.Region(top.begin_shapes_rec(layout.layer(*GATPOLY))).interacting(bodies.sized(5))

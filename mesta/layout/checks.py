@@ -8,7 +8,7 @@ from mesta.layout.tcl import METALS, VIA_ABOVE, Box
 
 CONTACTS = ("ndc", "pdc", "psc", "nsc", "pc")
 # Metals that a generated device of the kit joins on its own
-DEVICE_METALS = {"rppd": ("m1",), "cap_cmim": ("m5",), "via": ("m5",), "sg13_lv_nmos": ("m1",), "sg13_lv_pmos": ("m1",)}
+DEVICE_METALS = {"rppd": ("m1",), "rsil": ("m1",), "cap_cmim": ("m5",), "via": ("m5",), "sg13_lv_nmos": ("m1",), "sg13_lv_pmos": ("m1",)}
 CLUSTER = 300             # cuts closer than this to each other form one group
 PASSES = 50
 

@@ -40,6 +40,12 @@ HALF = CONTACT // 2
 GATE_TO_POLY_CONTACT = 220   # diffusion edge to gate contact centre
 RPPD_CONTACT = 280           # rppd body end to contact centre
 RPPD_HEAD = 430              # rppd body end to the end of its contact head
+RSIL_CONTACT = 200           # the same for rsil, whose generator keeps its contacts closer
+RSIL_HEAD = 350
+RESISTOR_ENDS = {"rppd": (RPPD_CONTACT, RPPD_HEAD), "rsil": (RSIL_CONTACT, RSIL_HEAD)}
+# Outline around a resistor body and heads. Magic draws the EXTBlock of an rsil itself, 180 nm out,
+# so its outline keeps EXTB.b and EXTB.c (0.31 um) to a neighbour one block gap away.
+RESISTOR_MARGIN = {"rppd": 180, "rsil": 300}
 
 
 def check_mos(device, w_nm, l_nm):
@@ -404,24 +410,37 @@ def generated_rppd(w, l, name="rppd", orientation="0"):
     'bar 0' keeps square contacts (CntB.h1) and 'vias 0' leaves out the generator's Metal2 pads, which are
     under M2.d. Metal1 pads a (top end) and b (bottom end) are added over the contacts for M1.d.
     """
+    return generated_resistor("rppd", w, l, name, orientation)
+
+
+def generated_rsil(w, l, name="rsil", orientation="0"):
+    """One rsil from Magic's generator, drawn like generated_rppd."""
+    return generated_resistor("rsil", w, l, name, orientation)
+
+
+def generated_resistor(model, w, l, name, orientation="0"):
+    if model not in RESISTOR_ENDS:
+        raise ValueError(f"unknown resistor {model!r}; the generated ones are {', '.join(RESISTOR_ENDS)}")
     w_nm, l_nm = positive_um("w", w), positive_um("l", l)
     if w_nm < MIN_RPPD_WIDTH:
-        raise ValueError(f"rppd width {w} um is below {MIN_RPPD_WIDTH / 1000} um (Rppd.a)")
+        raise ValueError(f"{model} width {w} um is below {MIN_RPPD_WIDTH / 1000} um (Rppd.a, Rsil.a)")
     if l_nm < 500:
-        raise ValueError(f"rppd length {l} um is below 0.5 um")
+        raise ValueError(f"{model} length {l} um is below 0.5 um")
     parameters = {"w": w_nm / 1000, "l": l_nm / 1000, "m": 1, "nx": 1, "guard": 0, "bar": 0, "vias": 0,
                   "snake": 0, "doports": 0}
     layout = Layout(name)
     transform = Transform(0, 0, orientation)
-    layout.generate("rppd", parameters, transform)
-    end = l_nm // 2 + RPPD_CONTACT
+    layout.generate(model, parameters, transform)
+    contact, head = RESISTOR_ENDS[model]
+    end = l_nm // 2 + contact
     half = max(w_nm // 2 - 20, 200)
     for terminal, y in (("a", end), ("b", -end)):
         pad = transform.box(Box(-half, y - 130, half, y + 130))
         layout.paint("m1", pad)
         layout.terminal(terminal, "m1", pad)
-    head = l_nm // 2 + RPPD_HEAD
-    layout.outline(transform.box(Box(-w_nm // 2 - 180, -head - 180, w_nm // 2 + 180, head + 180)))
+    head = l_nm // 2 + head
+    margin = RESISTOR_MARGIN[model]
+    layout.outline(transform.box(Box(-w_nm // 2 - margin, -head - margin, w_nm // 2 + margin, head + margin)))
     return layout
 
 

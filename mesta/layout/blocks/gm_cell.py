@@ -8,7 +8,7 @@ import itertools
 import math
 
 from mesta import sizing
-from mesta.layout.devices import MIN_WIDTH, MOS, STRIP_PITCH, generated_cmim, generated_rppd
+from mesta.layout.devices import MIN_WIDTH, MOS, STRIP_PITCH, generated_cmim, generated_resistor
 from mesta.layout.primitives.diffpair_cc import PATTERNS, SPLIT_STRAPS, diffpair_cc
 from mesta.layout.primitives.guard_ring import RING, WELL_ENCLOSURE, guard_ring
 from mesta.layout.primitives.mirror_ratio import fingers_of, interleave, mirror_ratio
@@ -88,6 +88,25 @@ INPUT_OFFSET = 600        # input trunks to the middle line of their row
 TRUNK_KEEP = 700          # Metal4 kept clear beside the trunks of a differential pair
 OUTER_PENALTY = 10 ** 7   # keeps a pair whose inputs leave above and below off the cell's outer shelves
 MIRROR_FINGERS = 2        # fingers of one mirror unit
+RESISTORS = ("rppd", "rsil")
+
+
+@dataclasses.dataclass(frozen=True)
+class Circuit:
+    """A block that the floorplanner draws: its ports in .subckt order and the nets of its devices."""
+
+    name: str
+    ports: tuple
+    mos_nets: dict
+    passives: dict
+    pairs: dict
+    differential: bool = True    # nets pair up by name (see partner)
+
+    def partner(self, net, nets):
+        return partner(net, nets) if self.differential else None
+
+
+GM_CELL = Circuit("gm_cell", PORTS, MOS_NETS, PASSIVES, PAIRS)
 
 
 class FloorplanError(ValueError):
@@ -180,8 +199,9 @@ def partner(net, nets):
     return None
 
 
-def all_nets():
-    return {net for nets in MOS_NETS.values() for net in nets} | {net for _, *nets in PASSIVES.values() for net in nets}
+def all_nets(circuit=GM_CELL):
+    return ({net for nets in circuit.mos_nets.values() for net in nets} |
+            {net for _, *nets in circuit.passives.values() for net in nets})
 
 
 def supply_of(model):
@@ -190,16 +210,16 @@ def supply_of(model):
 
 # Sizing table
 
-def check_table(devices):
+def check_table(devices, circuit=GM_CELL):
     """Refuse a table that lacks a device, names one the floorplan has no place for, or uses another model."""
-    expected = {name: None for name in MOS_NETS} | {name: model for name, (model, *_) in PASSIVES.items()}
+    expected = {name: None for name in circuit.mos_nets} | {name: model for name, (model, *_) in circuit.passives.items()}
     missing = [name for name in expected if name not in devices]
     if missing:
         raise FloorplanError(f"the sizing table lacks {', '.join(missing)}")
     extra = [name for name in devices if name not in expected]
     if extra:
         raise FloorplanError(f"the floorplan has no place for {', '.join(extra)}")
-    known = (*MOS, *(model for model, *_ in PASSIVES.values()))
+    known = (*MOS, *(model for model, *_ in circuit.passives.values()))
     for name, model in expected.items():
         given = devices[name].model
         if given not in known:
@@ -209,23 +229,23 @@ def check_table(devices):
             raise FloorplanError(f"{name}: the floorplan draws it as a MOS device, not {given}")
         if given != wanted:
             raise FloorplanError(f"{name}: the floorplan draws it as {wanted}, not {given}")
-    for group, (side_a, side_b, _) in PAIRS.items():
+    for group, (side_a, side_b, _) in circuit.pairs.items():
         if devices[side_a].model != devices[side_b].model:
             raise FloorplanError(f"{side_a} and {side_b} of {group} are of different kinds")
 
 
-def check_nets():
+def check_nets(circuit=GM_CELL):
     """Refuse a net table that the primitives cannot draw as it stands."""
-    for name, nets in MOS_NETS.items():
+    for name, nets in circuit.mos_nets.items():
         if len(nets) != 3 or not all(isinstance(net, str) and net for net in nets):
             raise FloorplanError(f"{name}: give its drain, gate and source nets")
-    for group, (side_a, side_b, pattern) in PAIRS.items():
+    for group, (side_a, side_b, pattern) in circuit.pairs.items():
         for name in (side_a, side_b):
-            if name not in MOS_NETS:
+            if name not in circuit.mos_nets:
                 raise FloorplanError(f"{group} names {name}, which the net table lacks")
         if pattern not in PATTERNS:
             raise FloorplanError(f"{group}: unknown pattern {pattern!r}")
-    for name, (model, *nets) in PASSIVES.items():
+    for name, (model, *nets) in circuit.passives.items():
         if len(nets) != 2:
             raise FloorplanError(f"{name}: give the nets of both terminals")
 
@@ -261,16 +281,16 @@ def pair_fingers(devices, side_a, side_b, pattern="ABBA"):
     return fingers, total // fingers
 
 
-def mirror_groups():
+def mirror_groups(circuit=GM_CELL):
     """Devices of each mirror: the same model, gate, source and length, outside the pair rows."""
-    paired = {name for side_a, side_b, _ in PAIRS.values() for name in (side_a, side_b)}
-    return [name for name in MOS_NETS if name not in paired]
+    paired = {name for side_a, side_b, _ in circuit.pairs.values() for name in (side_a, side_b)}
+    return [name for name in circuit.mos_nets if name not in paired]
 
 
-def group_mirrors(devices):
+def group_mirrors(devices, circuit=GM_CELL):
     groups = {}
-    for name in mirror_groups():
-        drain, gate, source = MOS_NETS[name]
+    for name in mirror_groups(circuit):
+        drain, gate, source = circuit.mos_nets[name]
         model = devices[name].model
         key = (model, gate, source, devices[name].l_um)
         groups.setdefault(key, []).append(name)
@@ -316,8 +336,8 @@ def mirror_row(name, model, finger, length, counts, diode, pairs):
 
 
 @functools.lru_cache(maxsize=None)
-def resistor_row(name, w, l, symmetric, segments=1):
-    return resistor_block(name, w, l, symmetric, segments)
+def resistor_row(name, w, l, symmetric, segments=1, model="rppd"):
+    return resistor_block(name, w, l, symmetric, segments, model)
 
 
 @functools.lru_cache(maxsize=None)
@@ -378,15 +398,16 @@ def split_mirror(model, finger, length, counts, pairs, reference, budget):
     return ordered
 
 
-def build_blocks(devices, budget):
+def build_blocks(devices, budget, circuit=GM_CELL):
     """Every block of the floorplan, sized from the table, and the devices as they are drawn."""
-    nets = all_nets()
+    nets = all_nets(circuit)
+    partner = circuit.partner
     blocks, placed = [], {}
 
     # Draw the pair rows
-    for group, (side_a, side_b, pattern) in PAIRS.items():
+    for group, (side_a, side_b, pattern) in circuit.pairs.items():
         fingers, finger = pair_fingers(devices, side_a, side_b, pattern)
-        (drain_a, gate_a, source_a), (drain_b, gate_b, source_b) = MOS_NETS[side_a], MOS_NETS[side_b]
+        (drain_a, gate_a, source_a), (drain_b, gate_b, source_b) = circuit.mos_nets[side_a], circuit.mos_nets[side_b]
         sources = "shared" if source_a == source_b else "separate"
         gates = "shared" if gate_a == gate_b else "separate"
         unit = fingers // 2 if pattern == "ABBA" and (fingers // 2) % 2 == 0 else 2
@@ -398,7 +419,7 @@ def build_blocks(devices, budget):
                         if net != other)
         block = Block(group, group, "pair", devices[side_a].model, part, roles, {side_a: fingers, side_b: fingers},
                       symmetric=symmetric)
-        if reflected(block):
+        if reflected(block, circuit.ports):
             block.part = shielded(part, supply_of(devices[side_a].model))
             block.roles["shield"] = supply_of(devices[side_a].model)
         blocks.append(block)
@@ -406,12 +427,12 @@ def build_blocks(devices, budget):
             placed[name] = Placed(devices[name].model, finger / 1000, devices[name].l_um, fingers, group)
 
     # Split each mirror into rows
-    for group, (model, gate, source, names) in group_mirrors(devices).items():
+    for group, (model, gate, source, names) in group_mirrors(devices, circuit).items():
         unit, counts = mirror_units(devices, names)
         finger = unit // MIRROR_FINGERS
-        diodes = [name for name in names if MOS_NETS[name][0] == gate]
+        diodes = [name for name in names if circuit.mos_nets[name][0] == gate]
         reference = min(diodes, key=lambda name: (counts[name], name)) if diodes else None
-        drains = {name: MOS_NETS[name][0] for name in names}
+        drains = {name: circuit.mos_nets[name][0] for name in names}
         pairs = []
         for a in sorted(names):
             for b in sorted(names):
@@ -422,10 +443,10 @@ def build_blocks(devices, budget):
         for index, row in enumerate(rows, 1):
             name = group if len(rows) == 1 else f"{group}_{index}"
             first = list(row)[0]
-            diode = first == reference or MOS_NETS[first][0] == gate
+            diode = first == reference or circuit.mos_nets[first][0] == gate
             part = mirror_row(name, model, finger, length, tuple(row.items()), diode, tuple(pairs))
-            roles = {"g": gate, "s": source, "ref": MOS_NETS[first][0]}
-            roles |= {f"out{k}": MOS_NETS[device][0] for k, device in enumerate(list(row)[1:], 1)}
+            roles = {"g": gate, "s": source, "ref": circuit.mos_nets[first][0]}
+            roles |= {f"out{k}": circuit.mos_nets[device][0] for k, device in enumerate(list(row)[1:], 1)}
             row_pairs = [(a, b) for a, b in pairs if a in row and b in row]
             blocks.append(Block(name, group, "mirror", model, part, roles,
                                 {device: MIRROR_FINGERS * count for device, count in row.items()},
@@ -434,11 +455,11 @@ def build_blocks(devices, budget):
             placed[name] = Placed(model, finger / 1000, length, MIRROR_FINGERS * counts[name], group)
 
     # Fold the resistors
-    for name, (model, first, second) in PASSIVES.items():
+    for name, (model, first, second) in circuit.passives.items():
         device = devices[name]
-        if model == "rppd":
+        if model in RESISTORS:
             symmetric = partner(first, nets) == second
-            part = resistor_row(name, device.w_um, device.l_um, symmetric, device.ng)
+            part = resistor_row(name, device.w_um, device.l_um, symmetric, device.ng, model)
             blocks.append(Block(name, name, "resistor", None, part, {"a": first, "b": second, "shield": "vss"},
                                 {name: 1}, symmetric=symmetric))
         placed[name] = Placed(model, device.w_um, device.l_um, 1, name)
@@ -479,18 +500,19 @@ def shielded(part, supply):
     return SHIELDED[key][1]
 
 
-def resistor_block(name, w, l, symmetric, segments=1):
-    """An rppd folded into segments in series, standing side by side, under a Metal1 shield.
+def resistor_block(name, w, l, symmetric, segments=1, model="rppd"):
+    """An rppd or rsil folded into segments in series, standing side by side, under a Metal1 shield.
 
-    Ends a (left) and b (right) are taken up to Metal3. The bar folds into the segments that
-    sizing.rppd_segments gives, or into segments (the ng of the sizing table) where that is more. A
+    Ends a (left) and b (right) are taken up to Metal3. An rppd folds into the segments that
+    sizing.rppd_segments gives, or into segments (the ng of the sizing table) where that is more; an
+    rsil, whose heads are a few ohms, into exactly segments. A
     symmetric resistor gets an even number of segments, so that its two ends are mirror images about
     its middle. The body of an rppd is a node of
     its own in Magic's extraction, joined to nothing but by capacitance; the shield ties to vss and gives
     that node one neighbour, the ground, instead of the wires that would otherwise pass over it.
     """
     total = nm(l)
-    count = max(sizing.rppd_segments(l, symmetric), segments)
+    count = max(sizing.rppd_segments(l, symmetric), segments) if model == "rppd" else segments
     if symmetric and count % 2:
         raise FloorplanError(f"{name}: a symmetric resistor needs an even number of segments, not {count}")
     step = 10
@@ -505,7 +527,7 @@ def resistor_block(name, w, l, symmetric, segments=1):
     pitch = nm(w) + RESISTOR_SPACE
     ends = []
     for index, length in enumerate(lengths):
-        part = generated_rppd(w, length / 1000)
+        part = generated_resistor(model, w, length / 1000, model)
         placed = layout.place(part, Transform(index * pitch, 0), prefix="r_")
         ends.append((placed["r_a"][0].box, placed["r_b"][0].box))
 
@@ -602,7 +624,7 @@ def pack_band(blocks, budget):
     return shelves
 
 
-def order_shelves(bands):
+def order_shelves(bands, ports=PORTS):
     """Order the shelves of each band to shorten the vertical spans of the nets, one band at a time."""
     def cost(orders):
         y, places = 0, {}
@@ -615,8 +637,8 @@ def order_shelves(bands):
                 y += height + SHELF_GAP
             y += 2 * BAND_GAP
         spans = sum(max(values) - min(values) for net, values in places.items() if net not in SUPPLIES)
-        return spans + OUTER_PENALTY * sum(any(reflected(block) for block in shelf_blocks(shelf))
-                                           for shelf in (orders[0][0], orders[-1][-1]))
+        return spans + OUTER_PENALTY * sum(any(reflected(block, ports) for block in shelf_blocks(shelf))
+                                           for shelf in orders[0][:1] + orders[-1][-1:])
 
     # Swap and move shelves while that shortens the nets
     orders = [list(band) for band in bands]
@@ -640,10 +662,10 @@ def order_shelves(bands):
     return orders
 
 
-def reflected(block):
+def reflected(block, ports=PORTS):
     """Whether a block has gate straps above and below that lead to ports, which route away on both sides."""
     return block.kind == "pair" and "ga" in block.roles and "gb" in block.roles and \
-        block.part.parameters["pattern"] in SPLIT_STRAPS and block.roles["ga"] in PORTS
+        block.part.parameters["pattern"] in SPLIT_STRAPS and block.roles["ga"] in ports
 
 
 def band_of(block):
@@ -658,25 +680,25 @@ def cell_height(shelves):
     return 2 * (STRAP - RING) + band_height(shelves["nmos"]) + BAND_GAP + band_height(shelves["pmos"])
 
 
-def choose(devices):
+def choose(devices, circuit=GM_CELL, budgets=BUDGETS):
     """Every shelf width that fits the blocks, smallest cell first: (area, budget), blocks, placed, shelves, width."""
     found = []
-    for budget in BUDGETS:
-        blocks, placed = build_blocks(devices, budget)
+    for budget in budgets:
+        blocks, placed = build_blocks(devices, budget, circuit)
         if max(size(block)[0] for block in blocks) > budget:
             continue
 
         # Order the matched shelves, then set each single-ended block near the blocks it joins
         bands = {name: [block for block in blocks if band_of(block) == name] for name in ("nmos", "pmos")}
         shelves = {name: pack_band(items, budget) for name, items in bands.items()}
-        nmos, pmos = order_shelves([shelves["nmos"], shelves["pmos"]])
+        nmos, pmos = order_shelves([shelves["nmos"], shelves["pmos"]], circuit.ports)
         shelves = place_frees({"nmos": nmos, "pmos": pmos}, bands, budget)
         content = 2 * max(shelf_half(shelf) for shelf in shelves["nmos"] + shelves["pmos"])
         width = -(-(content + 2 * (EDGE + RING + RING_CLEARANCE)) // (2 * GRID_NM)) * 2 * GRID_NM
         area = width * cell_height(shelves)
         found.append(((area, budget), blocks, placed, shelves, width))
     if not found:
-        raise FloorplanError(f"a block is wider than the widest shelf of {BUDGETS[-1] / 1000} um")
+        raise FloorplanError(f"a block is wider than the widest shelf of {budgets[-1] / 1000} um")
     return sorted(found, key=lambda item: item[0])
 
 
@@ -799,13 +821,13 @@ def place(top, shelves, width):
     return bands, axis, height
 
 
-def orient_twins(blocks, nets):
+def orient_twins(blocks, nets, circuit=GM_CELL):
     """Put on the left the twin whose nets also sit on the left of the pair rows (side A); returns the nets
     that lie on the left."""
     left_nets = set()
-    for group, (side_a, side_b, _) in PAIRS.items():
-        for net_a, net_b in zip(MOS_NETS[side_a], MOS_NETS[side_b]):
-            if net_a != net_b and partner(net_a, nets) == net_b:
+    for group, (side_a, side_b, _) in circuit.pairs.items():
+        for net_a, net_b in zip(circuit.mos_nets[side_a], circuit.mos_nets[side_b]):
+            if net_a != net_b and circuit.partner(net_a, nets) == net_b:
                 left_nets.add(net_a)
     by_name = {block.name: block for block in blocks}
     pairs = [(block, by_name[block.twin]) for block in blocks if block.twin and block.name < block.twin]
@@ -821,32 +843,33 @@ def orient_twins(blocks, nets):
         block, other = pair
         block.left, other.left = lean(pair) >= 0, lean(pair) < 0
         chosen = block if block.left else other
-        left_nets |= {net for net in chosen.roles.values() if partner(net, nets)}
+        left_nets |= {net for net in chosen.roles.values() if circuit.partner(net, nets)}
     return left_nets
 
 
 # Drawing
 
-def draw(devices=None):
-    """Layout of gm_cell from the sizing table (by default the one that mesta.sizing gives)."""
+def draw(devices=None, circuit=GM_CELL, budgets=BUDGETS):
+    """Layout of gm_cell, or of another circuit, from its sizing table (for gm_cell by default the one that
+    mesta.sizing gives)."""
     devices = sizing.gm_cell().devices if devices is None else devices
-    check_nets()
-    check_table(devices)
+    check_nets(circuit)
+    check_table(devices, circuit)
     # The smallest floorplan that routes; a floorplan whose wiring fails gives way to the next in size
     failures = []
-    for (_, budget), blocks, placed, shelves, width in choose(devices):
+    for (_, budget), blocks, placed, shelves, width in choose(devices, circuit, budgets):
         try:
-            return draw_floorplan(devices, budget, blocks, placed, shelves, width)
+            return draw_floorplan(devices, budget, blocks, placed, shelves, width, circuit)
         except (FloorplanError, RoutingError) as error:
             failures.append(f"{budget / 1000:g} um: {error}")
     raise FloorplanError(f"no floorplan routes ({len(failures)} tried); the smallest: {failures[0]}")
 
 
-def draw_floorplan(devices, budget, blocks, placed, shelves, width):
+def draw_floorplan(devices, budget, blocks, placed, shelves, width, circuit=GM_CELL):
     """The cell drawn on one floorplan: placed, strapped, routed and checked for shorts."""
-    nets = all_nets()
-    left_nets = orient_twins(blocks, nets)
-    top = Layout("gm_cell")
+    nets = all_nets(circuit)
+    left_nets = orient_twins(blocks, nets, circuit)
+    top = Layout(circuit.name)
     bands, axis, height = place(top, shelves, width)
 
     # Draw the supply straps along the bottom and top edges
@@ -858,9 +881,9 @@ def draw_floorplan(devices, budget, blocks, placed, shelves, width):
         straps[net] = strap.terminal("top").box
         wiring.block("m2", straps[net], net)
         middle = y0 + STRAP // 2
-        top.label(net, "m2", Box(0, middle - WIRE // 2, LABEL, middle + WIRE // 2), port=PORTS.index(net))
+        top.label(net, "m2", Box(0, middle - WIRE // 2, LABEL, middle + WIRE // 2), port=circuit.ports.index(net))
 
-    route(top, wiring, devices, blocks, bands, straps, axis, left_nets)
+    route(top, wiring, devices, blocks, bands, straps, axis, left_nets, circuit)
 
     # Check that no two nets meet, grown from the blocks' terminals
     seeds = {}
@@ -884,8 +907,9 @@ def draw_floorplan(devices, budget, blocks, placed, shelves, width):
     return top
 
 
-def route(top, wiring, devices, blocks, bands, straps, axis, left_nets):
-    nets = all_nets()
+def route(top, wiring, devices, blocks, bands, straps, axis, left_nets, circuit=GM_CELL):
+    nets = all_nets(circuit)
+    ports = circuit.ports
 
     # Register the blocks' Metal2 and Metal3 under their nets
     for block in blocks:
@@ -909,7 +933,7 @@ def route(top, wiring, devices, blocks, bands, straps, axis, left_nets):
                 points.setdefault(net, []).append((block, role, terminal, kind))
 
     # Place the lead capacitor over the block that holds both its nets' tracks
-    mim_stacks(top, wiring, devices, blocks, axis, nets)
+    mim_stacks(top, wiring, devices, blocks, axis, nets, circuit)
 
     def point(entry, prefer=None):
         block, role, terminal, kind = entry
@@ -969,7 +993,7 @@ def route(top, wiring, devices, blocks, bands, straps, axis, left_nets):
     # least room that a terminal leaves
     tasks = []
     for net in sorted(points):
-        other = partner(net, nets)
+        other = circuit.partner(net, nets)
         if net in SUPPLIES or any(net in task[1] for task in tasks):
             continue
         if other in points:
@@ -980,11 +1004,11 @@ def route(top, wiring, devices, blocks, bands, straps, axis, left_nets):
     for _, task in sorted(tasks, key=lambda item: (len(item[1]) == 1, item[0], item[1])):
         try:
             if len(task) == 2:
-                route_pair(wiring, task, points, point, mean_y, axis)
+                route_pair(wiring, task, points, point, mean_y, axis, ports)
             else:
                 net = task[0]
                 entries = points[net]
-                port = PORTS.index(net) if net in PORTS else None
+                port = ports.index(net) if net in ports else None
                 edges = ("left", "right") if port is not None else ()
                 wiring.connect(net, [point(entry, axis) for entry in entries], mean_y(entries), edges, port)
         except RoutingError as error:
@@ -992,11 +1016,11 @@ def route(top, wiring, devices, blocks, bands, straps, axis, left_nets):
     supply(lambda block: block.symmetric or block.twin)
 
 
-def route_pair(wiring, nets, points, point, mean_y, axis):
+def route_pair(wiring, nets, points, point, mean_y, axis, ports=PORTS):
     """Route two partner nets as mirror images; inputs that leave a row above and below also mirror in y."""
     first, second = nets
     pairs = match(points[first], points[second], axis)
-    ports = [PORTS.index(item) if item in PORTS else None for item in (first, second)]
+    ports = [ports.index(item) if item in ports else None for item in (first, second)]
     edges = (("left",), ("right",)) if ports[0] is not None else ((), ())
     centre = None
     trunk = mean_y([entry for entry, _ in pairs])
@@ -1044,10 +1068,10 @@ def overlap(a, b):
     return max(0, min(a.x1, b.x1) - max(a.x0, b.x0))
 
 
-def mim_stacks(top, wiring, devices, blocks, axis, nets):
+def mim_stacks(top, wiring, devices, blocks, axis, nets, circuit=GM_CELL):
     """Place each MIM centred over a symmetric block that carries both its nets on tracks, and drop its plates
     onto those tracks at mirror-image places."""
-    for name, (model, top_net, bottom_net) in PASSIVES.items():
+    for name, (model, top_net, bottom_net) in circuit.passives.items():
         if model != "cap_cmim":
             continue
         device = devices[name]

@@ -58,6 +58,38 @@ The band of the integrator loss is the one that `python3 -m mesta.sizing gm_cell
 
 You print the headroom of every device with `python3 -m mesta.headroom`, which runs the schematic netlist at the five corners at balance and with the outputs held at +/-0.15 V per side and fails below 50 mV. At commit 1fee887 the smallest margin on the schematic is 51.8 mV (XMC1 at ff_hot, outputs at -0.15/+0.15 V). `python3 -m benches.studies.cascode_window` drives the cascodes' gates from ideal sources and prints the gate windows that keep those margins at 8.5, 10 and 11.5 uA of bias beside the voltages that the cell's own bias gives. At 125 C the windows are only 5 to 59 mV wide, which is why the bias current must be held close to 10 uA there (design review, rows V3 and V4). `python3 -m benches.studies.gm_trim_options` compares two ways of trimming the Gm with a 4-bit code, switched degeneration and output current steering, on the schematic netlist. At tt, ff_cold and ss_hot it prints the Gm, the largest incremental Gm deviation over +/-0.3 V, the Gm phase and the free-integrator loss at 25 MHz for codes 0 to 15. It also prints the code that brings f0 nearest to 25 MHz with the MIM at 0.9, 1 and 1.1 times its value, and the devices that each trim adds. `python3 -m mesta.cm_loop` compares the `gm_cm` bench with a loop gain taken by voltage and current injection on the schematic. The hand sizing is printed by `python3 -m mesta.sizing gm_cell`. Its calibrations are checked by `tests/test_sizing.py` against the extracted figures in `data/gm_cell_extracted_tt.csv`, which `python3 -m mesta.extracted` writes again after a `signoff run`. Run it after any change to the layout of `gm_cell`.
 
+## The bias cell
+
+`bias` gives the loop filter its six 10 uA bias currents and the 0.6 V common-mode reference. Its core is a constant-gm reference in weak inversion with a ratio K = 8 between the NMOS pair (XM1 and XM2, 40 and 320 um at L = 2 um) and an rsil resistor of 507.9 um in 20 folded segments. The current of such a core is about UT ln K / R, which rises as absolute temperature, and rsil rises at +3100 ppm/K, so the two nearly cancel. A cascode diode and follower (XM3, XM4) hold the drain of XM2 well above its source at 125 C, where the gate of XM1 is only about 0.13 V. The PMOS mirror (XM5, XM6 and the outputs XMO1 to XMO6, 20 by 3 um) is cascoded, and the cascodes take their gate from an rppd bar under the mirror's diode branch, so every mirror device sees the same source-drain voltage. A weak PMOS pull-up, a sense device and an injector (XS1 to XS3) start the core and turn off once it runs. Two equal rppd bars divide the supply for `vcm` at 5 uA.
+
+| port | direction | description |
+|---|---|---|
+| `ib1` to `ib5` | output | 10 uA sourced into the `ibias` inputs of gmx, gmf, gmb0, gmb1 and gmQ |
+| `ib6` | output | 10 uA for the DAC |
+| `vcm` | output | 0.6 V, half the supply, for the CMFB gates only |
+| `vdd`, `vss` | supply | 1.2 V and ground |
+
+The sizing is printed by `python3 -m mesta.sizing bias`. It gives the hand current, its temperature slope and the hand sigma of one output from the Pelgrom coefficients of the kit's mismatch models (3.9 mV um and 0.5 % um for the NMOS, 2.2 mV um and 0.33 % um for the PMOS). The budget is 1 % per output, with the core's share and the output mirror's own share added. The resistor is sized so that the hot corners land on 10 uA on the extracted cell, so tt and the cold corners sit 4 to 8 % lower, well inside the 10 % that gm_cell was designed for (design review, row B3). The folds of the rsil and the wiring of the drawn cell add about 740 ohm to the straight bar of the schematic, so the schematic runs about 10 % higher than the extracted cell.
+
+The `bias` bench (`benches/bias.sp`) loads each output with the input of a gm_cell, its rppd bar XRN over its NMOS diode XMB, and prints the six currents, their least and greatest, `vcm` and the supply current. The `bias_swing` bench (`benches/bias_swing.sp`) holds the six outputs at 0.5 V and then at 0.85 V and prints the largest change of an output current. The figures below are from `signoff run` of a configuration that listed only this cell with the rows of `signoff/bpdsm.toml`, on the extracted netlist (R and C), in the work tree at commit cf6fa8f with the changes of this section.
+
+| figure | tt | ff_cold | ff_hot | ss_cold | ss_hot | row |
+|---|---|---|---|---|---|---|
+| least output current (uA) | 9.563 | 9.294 | 10.110 | 9.214 | 9.950 | at least 9.7 hot, 9.0 everywhere |
+| greatest output current (uA) | 9.567 | 9.299 | 10.114 | 9.218 | 9.954 | at most 10.3 hot, 11.0 everywhere |
+| `vcm` (V) | 0.59993 | 0.59993 | 0.59993 | 0.59993 | 0.59993 | 0.57 to 0.63 |
+| load voltage at `ib1` (V) | 0.506 | 0.490 | 0.422 | 0.577 | 0.508 | |
+| supply current (uA) | 83.6 | 82.2 | 87.7 | 81.0 | 86.0 | at most 100 |
+| output change from 0.5 to 0.85 V (%) | 0.14 | 0.11 | 0.33 | 0.11 | 0.36 | at most 1, stretch |
+
+Over 40 seeded mismatch samples at tt (rows `bias_ib1_mismatch` to `bias_ib6_mismatch`, sigma over mean of at most 1 %) the six outputs read 0.85 to 0.94 % on the extracted cell, against 0.66 % by hand.
+
+Note that the R and C extraction of the same layout does not give the same netlist every time, and the rsil chain of the core then reads slightly differently. Over six extractions ss_cold read 9.217 or 9.297 uA, and one extraction in six read 1.59 % instead of 0.36 % on the `bias_swing` bench at ss_hot. In that netlist two rsil segments of the chain dropped 3.39 and 6.41 mV at one current, against 4.39 mV for the other eighteen. The C-only extraction reads 0.37 % and the schematic 0.43 %, so `bias_swing` is a stretch row until the cause is found.
+
+The cell is 5593 um2, most of it the pair (720 um2 of gates), the PMOS mirror and the 466 um of rppd in the divider. `tests/test_bias.py` checks the sizing's refusals, the bench's reading of its figures, and the hand current, temperature rise and sigma against runs of the schematic. `tests/test_bias_layout.py` checks the drawn cell against its sizing table, its rings, dummies, ports, floating metal and shorts.
+
+The floorplan is the one of `gm_cell` (`mesta/layout/blocks/gm_cell.py`), which takes the nets of any block, here with no differential pairs. The rsil comes from Magic's generator (`generated_rsil`), which draws its EXTBlock itself, so the build adds EXTBlock over the rppd bodies only.
+
 ## Loop design in z and s
 
 The loop is designed in z and mapped to s by the pulse-invariant transform of Shoaie and Snelgrove (Section II). `mesta/loop/transform.py` maps a discrete loop H(z) to the continuous filter H(s) for NRZ, RZ and HZ DAC pulses and for any rectangular pulse within the clock period, with single and repeated poles. The clock period is normalised to T = 1. Every result is checked by sampling its pulse response at t = nT against h(n) of H(z) for n up to 64, to 1e-9. `mesta/loop/biquad.py` holds the node equations of the biquad with the sign convention of the transconductor table, and its tests show that the NRZ-sampled response at W is 0, 1, 0, -1 and that the damping changes sign where gQ reaches g1 + g2.
@@ -116,7 +148,7 @@ Every Python package of `requirements.txt` is served by the package registry, so
 | `mesta/sizing.py` | hand equations |
 | `mesta/gmid.py` | gm/Id table generator and lookup |
 | `mesta/loop` | pulse-invariant transform, biquad node equations, behavioural modulator, generators of the loop pages |
-| `mesta/measure` | coherent FFT and SNR, capacitance symmetry of extracted netlists, resonance fit and trim search of the loop filter, and the `loop` bench command (`python3 -m mesta.measure.loop_bench`), tested on an ideal biquad until the filter is built |
+| `mesta/measure` | coherent FFT and SNR, capacitance symmetry of extracted netlists, resonance fit and trim search of the loop filter, the reading of the bias bench, and the `loop` bench command (`python3 -m mesta.measure.loop_bench`), tested on an ideal biquad until the filter is built |
 | `mesta/headroom.py`, `mesta/cm_loop.py`, `mesta/spice.py` | headroom table, common-mode loop gain on the schematic, shared ngspice runner |
 | `mesta/extracted.py` | writer of `data/gm_cell_extracted_tt.csv`, the extracted figures that the sizing tests read |
 | `mesta/layout` | Tcl writer, primitives, cell floorplans, router, own layout checks (floating metal, lone cuts, shorts), Magic runner |
