@@ -685,6 +685,25 @@ def test_extblock_fails_on_a_cell_without_rppd_or_a_garbled_file(tmp_path):
         build.add_extblock(tmp_path / "empty.gds", "nokit_cell")
 
 
+def test_extblock_reaches_into_subcells_and_may_find_none_in_a_block(tmp_path):
+    import klayout.db as db
+
+    # a block of subcells may hold no rppd at all; one that does gets EXTBlock in its top cell
+    layout = db.Layout()
+    child = layout.create_cell("child")
+    child.shapes(layout.layer(*build.POLYRES)).insert(db.Box(0, 0, 500, 4000))
+    top = layout.create_cell("block")
+    top.insert(db.CellInstArray(child.cell_index(), db.Trans(db.Vector(10000, 0))))
+    layout.create_cell("bare").shapes(layout.layer(8, 0)).insert(db.Box(0, 0, 100, 100))
+    layout.write(str(tmp_path / "block.gds"))
+    assert build.add_extblock(tmp_path / "block.gds", "bare", required=False) == 0
+    assert build.add_extblock(tmp_path / "block.gds", "block", required=False) == 1
+    read = db.Layout()
+    read.read(str(tmp_path / "block.gds"))
+    shapes = read.cell("block").shapes(read.layer(*build.EXTBLOCK))
+    assert shapes.size() == 1 and next(iter(shapes.each())).bbox().left < 10000
+
+
 def test_notes_go_to_the_text_layer_and_a_garbled_file_fails(tmp_path):
     import klayout.db as db
 

@@ -163,14 +163,17 @@ def read_top(gds_file, cell):
     return layout, top
 
 
-def add_extblock(gds_file, cell):
-    """Draw EXTBlock over each rppd body and its contact heads, which Magic leaves out. Returns the body count."""
+def add_extblock(gds_file, cell, required=True):
+    """Draw EXTBlock over each rppd body and its contact heads, which Magic leaves out, in the top cell over
+    its subcells' bodies as well. Returns the body count; a cell that must hold an rppd and has none fails."""
     import klayout.db as db
 
     layout, top = read_top(gds_file, cell)
     bodies = db.Region(top.begin_shapes_rec(layout.layer(*POLYRES))).merged()
     # Leave out the rsil bodies: an EXTBlock grown over their heads puts their contacts under Rppd.c
     bodies -= bodies.interacting(db.Region(top.begin_shapes_rec(layout.layer(*RSIL_MARK))))
+    if bodies.is_empty() and not required:
+        return 0
     if bodies.is_empty():
         raise BuildError(f"{gds_file}: {cell} should hold an rppd, but has no PolyRes ({POLYRES[0]}/{POLYRES[1]})")
     heads = db.Region(top.begin_shapes_rec(layout.layer(*GATPOLY))).interacting(bodies.sized(5))
@@ -244,8 +247,9 @@ def build(cell, root=None):
     run_magic(script, folders["layout"] / f"{cell}.log", magicrc, cell)
     if not gds.is_file() or gds.stat().st_size == 0:
         raise BuildError(f"{cell}: magic wrote no GDS at {gds}")
-    if holds_rppd(layout):
-        count = add_extblock(gds, cell)
+    # Subcells come from Magic's own views, which lack the EXTBlock of their GDS
+    if holds_rppd(layout) or layout.instances:
+        count = add_extblock(gds, cell, required=holds_rppd(layout))
         print(f"{cell}: EXTBlock over {count} rppd bodies")
     if layout.notes:
         count = add_notes(gds, cell, layout.notes)

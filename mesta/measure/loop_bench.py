@@ -23,7 +23,7 @@ CODES = tuple(range(2 ** BITS))
 Q_CODES = tuple(range(2 ** Q_BITS))
 CM_V = 0.6
 DC_LIMIT_MV = 5.0
-SWEEP = "dec 400 8meg 80meg"
+SWEEP = "dec 200 8meg 80meg"
 
 # The f0 search runs with the Q cell at its lowest code, where the damping is positive at every corner,
 # and the Q search then runs at the chosen f0 code.
@@ -85,7 +85,8 @@ RESULTS = "ac_t*_q*.txt"
 def deck(header, netlist, order, pairs, title=f"loop bench of {CELL}"):
     """The bench deck: every (trim code, Q code) pair in turn, an operating point with the holds open, then the AC run"""
     nets = {port: "0" if port == "vss" else port for port in PORTS}
-    lines = [title, f'.include "{header}"', f'.include "{netlist}"',
+    # KLU solves the extracted filter's operating point and AC run about six times as fast as the default
+    lines = [title, f'.include "{header}"', f'.include "{netlist}"', ".options klu",
              "vsup vdd 0 {vdd}", f"vdac ibdac 0 {IBDAC_V:g}",
              f"vcmi cmi 0 {CM_V:g}", "vup up cmi dc 0 ac 0.5", "vun un cmi dc 0 ac 0.5 180"]
 
