@@ -100,6 +100,10 @@ INT_LOSS_TT = 0.0316
 C_NEXT_INPUT = 30e-15
 C_NODE_OTHER = 20e-15
 
+# Gm mismatch of one transconductor at tt, sigma over mean, from 20 seeded samples of the gm bench on the
+# schematic (signoff sim signoff/bpdsm.toml gm --corner tt --schematic --samples 20)
+GM_SIGMA = 0.0072
+
 # units of each integrating capacitor; a multiple of 4, so that each plate orientation has its centroid
 # at the centre of the array
 MIM_UNITS = 8
@@ -690,8 +694,38 @@ def mim_report(block):
     return "\n".join(lines + table_lines(block.devices))
 
 
+def f0_sigma(cell=None, reference=None):
+    """Hand sigma of f0 over mean from mismatch, at fixed trim codes.
+
+    f0 follows the root of the product of the two integrating cells' Gm. Each cell has a Gm mismatch of its
+    own and follows its bias current with the slope 1/(1 + N) of a degenerated pair in weak inversion. The
+    reference's core error moves both cells' currents; each output mirror moves one.
+    """
+    cell = gm_cell() if cell is None else cell
+    reference = bias() if reference is None else reference
+    slope = 1 / (1 + cell.hand["n_deg"])
+    parts = {
+        "cells": GM_SIGMA ** 2 / 2,
+        "reference": (slope * reference.hand["sigma_core"]) ** 2,
+        "mirrors": (slope * reference.hand["sigma_mirror"]) ** 2 / 2,
+    }
+    return {"sigma": math.sqrt(sum(parts.values())), "slope": slope,
+            **{name: math.sqrt(value) for name, value in parts.items()}}
+
+
+def loop_report():
+    spread = f0_sigma()
+    lines = [
+        f"Gm follows I    {spread['slope']:8.3f} (d ln Gm / d ln I)",
+        f"f0 sigma        {spread['sigma'] * 100:8.3f} % at fixed codes: cells {spread['cells'] * 100:.3f} %,"
+        f" reference {spread['reference'] * 100:.3f} %, output mirrors {spread['mirrors'] * 100:.3f} %",
+        f"f0 3 sigma      {3 * spread['sigma'] * 100:8.3f} %",
+    ]
+    return "\n".join(lines)
+
+
 REPORTS = {"gm_cell": lambda: report(gm_cell()), "mim_int": lambda: mim_report(mim_int()),
-           "bias": lambda: report_bias(bias())}
+           "bias": lambda: report_bias(bias()), "biquad": loop_report}
 
 
 def main(arguments=None):

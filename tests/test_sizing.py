@@ -581,3 +581,28 @@ def test_degeneration_takes_the_fewest_segments_that_fit_its_bar(cell):
         longer = sizing.snap(sizing.rppd_length(cell.hand["r_deg"] + cell.hand["r_folds"] - fewer, device.w_um), 0.1)
         print(f"XRD {device.l_um} um in {segments} segments; in {segments - 2} it would be {longer} um")
         assert sizing.rppd_segments(longer, symmetric=True) > segments - 2
+
+
+# f0 spread from mismatch
+
+def test_f0_sigma_adds_the_cells_and_the_bias_by_their_share():
+    spread = sizing.f0_sigma()
+    cell = sizing.gm_cell()
+    reference = sizing.bias()
+    print(f"f0 sigma {spread['sigma'] * 100:.3f} %, slope {spread['slope']:.3f}")
+    assert spread["slope"] == pytest.approx(1 / (1 + cell.hand["n_deg"]))
+    assert spread["cells"] == pytest.approx(sizing.GM_SIGMA / 2 ** 0.5)
+    assert spread["reference"] == pytest.approx(spread["slope"] * reference.hand["sigma_core"])
+    assert spread["sigma"] ** 2 == pytest.approx(spread["cells"] ** 2 + spread["reference"] ** 2 + spread["mirrors"] ** 2)
+
+
+def test_f0_sigma_follows_the_cell_and_not_only_the_bias():
+    # doubling the cells' own mismatch must show, and the bias part must stay small beside it
+    base = sizing.f0_sigma()["sigma"]
+    saved = sizing.GM_SIGMA
+    try:
+        sizing.GM_SIGMA = 2 * saved
+        doubled = sizing.f0_sigma()["sigma"]
+    finally:
+        sizing.GM_SIGMA = saved
+    assert 1.9 < doubled / base < 2.0

@@ -34,8 +34,12 @@ PASSIVES = {
 
 BIAS = Circuit("bias", PORTS, MOS_NETS, PASSIVES, {}, differential=False)
 
+# Shelf widths tried. Wider shelves than the transconductor's give the cell about the height of a
+# transconductor, so that it stands in a row of the loop filter.
+BUDGETS = range(20000, 100001, 2000)
+
 
 def draw(devices=None):
     """Layout of bias from the sizing table (by default the one that mesta.sizing gives)."""
     devices = sizing.bias().devices if devices is None else devices
-    return draw_circuit(devices, BIAS)
+    return draw_circuit(devices, BIAS, budgets=BUDGETS)

@@ -71,22 +71,22 @@ You print the headroom of every device with `python3 -m mesta.headroom`, which r
 
 The sizing is printed by `python3 -m mesta.sizing bias`. It gives the hand current, its temperature slope and the hand sigma of one output from the Pelgrom coefficients of the kit's mismatch models (3.9 mV um and 0.5 % um for the NMOS, 2.2 mV um and 0.33 % um for the PMOS). The budget is 1 % per output, with the core's share and the output mirror's own share added. The resistor is sized so that the hot corners land on 10 uA on the extracted cell, so tt and the cold corners sit 4 to 8 % lower, well inside the 10 % that gm_cell was designed for (design review, row B3). The folds of the rsil and the wiring of the drawn cell add about 740 ohm to the straight bar of the schematic, so the schematic runs about 10 % higher than the extracted cell.
 
-The `bias` bench (`benches/bias.sp`) loads each output with the input of a gm_cell, its rppd bar XRN over its NMOS diode XMB, and prints the six currents, their least and greatest, `vcm` and the supply current. The `bias_swing` bench (`benches/bias_swing.sp`) holds the six outputs at 0.5 V and then at 0.85 V and prints the largest change of an output current. The figures below are from `signoff run` of a configuration that listed only this cell with the rows of `signoff/bpdsm.toml`, on the extracted netlist (R and C), in the work tree at commit cf6fa8f with the changes of this section.
+The `bias` bench (`benches/bias.sp`) loads each output with the input of a gm_cell, its rppd bar XRN over its NMOS diode XMB, and prints the six currents, their least and greatest, `vcm` and the supply current. The `bias_swing` bench (`benches/bias_swing.sp`) holds the six outputs at 0.5 V and then at 0.85 V and prints the largest change of an output current. The figures below are from `signoff sim signoff/bpdsm.toml bias` on the extracted netlist (R and C) of the cell drawn at about the height of a transconductor, at commit 3575e6d with the wider shelves of this section. The output change is from the first layout of the cell, at commit cf6fa8f with the cell's changes.
 
 | figure | tt | ff_cold | ff_hot | ss_cold | ss_hot | row |
 |---|---|---|---|---|---|---|
-| least output current (uA) | 9.563 | 9.294 | 10.110 | 9.214 | 9.950 | at least 9.7 hot, 9.0 everywhere |
-| greatest output current (uA) | 9.567 | 9.299 | 10.114 | 9.218 | 9.954 | at most 10.3 hot, 11.0 everywhere |
-| `vcm` (V) | 0.59993 | 0.59993 | 0.59993 | 0.59993 | 0.59993 | 0.57 to 0.63 |
-| load voltage at `ib1` (V) | 0.506 | 0.490 | 0.422 | 0.577 | 0.508 | |
-| supply current (uA) | 83.6 | 82.2 | 87.7 | 81.0 | 86.0 | at most 100 |
+| least output current (uA) | 9.593 | 9.331 | 10.134 | 9.248 | 9.974 | at least 9.7 hot, 9.0 everywhere |
+| greatest output current (uA) | 9.614 | 9.354 | 10.154 | 9.271 | 9.992 | at most 10.3 hot, 11.0 everywhere |
+| `vcm` (V) | 0.59989 | 0.59989 | 0.59988 | 0.59989 | 0.59988 | 0.57 to 0.63 |
+| load voltage at `ib1` (V) | 0.507 | 0.491 | 0.424 | 0.578 | 0.509 | |
+| supply current (uA) | 83.9 | 82.6 | 88.0 | 81.3 | 86.2 | at most 100 |
 | output change from 0.5 to 0.85 V (%) | 0.14 | 0.11 | 0.33 | 0.11 | 0.36 | at most 1, stretch |
 
-Over 40 seeded mismatch samples at tt (rows `bias_ib1_mismatch` to `bias_ib6_mismatch`, sigma over mean of at most 1 %) the six outputs read 0.85 to 0.94 % on the extracted cell, against 0.66 % by hand.
+Over 40 seeded mismatch samples at tt (rows `bias_ib1_mismatch` to `bias_ib6_mismatch`, sigma over mean of at most 1 %) the six outputs read 0.62 to 0.75 % on the extracted cell, against 0.66 % by hand.
 
 Note that the R and C extraction of the same layout does not give the same netlist every time, and the rsil chain of the core then reads slightly differently. Over six extractions ss_cold read 9.217 or 9.297 uA, and one extraction in six read 1.59 % instead of 0.36 % on the `bias_swing` bench at ss_hot. In that netlist two rsil segments of the chain dropped 3.39 and 6.41 mV at one current, against 4.39 mV for the other eighteen. The C-only extraction reads 0.37 % and the schematic 0.43 %, so `bias_swing` is a stretch row until the cause is found.
 
-The cell is 5593 um2, most of it the pair (720 um2 of gates), the PMOS mirror and the 466 um of rppd in the divider. `tests/test_bias.py` checks the sizing's refusals, the bench's reading of its figures, and the hand current, temperature rise and sigma against runs of the schematic. `tests/test_bias_layout.py` checks the drawn cell against its sizing table, its rings, dummies, ports, floating metal and shorts.
+The cell is 66.96 by 68.70 um (4600 um2), most of it the pair (720 um2 of gates), the PMOS mirror and the 466 um of rppd in the divider. Its floorplan tries shelves up to 100 um wide, where the transconductor's stop at 46 um, and the smallest that routes is about as tall as a transconductor, so it stands in a row of the loop filter. `tests/test_bias.py` checks the sizing's refusals, the bench's reading of its figures, and the hand current, temperature rise and sigma against runs of the schematic. `tests/test_bias_layout.py` checks the drawn cell against its sizing table, its rings, dummies, ports, floating metal and shorts.
 
 The floorplan is the one of `gm_cell` (`mesta/layout/blocks/gm_cell.py`), which takes the nets of any block, here with no differential pairs. The rsil comes from Magic's generator (`generated_rsil`), which draws its EXTBlock itself, so the build adds EXTBlock over the rppd bodies only.
 
