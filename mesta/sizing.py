@@ -65,6 +65,10 @@ BODY_FACTOR = 1.3
 C_DRAIN_N = 0.63e-15
 C_DRAIN_P = 0.57e-15
 
+# input capacitance per um2 of gate of the Q cell's pair in deep weak inversion, mostly to the bulk, from the
+# gm_q bench at tt on the schematic (61.6 fF per side with 56 um by 0.5 um)
+C_Q_INPUT = 2.2e-15
+
 # gate-drain overlap per um of an NMOS, which feeds the input straight into the folding node
 C_OVERLAP_N = 0.3e-15
 
@@ -107,6 +111,21 @@ GM_SIGMA = 0.0072
 # units of each integrating capacitor; a multiple of 4, so that each plate orientation has its centroid
 # at the centre of the array
 MIM_UNITS = 8
+
+# Q cell: gQ/Gm at code 0 and the step per code that the trim aims for, the cascode bias across its
+# XRN, and the share of the peak gm/Id that its deep weak-inversion input pair reaches at tt
+Q_CODE0 = 0.042
+Q_STEP = 0.0072
+Q_BITS = 3
+V_BIAS_Q = 0.242
+Q_INPUT_GM_SHARE = 0.88
+
+# Q cell input width. The gate sits at 0.45 V with 0.15 V per side, so the input needs a gate-source
+# voltage low enough at ss_cold to leave its tail 50 mV: 56 um keeps 57 mV on the schematic, 40 um 43 mV.
+Q_INPUT_W = 56.0
+
+# schematic gQ over the hand value at tt; tests/test_gm_q_sizing.py holds the two together with the gm_q bench
+Q_SCALE = 0.915
 
 
 class SizingError(Exception):
@@ -637,6 +656,170 @@ def mim_int(units=MIM_UNITS):
     return Block(devices=devices, hand=hand)
 
 
+def q_codes(bits=Q_BITS):
+    return range(2 ** bits)
+
+
+def gm_q(gm_target=None):
+    """Q cell: a degenerated NMOS pair into PMOS mirrors whose binary slices qtrim turns on or leaves idle."""
+    gm_target = 2 * math.pi * F0 * C_INT if gm_target is None else gm_target
+    if gm_target <= 0:
+        raise SizingError(f"Gm target must be positive, not {gm_target}")
+    hand = {"gm_target": gm_target}
+    i_tail = I_UNIT / 2
+
+    # NMOS mirror at gm_cell's density, 5 uA a unit
+    gm_id_mirror_n, l_mirror_n = 17.8, 0.75
+    w_mirror_n, _ = width_for_current(NMOS, l_mirror_n, gm_id_mirror_n, I_UNIT, vds=0.3)
+    w_unit_n = snap(w_mirror_n, 2.5) / 2
+    point_tail = point_at_density(NMOS, l_mirror_n, i_tail / w_unit_n)
+    r_tail = 1 / (point_tail["gds_id"] * i_tail)
+
+    # input pair in deep weak inversion
+    l_in, fingers_in = 0.5, 8
+    gm_in = Q_INPUT_GM_SHARE * gmid.default_table().curve(NMOS, "tt", l_in, 0.6).gm_id_max * i_tail
+    c_in = C_Q_INPUT * Q_INPUT_W * l_in
+
+    # sink cascode at gm_cell's density
+    w_cascode, _ = width_for_current(NMOS, 0.5, 22.0, i_tail, vds=0.3)
+    w_cascode = snap(w_cascode, 2.5)
+    point_cascode = point_at_density(NMOS, 0.5, i_tail / w_cascode, vds=0.3)
+    g_sink = point_tail["gds_id"] * i_tail
+    gm_cascode = point_cascode["gm_id"] * i_tail * BODY_FACTOR
+    g_down = point_cascode["gds_id"] * i_tail * g_sink / (gm_cascode + g_sink)
+
+    # Mirror slices: a base and binary slices, each of whose gates is switched between its side's diode,
+    # where it adds to gQ, and a replica diode at the same density, where it carries the same current with
+    # no signal, so the DC current at each output never changes. The output conductance comes off every
+    # code, so the base carries it too; the PMOS density moves with the unit count, hence two passes.
+    w_unit_p, l_p = 0.6, 0.5
+    slice_units = 2 * (2 ** Q_BITS - 1)
+    diode_units = round(2 * Q_CODE0 / Q_STEP) + slice_units
+    for _ in range(2):
+        point_p = point_at_density(PMOS, l_p, i_tail / (diode_units * w_unit_p), vds=0.6)
+        g_up = point_p["gds_id"] * i_tail
+        g_out = (g_up + g_down) / 2
+        base_units = round(2 * (Q_CODE0 * gm_target + g_out) / (Q_STEP * gm_target))
+        diode_units = base_units + slice_units
+
+    # Replica diode on a third of an NMOS unit, cascoded as the sinks are. Uncascoded, its source's drain
+    # sits near 0.8 V, and the gm_q bench on the schematic read 1.85 uA pushed into each side of W at
+    # ff_hot against 0.81 uA with the cascode.
+    replica_share = 3
+    replica_units = diode_units // replica_share
+    if replica_units * replica_share != diode_units:
+        raise SizingError(f"a diode of {diode_units} units does not split into thirds for the replica")
+    gm_p = point_p["gm_id"] * i_tail
+    c_mirror = point_p["cgg_per_um"] * w_unit_p * 2 * diode_units
+
+    # degeneration for the step: each step moves two slices of the pair's Gm; the tails' output
+    # resistance lies across XRD, and the folds add their heads
+    g_pair = Q_STEP * gm_target * diode_units / 2 / Q_SCALE
+    r_effective = 1 / g_pair - 2 / gm_in
+    r_total = 1 / (1 / r_effective - 1 / (2 * r_tail))
+    w_rppd = 0.5
+    for segments in range(2, 81, 2):
+        r_folds = fold_resistance(segments, w_rppd)
+        # segments of equal length on the 10 nm grid, whose ends line up for the EXTBlock over them
+        l_degeneration = snap(rppd_length(r_total - r_folds, w_rppd), 0.01 * segments)
+        if rppd_segments(l_degeneration, symmetric=True) <= segments:
+            break
+    else:
+        raise SizingError("no even fold count of XRD fits its bar")
+    r_deg = rppd_resistance(l_degeneration, w_rppd) + r_folds
+    r_parallel = 1 / (1 / r_deg + 1 / (2 * r_tail))
+    g_pair = Q_SCALE / (r_parallel + 2 / gm_in)
+    n_deg = gm_in * r_parallel / 2
+
+    # gQ per code, net of the cell's own output conductance
+    codes = list(q_codes())
+    gq = [g_pair * (base_units + 2 * code) / diode_units - g_out for code in codes]
+    i_peak = (gq[-1] + g_out) * V_LIN
+    split = i_peak / i_tail
+    linearity = degenerated_ratio(split, n_deg)
+
+    # capacitance per side: the input gate, and the drains on the output
+    c_out = C_DRAIN_P * w_unit_p * diode_units + C_DRAIN_N * w_cascode
+    l_bias = snap(rppd_length(V_BIAS_Q / I_UNIT, w_rppd), 0.1)
+
+    hand.update({
+        "i_tail": i_tail, "base_units": base_units, "diode_units": diode_units, "slice_units": slice_units,
+        "gm_in": gm_in, "r_deg": r_deg, "r_folds": r_folds, "r_tail": r_tail, "n_deg": n_deg,
+        "g_pair": g_pair, "gq": gq, "gq_ratio": [value / gm_target for value in gq],
+        "steps": [b - a for a, b in zip(gq, gq[1:])], "g_out": g_out, "g_up": g_up, "g_down": g_down,
+        "split": split, "linearity": linearity, "c_in": c_in, "c_out": c_out,
+        "mirror_pole": gm_p / (2 * math.pi * c_mirror),
+        "idd": I_UNIT + 2 * i_tail + 2 * i_tail + i_tail / replica_share, "replica_units": replica_units,
+        "mirror_gm_id": point_p["gm_id"],
+    })
+    if linearity < 1 - LIN_ERROR:
+        raise SizingError(f"incremental gQ falls to {linearity:.3f} at {V_LIN} V")
+
+    pmos = lambda units: Device(PMOS, w_unit_p, l_p, 2, units)
+    switch = Device(PMOS, 1.0, 0.5, 2)
+    devices = {
+        "XRN": Device("rppd", w_rppd, l_bias),
+        "XMB": Device(NMOS, w_unit_n, l_mirror_n, 2, 2),
+        "XMT1": Device(NMOS, w_unit_n, l_mirror_n, 2),
+        "XMT2": Device(NMOS, w_unit_n, l_mirror_n, 2),
+        "XMN1": Device(NMOS, w_unit_n, l_mirror_n, 2),
+        "XMN2": Device(NMOS, w_unit_n, l_mirror_n, 2),
+        "XMK1": Device(NMOS, w_cascode, 0.5, 4),
+        "XMK2": Device(NMOS, w_cascode, 0.5, 4),
+        "XM1": Device(NMOS, Q_INPUT_W, l_in, fingers_in),
+        "XM2": Device(NMOS, Q_INPUT_W, l_in, fingers_in),
+        "XRD": Device("rppd", w_rppd, l_degeneration, segments),
+        "XMPD1": pmos(diode_units),
+        "XMPD2": pmos(diode_units),
+        "XMO1": pmos(base_units),
+        "XMO2": pmos(base_units),
+        "XMZ": Device(NMOS, w_unit_n / replica_share, l_mirror_n, 2),
+        "XMKZ": Device(NMOS, snap(w_cascode / replica_share, 0.05), 0.5, 2),
+        "XMPZ": pmos(replica_units),
+    }
+    for bit in range(Q_BITS):
+        devices[f"XMS{bit}1"] = pmos(2 ** (bit + 1))
+        devices[f"XMS{bit}2"] = pmos(2 ** (bit + 1))
+    for bit in range(Q_BITS):
+        for side in "abcd":
+            devices[f"XMW{bit}{side}"] = switch
+    for bit in range(Q_BITS):
+        devices[f"XMI{bit}N"] = Device(NMOS, 1.0, 0.5, 2)
+        devices[f"XMI{bit}P"] = Device(PMOS, 1.0, 0.5, 2)
+    return GmCell(devices=devices, hand=hand)
+
+
+def report_gm_q(cell):
+    hand = cell.hand
+    gm = hand["gm_target"]
+    lines = [
+        f"Gm target        {gm * 1e6:8.2f} uS",
+        f"tail current     {hand['i_tail'] * 1e6:8.2f} uA per side",
+        f"PMOS mirror      {hand['diode_units']} units of diode, {hand['base_units']} of base, slices of 2, 4 and 8,"
+        f" replica diode of {hand['replica_units']}",
+        f"input gm         {hand['gm_in'] * 1e6:8.2f} uS",
+        f"Rdeg             {hand['r_deg'] / 1e3:8.2f} kohm with {hand['r_folds'] / 1e3:.2f} kohm of fold heads,"
+        f" tails {hand['r_tail'] / 1e3:.0f} kohm each",
+        f"degeneration N   {hand['n_deg']:8.2f}",
+        f"pair Gm          {hand['g_pair'] * 1e6:8.3f} uS",
+        f"output cond.     {hand['g_out'] * 1e6:8.3f} uS differential"
+        f" ({hand['g_up'] * 1e6:.3f} up, {hand['g_down'] * 1e6:.3f} down per side)",
+        f"incremental gQ   {hand['linearity']:8.3f} of balance at {V_LIN} V, code {len(hand['gq']) - 1}"
+        f" (split {hand['split']:.2f})",
+        f"input cap.       {hand['c_in'] * 1e15:8.1f} fF per side",
+        f"output cap.      {hand['c_out'] * 1e15:8.1f} fF per side",
+        f"mirror pole      {hand['mirror_pole'] / 1e6:8.0f} MHz (gm/Id {hand['mirror_gm_id']:.1f})",
+        f"supply current   {hand['idd'] * 1e6:8.1f} uA",
+        "code  gQ (uS)  gQ/Gm (%)  step (uS)",
+    ]
+    steps = [None] + hand["steps"]
+    for code, (value, share, step) in enumerate(zip(hand["gq"], hand["gq_ratio"], steps)):
+        lines.append(f"{code:4d} {value * 1e6:8.3f} {share * 100:9.2f}" + (f" {step * 1e6:10.3f}" if step else ""))
+    lines += [f"{name:6s} {dev.model:13s} w={dev.w_um:g} l={dev.l_um:g} ng={dev.ng} m={dev.m}"
+              for name, dev in cell.devices.items()]
+    return "\n".join(lines)
+
+
 def point_cs_cgg(width_um):
     """Gate capacitance of one common-mode sense device on an output."""
     return gmid.lookup(NMOS, "tt", 1.0, 19.0, vds=0.3)["cgg_per_um"] * width_um
@@ -725,7 +908,8 @@ def loop_report():
 
 
 REPORTS = {"gm_cell": lambda: report(gm_cell()), "mim_int": lambda: mim_report(mim_int()),
-           "bias": lambda: report_bias(bias()), "biquad": loop_report}
+           "bias": lambda: report_bias(bias()), "biquad": loop_report,
+           "gm_q": lambda: report_gm_q(gm_q())}
 
 
 def main(arguments=None):

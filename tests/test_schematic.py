@@ -87,8 +87,10 @@ def expected_sizes(devices):
 
 
 def copy_cell(folder):
-    for suffix in (".sch", ".sym"):
-        shutil.copy(schematic.SCHEMATIC_FOLDER / f"{CELL}{suffix}", folder / f"{CELL}{suffix}")
+    # every sized cell, as sizes and check go through them all
+    for cell in schematic.CELLS:
+        for suffix in (".sch", ".sym"):
+            shutil.copy(schematic.SCHEMATIC_FOLDER / f"{cell}{suffix}", folder / f"{cell}{suffix}")
     return folder / f"{CELL}.sch"
 
 

@@ -18,6 +18,7 @@ from mesta.layout.checks import shorts
 from mesta.layout.wiring import PAD, WIRE, RoutingError, Wiring, access, cuts
 
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
+CELL = "gm_cell"
 PORTS = ("inp", "inn", "outp", "outn", "vcm", "ibias", "vdd", "vss")
 SUPPLIES = ("vss", "vdd")
 

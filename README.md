@@ -90,6 +90,36 @@ The cell is 66.96 by 68.70 um (4600 um2), most of it the pair (720 um2 of gates)
 
 The floorplan is the one of `gm_cell` (`mesta/layout/blocks/gm_cell.py`), which takes the nets of any block, here with no differential pairs. The rsil comes from Magic's generator (`generated_rsil`), which draws its EXTBlock itself, so the build adds EXTBlock over the rppd bodies only.
 
+## The Q cell
+
+`gm_q` is the Q cell of the loop filter. It connects W to W with the + sign, so it is a negative differential conductance gQ that cancels most of the node losses, and a 3-bit code sets gQ in equal steps. An NMOS pair in deep weak inversion on split 5 uA tails, with 134 kohm of rppd between its sources, drives two PMOS diodes. Each diode is mirrored onto its output by a fixed base of 13 units and by slices of 2, 4 and 8 units, so the code adds two units of 27 per step. A slice that the code leaves out keeps its current: its gate is switched from its side's diode to a replica diode at the same current density, so it carries the same DC current without signal, and the DC current at each output changes little with the code. The outputs return their current through NMOS sinks cascoded from an rppd bar under the bias diode, as in `gm_cell`. The slices and the pair share the degeneration, so every code has the same linear range and the same tracking of Gm over the corners.
+
+| port | direction | description |
+|---|---|---|
+| `inp`, `inn` | input | W, common mode 0.6 V |
+| `outp`, `outn` | output | W again (outp = wp, outn = wn in the biquad); the current is pushed into outp for inp > inn |
+| `ibias` | input | 10 uA bias current, into the rppd bar and NMOS diode; the pin sits at 0.46 to 0.64 V |
+| `qtrim0` to `qtrim2` | input | Q trim code, qtrim0 the least significant bit, CMOS levels |
+| `vdd`, `vss` | supply | 1.2 V and ground |
+
+The figures below are from the `gm_q` bench (`python3 -m mesta.measure.gm_q_bench`) on the extracted cell (R and C) at the five corners, read from the logs of `signoff run signoff/bpdsm.toml` in the work tree at commit cf6fa8f with the Q cell's changes. The bench holds the outputs at the inputs' voltages, so gQ is what the cell adds at W, net of its own output conductance. It feeds the cell a fixed 10 uA bias current. The share of Gm is taken against the Gm of `gm_cell` at the same corner (table of the transconductor).
+
+| figure | tt | ff_cold | ff_hot | ss_cold | ss_hot | row |
+|---|---|---|---|---|---|---|
+| gQ at code 0, at balance (uS / % of Gm) | 3.304 / 4.26 | 3.491 / 4.26 | 3.137 / 4.34 | 3.399 / 4.22 | 3.063 / 4.29 | |
+| gQ at code 7, at balance (uS / % of Gm) | 7.157 / 9.22 | 7.598 / 9.28 | 6.777 / 9.39 | 7.396 / 9.19 | 6.619 / 9.27 | |
+| step per code, least to largest (uS) | 0.550 to 0.551 | 0.586 to 0.587 | 0.520 | 0.571 | 0.508 | 0.47 to 0.63 |
+| real part of gQ at 25 MHz, code 0 and 7 (% of Gm) | 5.40 / 11.05 | 5.24 / 10.97 | 5.56 / 11.16 | 5.32 / 11.07 | 5.64 / 11.21 | |
+| largest incremental gQ deviation over +/-0.3 V, worst code (%) | 3.51 | 3.56 | 2.74 | 4.65 | 3.27 | at most 10 |
+| output conductance at code 0 (uS) | 0.283 | 0.334 | 0.255 | 0.315 | 0.247 | |
+| input / output capacitance per side (fF) | 80.2 / 54.0 | 79.5 / 53.4 | 82.1 / 53.3 | 78.6 / 55.6 | 81.5 / 54.5 | |
+| DC current pushed into each side of W, code 0 to code 7 (uA) | 0.36 to 0.61 | 0.43 to 0.69 | 0.60 to 1.01 | 0.16 to 0.25 | 0.36 to 0.64 | -2 to 2, the largest |
+| supply current with the bias (uA) | 32.0 | 32.2 | 35.2 | 29.4 | 32.5 | at most 36 |
+
+The real part of gQ at 25 MHz is 20 to 30 % above its value at balance on the extracted cell, against 4 % below it on the schematic, because the capacitance of the source nodes and their wiring bypasses part of the 134 kohm. At 25 MHz, where the Q trim is to be searched after the f0 code, code 0 stays below the least node loss of the corners and code 7 above the largest (2 lambda by hand, the free-integrator loss of the transconductor's table with 0.7 % for the feed-in cell: 6.6 % at ff_hot, 8.9 % at ss_cold), and each step is 0.67 to 0.84 % of Gm. The input capacitance is mostly the pair's gate to the substrate. The pair's gate sits at 0.45 V with 0.15 V per side, and at ss_cold only a gate-source voltage near 0.3 V leaves its tail 50 mV, which takes 56 um of gate in weak inversion. The supply current exceeds its aim of 30 uA at four corners. The replica takes 1.7 uA, and the tails' drains sit above their diode's, which raises their current most at 125 C. The layout is 102.4 um by 48.9 um (5011 um2).
+
+You print the headroom of every biased device with `python3 -m mesta.measure.gm_q_bench --headroom --corner CORNER`, which runs the schematic netlist at balance and with +/-0.15 V per side on the joined inputs and outputs and fails below 50 mV. The slice switches and the trim inverters are not judged, as they carry no bias current. On the schematic in the same work tree the smallest margin is 56.9 mV (XMK1 at ff_hot, W at -0.15/+0.15 V). `--widths 2` doubles every device width of the cell first, as the planted fault `q_cell_doubled` will. On the schematic that gives gQ at code 0 of 7.9 to 8.1 % of Gm at balance at every corner, above the node loss at tt, ff_hot and ss_hot but short of the 9.5 % that would exceed it at every corner. On the extracted netlist with its widths doubled and its wiring kept, the real part at 25 MHz reads 8.7 % at tt and ff_hot. The hand sizing is printed by `python3 -m mesta.sizing gm_q`, and `tests/test_gm_q_sizing.py` compares its gQ, output conductance, input capacitance and supply current with the bench on the schematic at tt. The layout reuses the floorplanner and router of `gm_cell` with the Q cell's net tables (`mesta/layout/blocks/gm_q.py`). The slices, their switches and the inverters are joined into wider blocks there, so that the router finds room for their columns.
+
 ## Loop design in z and s
 
 The loop is designed in z and mapped to s by the pulse-invariant transform of Shoaie and Snelgrove (Section II). `mesta/loop/transform.py` maps a discrete loop H(z) to the continuous filter H(s) for NRZ, RZ and HZ DAC pulses and for any rectangular pulse within the clock period, with single and repeated poles. The clock period is normalised to T = 1. Every result is checked by sampling its pulse response at t = nT against h(n) of H(z) for n up to 64, to 1e-9. `mesta/loop/biquad.py` holds the node equations of the biquad with the sign convention of the transconductor table, and its tests show that the NRZ-sampled response at W is 0, 1, 0, -1 and that the damping changes sign where gQ reaches g1 + g2.
@@ -148,7 +178,7 @@ Every Python package of `requirements.txt` is served by the package registry, so
 | `mesta/sizing.py` | hand equations |
 | `mesta/gmid.py` | gm/Id table generator and lookup |
 | `mesta/loop` | pulse-invariant transform, biquad node equations, behavioural modulator, generators of the loop pages |
-| `mesta/measure` | coherent FFT and SNR, capacitance symmetry of extracted netlists, resonance fit and trim search of the loop filter, the reading of the bias bench, and the `loop` bench command (`python3 -m mesta.measure.loop_bench`), tested on an ideal biquad until the filter is built |
+| `mesta/measure` | coherent FFT and SNR, capacitance symmetry of extracted netlists, resonance fit and trim search of the loop filter, the reading of the bias bench, the `loop` bench command (`python3 -m mesta.measure.loop_bench`), tested on an ideal biquad until the filter is built, and the Q cell's bench (`python3 -m mesta.measure.gm_q_bench`) |
 | `mesta/headroom.py`, `mesta/cm_loop.py`, `mesta/spice.py` | headroom table, common-mode loop gain on the schematic, shared ngspice runner |
 | `mesta/extracted.py` | writer of `data/gm_cell_extracted_tt.csv`, the extracted figures that the sizing tests read |
 | `mesta/layout` | Tcl writer, primitives, cell floorplans, router, own layout checks (floating metal, lone cuts, shorts), Magic runner |
