@@ -16,7 +16,7 @@ BIQUAD = {
                          **TRIM, **SUPPLY}),
     "xgmf": ("gm_trim", {"inp": "wp", "inn": "wn", "outp": "xn", "outn": "xp", "vcm": "vcm", "ibias": "ibf",
                          **TRIM, **SUPPLY}),
-    "xgq": ("gm_q", {"inp": "wp", "inn": "wn", "outp": "wp", "outn": "wn", "vcm": "vcm", "ibias": "ibq",
+    "xgq": ("gm_q", {"inp": "wp", "inn": "wn", "outp": "wp", "outn": "wn", "ibias": "ibq",
                      **Q_TRIM, **SUPPLY}),
     "xgb0": ("gm_feed", {"inp": "up", "inn": "un", "outp": "xp", "outn": "xn", "vcm": "vcm", "ibias": "ib0",
                          **SUPPLY}),
