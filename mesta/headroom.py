@@ -1,4 +1,4 @@
-# Saturation margins of gm_cell
+# Saturation margins of gm_cell and its variants
 
 import argparse
 import sys
@@ -8,12 +8,14 @@ from pathlib import Path
 from mesta import spice
 
 REPOSITORY = Path(__file__).resolve().parents[1]
-NETLIST = REPOSITORY / "build" / "netlist" / "gm_cell.spice"
+NETLIST_FOLDER = REPOSITORY / "build" / "netlist"
+NETLIST = NETLIST_FOLDER / "gm_cell.spice"
 RUN_FOLDER = REPOSITORY / "build" / "headroom"
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 LIMIT_V = 0.050
 SWING_V = 0.3
 BIAS_A = 10e-6
+GM_CELL_PORTS = ("inp", "inn", "outp", "outn", "vcm", "ibias", "vdd", "vss")
 
 # differential input and output of each operating point, in volts
 JUDGED = {"balance": (0.0, 0.0), "out+": (0.0, SWING_V), "out-": (0.0, -SWING_V)}
@@ -75,10 +77,10 @@ def testbench_lines(corner):
     return [f"vsup vdd 0 {corner.vdd:g}", f"ib vdd ibias dc {BIAS_A:g}", "vref vcm 0 0.6"]
 
 
-def vocm_deck(corner, subckt):
-    return "\n".join([f"gm_cell output common mode at {corner.name}", spice.header(corner), *subckt,
+def vocm_deck(corner, subckt, cell="gm_cell"):
+    return "\n".join([f"{cell} output common mode at {corner.name}", spice.header(corner), *subckt,
                       *testbench_lines(corner),
-                      "xfb fbn fbp fbp fbn vcm ibias vdd 0 gm_cell",
+                      f"xfb fbn fbp fbp fbn vcm ibias vdd 0 {cell}",
                       ".control", "op", "let vocm = (v(fbp) + v(fbn))/2", "print vocm", ".endc", ".end", ""])
 
 
@@ -86,16 +88,16 @@ def state_tag(name):
     return name.replace("+", "p").replace("-", "m")
 
 
-def states_deck(corner, subckt, devices, vocm):
-    lines = [f"gm_cell saturation margins at {corner.name}", spice.header(corner), *subckt,
+def states_deck(corner, subckt, devices, vocm, cell="gm_cell"):
+    lines = [f"{cell} saturation margins at {corner.name}", spice.header(corner), *subckt,
              *testbench_lines(corner),
              f"vic cmi 0 {vocm:.6f}", "vd vid 0 0",
              "eip inp cmi vid 0 0.5", "ein inn cmi vid 0 -0.5",
              f"vop outp 0 {vocm:.6f}", f"von outn 0 {vocm:.6f}",
-             "xdut inp inn outp outn vcm ibias vdd 0 gm_cell",
+             f"xdut inp inn outp outn vcm ibias vdd 0 {cell}",
              # a copy whose outputs only have their difference held, so that its own loop sets the common mode
              f"ibf vdd ibiasf dc {BIAS_A:g}", "vodf outfp outfn 0",
-             "xfree cmi cmi outfp outfn vcm ibiasf vdd 0 gm_cell",
+             f"xfree cmi cmi outfp outfn vcm ibiasf vdd 0 {cell}",
              ".control"]
     for name, (vid, vod) in {**JUDGED, **INPUT_SWING}.items():
         tag = state_tag(name)
@@ -116,12 +118,12 @@ def states_deck(corner, subckt, devices, vocm):
 
 # runs
 
-def run_corner(corner, subckt, devices, folder):
-    found, _ = spice.run(vocm_deck(corner, subckt), Path(folder) / f"{corner.name}_vocm")
+def run_corner(corner, subckt, devices, folder, cell="gm_cell"):
+    found, _ = spice.run(vocm_deck(corner, subckt, cell), Path(folder) / f"{corner.name}_vocm")
     vocm = spice.need(found, "vocm", f" at {corner.name}")
     if not 0.3 < vocm < 0.9:
         raise HeadroomError(f"output common mode {vocm:.3f} V at {corner.name} is outside any working range")
-    found, _ = spice.run(states_deck(corner, subckt, devices, vocm), Path(folder) / corner.name)
+    found, _ = spice.run(states_deck(corner, subckt, devices, vocm, cell), Path(folder) / corner.name)
     result = CornerResult(corner.name, vocm)
     for device in devices:
         result.margins[device.name] = {
@@ -185,8 +187,10 @@ def table(results, devices, limit=LIMIT_V):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m mesta.headroom",
-                                     description="vds - vdsat of every MOS device of gm_cell at the sign-off corners")
-    parser.add_argument("--netlist", type=Path, default=NETLIST)
+                                     description="vds - vdsat of every MOS device of gm_cell or a variant "
+                                                 "at the sign-off corners")
+    parser.add_argument("--cell", default="gm_cell", help="gm_cell or a variant with its ports first")
+    parser.add_argument("--netlist", type=Path, help="the cell's schematic netlist by default")
     parser.add_argument("--corners", nargs="*", help="corner names; every corner of the limits file by default")
     parser.add_argument("--limits", type=Path, default=spice.LIMITS)
     parser.add_argument("--folder", type=Path, default=RUN_FOLDER)
@@ -194,20 +198,21 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
 
     try:
-        ports, subckt, devices = read_devices(options.netlist)
-        if ports[:8] != ["inp", "inn", "outp", "outn", "vcm", "ibias", "vdd", "vss"]:
-            raise HeadroomError(f"gm_cell ports are {' '.join(ports)}, not the symbol's")
+        netlist = options.netlist or NETLIST_FOLDER / f"{options.cell}.spice"
+        ports, subckt, devices = read_devices(netlist, options.cell)
+        if ports != list(GM_CELL_PORTS):
+            raise HeadroomError(f"{options.cell} ports are {' '.join(ports)}, not gm_cell's")
         chosen = spice.corners(options.limits)
         if options.corners:
             unknown = sorted(set(options.corners) - {corner.name for corner in chosen})
             if unknown:
                 raise HeadroomError(f"unknown corners: {' '.join(unknown)}")
             chosen = [corner for corner in chosen if corner.name in options.corners]
-        print(f"headroom: {len(devices)} MOS devices of {options.netlist}, {len(chosen)} corners")
+        print(f"headroom: {len(devices)} MOS devices of {netlist}, {len(chosen)} corners")
         results = []
         for corner in chosen:
             print(f"headroom: running {corner.name}", flush=True)
-            results.append(run_corner(corner, subckt, devices, options.folder))
+            results.append(run_corner(corner, subckt, devices, options.folder / options.cell, options.cell))
         limit = options.limit_mv * 1e-3
         print(table(results, devices, limit))
         passed, margin, name, where = verdict(results, devices, limit)

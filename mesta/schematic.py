@@ -25,7 +25,8 @@ SIZES_RECORD = f"T {{{SIZES_NOTE}}} -20 -680 0 0 0.4 0.4 {{}}\n"
 HEADER_TAGS = set("vGKVSE")
 
 # sizing function of each cell
-CELLS = {"gm_cell": sizing.gm_cell, "mim_int": sizing.mim_int, "bias": sizing.bias, "gm_q": sizing.gm_q}
+CELLS = {"gm_cell": sizing.gm_cell, "mim_int": sizing.mim_int, "bias": sizing.bias, "gm_q": sizing.gm_q,
+         "gm_feed": sizing.gm_feed, "gm_trim": sizing.gm_trim}
 
 # kit symbols and the attributes that carry their sizes
 KIT_LIBRARY = "sg13g2_pr"

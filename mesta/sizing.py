@@ -53,9 +53,11 @@ RPPD_SHEET = 260.0
 RPPD_DW = 0.006
 RPPD_HEAD = 35e-6
 
-# cap_cmim, area and fringe terms of the kit's model (per um2 and per um)
+# cap_cmim, area and fringe terms of the kit's model (per um2 and per um), and the least side that
+# Magic's generator draws
 CMIM_AREA = 1.5e-15
 CMIM_FRINGE = 0.04e-15
+CMIM_MIN_UM = 2.0
 
 # gm + gmb over gm of a cascode whose source sits 0.2 to 0.4 V above its bulk, from the kit models
 BODY_FACTOR = 1.3
@@ -126,6 +128,54 @@ Q_INPUT_W = 56.0
 
 # schematic gQ over the hand value at tt; tests/test_gm_q_sizing.py holds the two together with the gm_q bench
 Q_SCALE = 0.915
+
+
+# feed-in cells gmb0 and gmb1: their share of the integrators' Gm, their input swing (V_FS), their top
+# source unit, and the DAC current that their tails must carry with margin
+FEED_SHARE = 0.5
+V_FULL_SCALE = V_LIN / PEAK_STATE
+TOP_UNIT = I_UNIT / 2
+DAC_MARGIN = 1.5
+FEED_LIN_ERROR = LIN_ERROR
+
+# voltage across XRN of the feed-in cells. With the top sources balanced exactly, their outputs settle
+# about 6 mV lower than gm_cell's at 125 C, so the NMOS cascode gate comes down to split the window
+# between XMK and XMN again (python3 -m mesta.headroom --cell gm_feed).
+V_BIAS_N_FEED = 0.2095
+
+# Gm trim of gmx and gmf: XRD becomes a fixed rppd part and four binary parts, each part split into halves
+# either side of the centre and each half shorted by its own NMOS switch while its bit is set
+TRIM_BITS = 4
+TRIM_TT_CODES = (6, 7)
+TRIM_STEP = 0.0285
+TRIM_STEP_LIMIT = 0.04
+TRIM_WINDOW = 0.015
+TRIM_SEGMENT_W = 1.0
+SWITCH_L = 0.13
+
+# Every switch has the same size, which gives the drawn switch rows room for their routes, and each half
+# is sized so that its bit takes exactly its binary share off the chain with the switch's on-resistance.
+# The trimmed cell's Gm is taken as TRIM_GAIN / (chain + TRIM_SERIES), and an sg13_lv_nmos switch of
+# L = 0.13 um with its gate at 1.2 V has SWITCH_RON_UM / (W - SWITCH_DW). The four constants come from one
+# fit of 1/Gm over the 16 codes of the gm_trim bench on the schematic at tt, for two chains with
+# switches of 0.9 to 7.5 um and of 2.4 to 18.1 um (within 2.3 % for every bit of both).
+SWITCH_W = 4.0
+SWITCH_FINGERS = 8
+SWITCH_RON_UM = 1062.0
+SWITCH_DW = 0.21
+TRIM_GAIN = 1.377
+TRIM_SERIES = 5750.0
+
+# wiring of the drawn cell: in series with the chain and with each switch, from the same fit to the gm_trim
+# bench on the extracted cell at tt (the first layout of this chain, tt at code 8)
+TRIM_WIRE = 150.0
+SWITCH_WIRE = 92.0
+
+# Gm of the plain cell at each corner over tt (gm bench on the extracted gm_cell, README) and the MIM
+# factor of each corner (cornerCAP: bcs at the ff corners, wcs at the ss corners)
+CORNER_GM = {"tt": 1.0, "ff_cold": 81.90 / 77.59, "ff_hot": 72.21 / 77.59, "ss_cold": 80.51 / 77.59,
+             "ss_hot": 71.37 / 77.59}
+CORNER_CAP = {"tt": 1.0, "ff_cold": 0.9, "ff_hot": 0.9, "ss_cold": 1.1, "ss_hot": 1.1}
 
 
 class SizingError(Exception):
@@ -355,7 +405,7 @@ def gm_cell(gm_target=None):
     c_lead = (math.radians(PHASE_TT_DEG - LAYOUT_LEAD_DEG) + lag - lead_source) / (omega * r_deg * share * LEAD_SCALE)
     if c_lead <= 0:
         raise SizingError(f"the lag of {math.degrees(lag):.2f} deg needs no lead capacitor")
-    w_lead = snap(math.sqrt(c_lead / CMIM_AREA), 0.05)
+    w_lead = max(snap(math.sqrt(c_lead / CMIM_AREA), 0.05), CMIM_MIN_UM)
     c_lead = cmim_capacitance(w_lead, w_lead)
     phase = omega * (LEAD_SCALE * c_lead + c_source / 2) * r_deg * share - lag
 
@@ -388,7 +438,7 @@ def gm_cell(gm_target=None):
         "c_out": c_out, "c_rest": c_rest, "c_mim": cmim_capacitance(w_mim, w_mim), "w_mim": w_mim,
         "loss": loss, "q_int": 1 / loss, "band_design": band_design, "band_spec": band_spec,
         "kappa": 2 * K_Q_CELL * lam_tt, "q_tt": 1 / (2 * lam_tt * (1 - K_Q_CELL)),
-        "i_top": i_top, "i_cmfb": i_cmfb,
+        "i_top": i_top, "i_cmfb": i_cmfb, "gm_cascode_p": gm_cascode_p, "g_top": g_top,
         "idd": 2 * (i_top + i_cmfb) + 2 * I_UNIT + 2 * cmfb_tail,
     })
     if ratio < 1 - LIN_ERROR:
@@ -820,6 +870,213 @@ def report_gm_q(cell):
     return "\n".join(lines)
 
 
+def gm_feed(gm_target=None):
+    """gm_cell at half its Gm for the feed-in cells gmb0 and gmb1, driven over the full-scale input only."""
+    gm_target = FEED_SHARE * 2 * math.pi * F0 * C_INT if gm_target is None else gm_target
+    cell = gm_cell(gm_target)
+    hand, devices = dict(cell.hand), dict(cell.devices)
+
+    # top sources in half units, so that they carry exactly the tail and the sink less the CMFB share
+    i_top = hand["i_tail"] + hand["i_out"] - hand["i_cmfb"]
+    half_units = round(i_top / TOP_UNIT)
+    if half_units < 1 or not math.isclose(half_units * TOP_UNIT, i_top, rel_tol=1e-9):
+        raise SizingError(f"the top sources need {i_top * 1e6:.2f} uA, no whole number of {TOP_UNIT * 1e6:g} uA units")
+    unit = devices["XMP1"]
+    if half_units % 2:
+        top = Device(PMOS, snap(unit.w_um / 2, 0.01), unit.l_um, unit.ng, half_units)
+    else:
+        top = Device(PMOS, unit.w_um, unit.l_um, unit.ng, half_units // 2)
+    devices["XMP1"] = devices["XMP2"] = top
+
+    # NMOS cascode bias
+    devices["XRN"] = Device("rppd", devices["XRN"].w_um, snap(rppd_length(V_BIAS_N_FEED / I_UNIT, devices["XRN"].w_um), 0.1))
+
+    # full-scale input: the DAC current the tail must carry and the Gm error at the peak
+    i_full_scale = gm_target * V_FULL_SCALE
+    split = i_full_scale / hand["i_tail"]
+
+    def alpha_at(current):
+        gm = hand["gm_cascode_p"] * current / hand["i_out"]
+        return gm / (gm + hand["g_top"])
+
+    alpha_swing = (alpha_at(hand["i_out"] - i_full_scale) + alpha_at(hand["i_out"] + i_full_scale)) / 2 / hand["alpha"]
+    ratio = degenerated_ratio(split, hand["n_deg"]) * alpha_swing
+    if ratio < 1 - FEED_LIN_ERROR:
+        raise SizingError(f"incremental Gm falls to {ratio:.3f} at {V_FULL_SCALE:.3f} V")
+    if hand["i_tail"] < DAC_MARGIN * hand["i_dac"]:
+        raise SizingError(f"a tail of {hand['i_tail'] * 1e6:.2f} uA cannot carry {DAC_MARGIN} times the DAC current "
+                          f"of {hand['i_dac'] * 1e6:.2f} uA")
+
+    cmfb_tail = I_UNIT
+    hand.update({
+        "i_top": i_top, "top_units": half_units / 2, "v_full_scale": V_FULL_SCALE, "ratio_at_full_scale": ratio,
+        "idd": 2 * (i_top + hand["i_cmfb"]) + 2 * I_UNIT + 2 * cmfb_tail,
+    })
+    return GmCell(devices=devices, hand=hand)
+
+
+def trim_bits(code, bits=TRIM_BITS):
+    """The bits of a trim code, trim0 first."""
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < 2 ** bits:
+        raise SizingError(f"trim code {code!r} is not an integer from 0 to {2 ** bits - 1}")
+    return tuple(code >> bit & 1 for bit in range(bits))
+
+
+def trim_code(bits):
+    """The code of trim bits given trim0 first."""
+    bits = tuple(bits)
+    if not bits or any(isinstance(bit, bool) or bit not in (0, 1) for bit in bits):
+        raise SizingError(f"trim bits {bits!r} must be 0 or 1")
+    return sum(bit << index for index, bit in enumerate(bits))
+
+
+def largest_step(gms):
+    """(code, step) of the greatest relative step from a code to the next; a fall comes first, as it
+    breaks the search."""
+    codes = sorted(gms)
+    if len(codes) < 2 or codes != list(range(codes[0], codes[0] + len(codes))):
+        raise SizingError("the steps need at least two consecutive codes")
+    if min(gms.values()) <= 0:
+        raise SizingError("a Gm is not positive")
+    steps = [(code, gms[code + 1] / gms[code] - 1) for code in codes[:-1]]
+    falls = [step for step in steps if step[1] <= 0]
+    if falls:
+        return min(falls, key=lambda step: step[1])
+    return max(steps, key=lambda step: step[1])
+
+
+def nearest_code(gms, target):
+    """The code whose Gm is nearest the target (the lower of a tie) and its relative error."""
+    if not gms:
+        raise SizingError("no codes to search")
+    if not target > 0:
+        raise SizingError(f"target Gm {target} is not positive")
+    code = min(sorted(gms), key=lambda key: round(abs(gms[key] / target - 1), 12))
+    return code, gms[code] / target - 1
+
+
+def trim_needs(gm_target, corner_gm=CORNER_GM, corner_cap=CORNER_CAP):
+    """Gm that each corner needs from a cell whose tt Gm it shares, on the scale of tt."""
+    return {corner: gm_target * corner_cap[corner] / corner_gm[corner] for corner in corner_gm}
+
+
+def trim_search(gms, needs, window=TRIM_WINDOW):
+    """For each corner, the code nearest its need, the error and whether it lies in the window."""
+    found = {}
+    for corner, need in needs.items():
+        code, error = nearest_code(gms, need)
+        found[corner] = (code, error, abs(error) <= window)
+    return found
+
+
+def gm_trim(gm_target=None):
+    """gm_cell with its degeneration switched by a 4-bit code, for gmx and gmf."""
+    gm_target = 2 * math.pi * F0 * C_INT if gm_target is None else gm_target
+    if gm_target <= 0:
+        raise SizingError(f"Gm target must be positive, not {gm_target}")
+    needs = trim_needs(gm_target)
+
+    # tail and branches sized for the highest Gm that a corner needs
+    base = gm_cell(max(needs.values()))
+    hand, devices = dict(base.hand), dict(base.devices)
+    codes = range(2 ** TRIM_BITS)
+    top = codes[-1]
+    tt_code = max(TRIM_TT_CODES)
+
+    # chain from the denominator at tt and the aimed top step; a set bit k takes 2**k removed off the chain
+    r_series = TRIM_SERIES + TRIM_WIRE
+    d_tt = TRIM_GAIN / gm_target
+    d_top = d_tt / (1 + (top - tt_code) * TRIM_STEP)
+    removed = TRIM_STEP * d_top
+    r_switch = SWITCH_RON_UM / (SWITCH_W - SWITCH_DW) + SWITCH_WIRE
+
+    # switched halves, each taking 2**k removed off the chain when shorted: 2 h**2 / (h + r_switch)
+    halves, switches = {}, {}
+    for bit in range(TRIM_BITS):
+        share = 2 ** bit * removed / 2
+        half = (share + math.sqrt(share * share + 4 * share * r_switch)) / 2
+        l_half = snap(rppd_length(half, TRIM_SEGMENT_W), 0.01)
+        if l_half < 0.5:
+            raise SizingError(f"bit {bit}: a half of {l_half} um is below the 0.5 um of the rppd generator")
+        if rppd_segments(l_half) > 1:
+            raise SizingError(f"bit {bit}: a half of {l_half} um is longer than one segment")
+        halves[bit] = rppd_resistance(l_half, TRIM_SEGMENT_W)
+        switches[bit] = r_switch
+        for side in "12":
+            devices[f"XRT{bit}{side}"] = Device("rppd", TRIM_SEGMENT_W, l_half)
+            devices[f"XMW{bit}{side}"] = Device(NMOS, SWITCH_W, SWITCH_L, SWITCH_FINGERS)
+
+    # fixed halves take what the chain at the top code leaves
+    shorted = sum(2 * half * r_switch / (half + r_switch) for half in halves.values())
+    r_fixed = d_top - r_series - shorted
+    w_fixed = devices["XRD"].w_um
+    l_fixed = snap(rppd_length(r_fixed / 2, w_fixed), 0.1)
+    if rppd_segments(l_fixed) > 1:
+        raise SizingError(f"a fixed half of {l_fixed} um is longer than one segment")
+    r_fixed = 2 * rppd_resistance(l_fixed, w_fixed)
+    del devices["XRD"]
+    devices["XRF1"] = devices["XRF2"] = Device("rppd", w_fixed, l_fixed)
+
+    # Gm of every code by hand
+    def chain(code):
+        states = trim_bits(code)
+        return r_fixed + sum(2 * (halves[bit] * switches[bit] / (halves[bit] + switches[bit]) if states[bit]
+                                  else halves[bit]) for bit in range(TRIM_BITS))
+
+    gms = {code: TRIM_GAIN / (chain(code) + r_series) for code in codes}
+    step_code, step = largest_step(gms)
+    if step <= 0:
+        raise SizingError(f"Gm falls from code {step_code} to {step_code + 1}")
+    if step > TRIM_STEP_LIMIT:
+        raise SizingError(f"the step from code {step_code} is {step * 100:.2f} %, above {TRIM_STEP_LIMIT * 100:g} %")
+    picks = trim_search(gms, needs, TRIM_WINDOW)
+    missed = [corner for corner, (_, _, inside) in picks.items() if not inside]
+    if missed:
+        raise SizingError(f"no code brings f0 within {TRIM_WINDOW * 100:g} % at {' '.join(missed)}")
+    if picks["tt"][0] not in TRIM_TT_CODES:
+        raise SizingError(f"tt lands at code {picks['tt'][0]}, not at {' or '.join(map(str, TRIM_TT_CODES))}")
+
+    # incremental Gm at the linear range's edge, at every code that a corner needs
+    def ratio_at(code):
+        n = hand["gm_in"] * (chain(code) + R_WIRE) / 2
+        return degenerated_ratio(gms[code] * V_LIN / hand["i_tail"], n) * hand["alpha_swing"]
+
+    ratios = {code: ratio_at(code) for code in sorted({code for code, _, _ in picks.values()})}
+    worst = min(ratios, key=ratios.get)
+    if ratios[worst] < 1 - LIN_ERROR:
+        raise SizingError(f"incremental Gm falls to {ratios[worst]:.3f} at {V_LIN} V at code {worst}")
+
+    hand.update({"gm_target": gm_target, "needs": needs, "gms": gms, "picks": picks, "ratios": ratios,
+                 "step": (step_code, step), "span": gms[top] / gms[0], "r_fixed": r_fixed, "removed": removed,
+                 "r_series": r_series, "halves": halves, "switches": switches, "gm": gms[tt_code]})
+    return GmCell(devices=devices, hand=hand)
+
+
+def report_trim(cell):
+    hand = cell.hand
+    step_code, step = hand["step"]
+    lines = [
+        f"Gm target        {hand['gm_target'] * 1e6:8.2f} uS at tt",
+        f"tail current     {hand['i_tail'] * 1e6:8.2f} uA per side",
+        f"output branch    {hand['i_out'] * 1e6:8.2f} uA per side",
+        f"top sources      {hand['i_top'] * 1e6:8.2f} uA per side, {hand['i_cmfb'] * 1e6:.1f} uA more from the CMFB",
+        f"fixed part       {hand['r_fixed'] / 1e3:8.3f} kohm in two halves",
+        f"unit step        {hand['removed']:8.1f} ohm off the chain, series {hand['r_series']:.0f} ohm beyond it",
+        f"span             {hand['span']:8.3f}, largest step {step * 100:.2f} % from code {step_code}",
+    ]
+    lines += [f"bit {bit}            {2 * half:8.1f} ohm, switch {switches:.0f} ohm a half"
+              for bit, (half, switches) in enumerate(zip(hand["halves"].values(), hand["switches"].values()))]
+    lines += ["code " + " ".join(f"{code:6d}" for code in hand["gms"]),
+              "Gm   " + " ".join(f"{gm * 1e6:6.2f}" for gm in hand["gms"].values())]
+    for corner, (code, error, inside) in hand["picks"].items():
+        ratio = hand["ratios"][code]
+        lines.append(f"{corner:8s} needs {hand['needs'][corner] * 1e6:6.2f} uS on the tt scale: code {code:2d} "
+                     f"{error * 100:+.2f} %{'' if inside else ' FAIL'}, incremental Gm {ratio:.3f} at {V_LIN} V")
+    lines += [f"{name:6s} {dev.model:13s} w={dev.w_um:g} l={dev.l_um:g} ng={dev.ng} m={dev.m}"
+              for name, dev in cell.devices.items()]
+    return "\n".join(lines)
+
+
 def point_cs_cgg(width_um):
     """Gate capacitance of one common-mode sense device on an output."""
     return gmid.lookup(NMOS, "tt", 1.0, 19.0, vds=0.3)["cgg_per_um"] * width_um
@@ -857,6 +1114,8 @@ def report(cell):
         f"loss band        {spec_low * 100:.3f} to {spec_high * 100:.3f} % for Q at least {Q_SPEC:g}"
         f" (Q_I {1 / spec_high:.1f} to {1 / spec_low:.1f})",
         f"DAC current      {hand['i_dac'] * 1e6:8.2f} uA",
+        *([f"full scale       {hand['ratio_at_full_scale']:8.3f} of balance at {hand['v_full_scale']:.3f} V"]
+          if "ratio_at_full_scale" in hand else []),
         f"supply current   {hand['idd'] * 1e6:8.1f} uA",
     ]
     return "\n".join(lines + table_lines(cell.devices))
@@ -909,7 +1168,8 @@ def loop_report():
 
 REPORTS = {"gm_cell": lambda: report(gm_cell()), "mim_int": lambda: mim_report(mim_int()),
            "bias": lambda: report_bias(bias()), "biquad": loop_report,
-           "gm_q": lambda: report_gm_q(gm_q())}
+           "gm_q": lambda: report_gm_q(gm_q()), "gm_feed": lambda: report(gm_feed()),
+           "gm_trim": lambda: report_trim(gm_trim())}
 
 
 def main(arguments=None):

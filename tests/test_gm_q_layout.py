@@ -110,4 +110,4 @@ def test_a_device_of_another_kind_is_refused(table):
 def test_gm_cell_keeps_its_own_tables():
     from mesta.layout.blocks import gm_cell
     gm_q.floorplanner()
-    assert gm_cell.CELL == "gm_cell" and "XMC1" in gm_cell.MOS_NETS and "vcm" in gm_cell.PORTS
+    assert gm_cell.GM_CELL.name == "gm_cell" and "XMC1" in gm_cell.GM_CELL.mos_nets and "vcm" in gm_cell.PORTS

@@ -6,9 +6,10 @@ import dataclasses
 import functools
 import itertools
 import math
+import re
 
 from mesta import sizing
-from mesta.layout.devices import MIN_WIDTH, MOS, STRIP_PITCH, generated_cmim, generated_resistor
+from mesta.layout.devices import MIN_WIDTH, MOS, STRIP_PITCH, generated_cmim, generated_resistor, generated_rppd
 from mesta.layout.primitives.diffpair_cc import PATTERNS, SPLIT_STRAPS, diffpair_cc
 from mesta.layout.primitives.guard_ring import RING, WELL_ENCLOSURE, guard_ring
 from mesta.layout.primitives.mirror_ratio import fingers_of, interleave, mirror_ratio
@@ -18,7 +19,6 @@ from mesta.layout.checks import shorts
 from mesta.layout.wiring import PAD, WIRE, RoutingError, Wiring, access, cuts
 
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
-CELL = "gm_cell"
 PORTS = ("inp", "inn", "outp", "outn", "vcm", "ibias", "vdd", "vss")
 SUPPLIES = ("vss", "vdd")
 
@@ -69,6 +69,31 @@ PAIRS = {
     "nmos_cascode": ("XMK1", "XMK2", "AB"),
 }
 
+
+@dataclasses.dataclass(frozen=True)
+class Circuit:
+    """What the generator draws: the cell's name, its ports in order and its net tables."""
+
+    name: str
+    ports: tuple
+    mos_nets: dict
+    passives: dict
+    pairs: dict
+    chains: dict = dataclasses.field(default_factory=dict)   # block -> rppd devices in series, left to right
+    sequence: tuple = ()      # blocks whose shelves the search keeps next to each other, bottom to top, where it can
+    differential: bool = True  # nets pair up by name (see partner)
+
+    def partner(self, net, nets):
+        return partner(net, nets) if self.differential else None
+
+
+GM_CELL = Circuit("gm_cell", PORTS, MOS_NETS, PASSIVES, PAIRS)
+
+RESISTORS = ("rppd", "rsil")
+
+# Bits of a control bus (trim0 to trim3) are no differential pair, whatever their last digit
+BUS_BIT = re.compile(r"q?trim\d+$")
+
 # Spacing of the floorplan, in nm
 STRAP = 620               # supply straps along the bottom and top edges; each band's ring runs under one
 EDGE = WELL_ENCLOSURE     # rings to the cell's sides, which keeps n-wells and implants inside the straps' span
@@ -89,25 +114,6 @@ INPUT_OFFSET = 600        # input trunks to the middle line of their row
 TRUNK_KEEP = 700          # Metal4 kept clear beside the trunks of a differential pair
 OUTER_PENALTY = 10 ** 7   # keeps a pair whose inputs leave above and below off the cell's outer shelves
 MIRROR_FINGERS = 2        # fingers of one mirror unit
-RESISTORS = ("rppd", "rsil")
-
-
-@dataclasses.dataclass(frozen=True)
-class Circuit:
-    """A block that the floorplanner draws: its ports in .subckt order and the nets of its devices."""
-
-    name: str
-    ports: tuple
-    mos_nets: dict
-    passives: dict
-    pairs: dict
-    differential: bool = True    # nets pair up by name (see partner)
-
-    def partner(self, net, nets):
-        return partner(net, nets) if self.differential else None
-
-
-GM_CELL = Circuit("gm_cell", PORTS, MOS_NETS, PASSIVES, PAIRS)
 
 
 class FloorplanError(ValueError):
@@ -190,6 +196,8 @@ class Band:
 
 def partner(net, nets):
     """The other net of a differential pair (inp and inn, outp and outn, x1 and x2), if nets hold it."""
+    if BUS_BIT.match(net):
+        return None
     for a, b in (("inp", "inn"), ("outp", "outn")):
         if net in (a, b):
             other = b if net == a else a
@@ -201,8 +209,8 @@ def partner(net, nets):
 
 
 def all_nets(circuit=GM_CELL):
-    return ({net for nets in circuit.mos_nets.values() for net in nets} |
-            {net for _, *nets in circuit.passives.values() for net in nets})
+    return ({net for nets in circuit.mos_nets.values() for net in nets}
+            | {net for _, *nets in circuit.passives.values() for net in nets})
 
 
 def supply_of(model):
@@ -249,6 +257,16 @@ def check_nets(circuit=GM_CELL):
     for name, (model, *nets) in circuit.passives.items():
         if len(nets) != 2:
             raise FloorplanError(f"{name}: give the nets of both terminals")
+    for block, names in circuit.chains.items():
+        unknown = [name for name in names if circuit.passives.get(name, ("",))[0] != "rppd"]
+        if unknown:
+            raise FloorplanError(f"{block}: {', '.join(unknown)} is no rppd of the net table")
+        joints = [circuit.passives[name][2] == circuit.passives[after][1] for name, after in zip(names, names[1:])]
+        if not all(joints):
+            raise FloorplanError(f"{block}: its resistors do not run in series from left to right")
+    missing = [port for port in circuit.ports if port not in all_nets(circuit)]
+    if missing:
+        raise FloorplanError(f"{circuit.name}: no device reaches the ports {' '.join(missing)}")
 
 
 def on_grid_um(name, value_um):
@@ -342,6 +360,11 @@ def resistor_row(name, w, l, symmetric, segments=1, model="rppd"):
 
 
 @functools.lru_cache(maxsize=None)
+def chain_row(name, segments):
+    return chain_block(name, segments)
+
+
+@functools.lru_cache(maxsize=None)
 def pair_row(name, model, finger, length, fingers, sources, pattern, gates, unit):
     return diffpair_cc(model, finger / 1000, length, fingers, sources=sources, ring=False, name=name,
                        pattern=pattern, gates=gates, unit=unit, well=False)
@@ -401,14 +424,15 @@ def split_mirror(model, finger, length, counts, pairs, reference, budget):
 
 def build_blocks(devices, budget, circuit=GM_CELL):
     """Every block of the floorplan, sized from the table, and the devices as they are drawn."""
-    nets = all_nets(circuit)
     partner = circuit.partner
+    mos_nets, passives, pair_rows = circuit.mos_nets, circuit.passives, circuit.pairs
+    nets = all_nets(circuit)
     blocks, placed = [], {}
 
     # Draw the pair rows
-    for group, (side_a, side_b, pattern) in circuit.pairs.items():
+    for group, (side_a, side_b, pattern) in pair_rows.items():
         fingers, finger = pair_fingers(devices, side_a, side_b, pattern)
-        (drain_a, gate_a, source_a), (drain_b, gate_b, source_b) = circuit.mos_nets[side_a], circuit.mos_nets[side_b]
+        (drain_a, gate_a, source_a), (drain_b, gate_b, source_b) = mos_nets[side_a], mos_nets[side_b]
         sources = "shared" if source_a == source_b else "separate"
         gates = "shared" if gate_a == gate_b else "separate"
         unit = fingers // 2 if pattern == "ABBA" and (fingers // 2) % 2 == 0 else 2
@@ -431,9 +455,9 @@ def build_blocks(devices, budget, circuit=GM_CELL):
     for group, (model, gate, source, names) in group_mirrors(devices, circuit).items():
         unit, counts = mirror_units(devices, names)
         finger = unit // MIRROR_FINGERS
-        diodes = [name for name in names if circuit.mos_nets[name][0] == gate]
+        diodes = [name for name in names if mos_nets[name][0] == gate]
         reference = min(diodes, key=lambda name: (counts[name], name)) if diodes else None
-        drains = {name: circuit.mos_nets[name][0] for name in names}
+        drains = {name: mos_nets[name][0] for name in names}
         pairs = []
         for a in sorted(names):
             for b in sorted(names):
@@ -444,10 +468,10 @@ def build_blocks(devices, budget, circuit=GM_CELL):
         for index, row in enumerate(rows, 1):
             name = group if len(rows) == 1 else f"{group}_{index}"
             first = list(row)[0]
-            diode = first == reference or circuit.mos_nets[first][0] == gate
+            diode = first == reference or mos_nets[first][0] == gate
             part = mirror_row(name, model, finger, length, tuple(row.items()), diode, tuple(pairs))
-            roles = {"g": gate, "s": source, "ref": circuit.mos_nets[first][0]}
-            roles |= {f"out{k}": circuit.mos_nets[device][0] for k, device in enumerate(list(row)[1:], 1)}
+            roles = {"g": gate, "s": source, "ref": mos_nets[first][0]}
+            roles |= {f"out{k}": mos_nets[device][0] for k, device in enumerate(list(row)[1:], 1)}
             row_pairs = [(a, b) for a, b in pairs if a in row and b in row]
             blocks.append(Block(name, group, "mirror", model, part, roles,
                                 {device: MIRROR_FINGERS * count for device, count in row.items()},
@@ -455,9 +479,30 @@ def build_blocks(devices, budget, circuit=GM_CELL):
         for name in names:
             placed[name] = Placed(model, finger / 1000, length, MIRROR_FINGERS * counts[name], group)
 
+    # Draw each series chain as one block, mirror-symmetric about its middle
+    chained = {name for names in circuit.chains.values() for name in names}
+    for group, names in circuit.chains.items():
+        segments = []
+        for name in names:
+            device = devices[name]
+            if device.ng != 1:
+                raise FloorplanError(f"{name}: a chained resistor is drawn in one segment, not {device.ng}")
+            segments.append((device.w_um, device.l_um))
+        nodes = (passives[names[0]][1], *(passives[name][2] for name in names))
+        if segments != segments[::-1] or any(partner(net, nets) != other and net != other
+                                            for net, other in zip(nodes, nodes[::-1])):
+            raise FloorplanError(f"{group}: its resistors and nodes are not mirror images about its middle")
+        part = chain_row(group, tuple(segments))
+        roles = {f"n{index}": net for index, net in enumerate(nodes)} | {"shield": "vss"}
+        blocks.append(Block(group, group, "resistor", None, part, roles, {name: 1 for name in names}, symmetric=True))
+        for name, (w, l) in zip(names, segments):
+            placed[name] = Placed("rppd", w, l, 1, group)
+
     # Fold the resistors
-    for name, (model, first, second) in circuit.passives.items():
+    for name, (model, first, second) in passives.items():
         device = devices[name]
+        if name in chained:
+            continue
         if model in RESISTORS:
             symmetric = partner(first, nets) == second
             part = resistor_row(name, device.w_um, device.l_um, symmetric, device.ng, model)
@@ -564,6 +609,61 @@ def resistor_block(name, w, l, symmetric, segments=1, model="rppd"):
     return layout
 
 
+def chain_block(name, segments):
+    """rppd bars of segments ((w, l) in um) in series, standing side by side and centred on one line.
+
+    The joints alternate between the bottom and the top ends, and every node of the chain, the two free
+    ends included, gets a Metal2 bar over its joint: terminal n0 at the left end to nK at the right end.
+    A joint of two bars of unequal length runs out at the level of the longer one. The bodies lie under
+    a Metal1 shield as in resistor_block.
+    """
+    layout = Layout(name)
+    ends, x = [], 0
+    for index, (w, l) in enumerate(segments):
+        if index:
+            x += (nm(segments[index - 1][0]) + nm(w)) // 2 + RESISTOR_SPACE
+        placed = layout.place(generated_rppd(w, l), Transform(x, 0), prefix="r_")
+        ends.append({"top": placed["r_a"][0].box, "bottom": placed["r_b"][0].box})
+
+    # Join neighbours at the bottom, then the top, in turn; the free ends stand at the top
+    joints = [("top", [ends[0]["top"]])]
+    for index in range(len(segments) - 1):
+        side = "bottom" if index % 2 == 0 else "top"
+        first, second = ends[index][side], ends[index + 1][side]
+        outer = max((first, second), key=lambda box: abs(box.y0 + box.y1))
+        for box in (first, second):
+            if box is not outer:
+                layout.paint("m1", Box(box.x0, min(box.y0, outer.y0), box.x1, max(box.y1, outer.y1)))
+        layout.paint("m1", Box(first.x0, outer.y0, second.x1, outer.y1))
+        joints.append((side, [Box(first.x0, outer.y0, second.x1, outer.y1)]))
+    last = "top" if len(segments) % 2 == 0 else "bottom"
+    if last != "top":
+        raise FloorplanError(f"{name}: a chain of {len(segments)} bars ends at the bottom; give it an even count")
+    joints.append(("top", [ends[-1]["top"]]))
+
+    # Take every node up to a Metal2 bar over its joint
+    for index, (side, (box,)) in enumerate(joints):
+        middle = (box.x0 + box.x1) // 2 // GRID_NM * GRID_NM
+        y = (box.y0 + box.y1) // 2 // GRID_NM * GRID_NM
+        half = max(PAD // 2, (box.x1 - box.x0) // 2 // GRID_NM * GRID_NM)
+        layout.paint("m1", Box(middle - PAD // 2, y - STRAP_M1 // 2, middle + PAD // 2, y + STRAP_M1 // 2))
+        for cut in cuts(middle, y):
+            layout.paint("via1", cut)
+        bar = Box(middle - half, y - WIRE // 2, middle + half, y + WIRE // 2)
+        layout.paint("m2", bar)
+        layout.terminal(f"n{index}", "m2", bar)
+
+    # Shield the bodies
+    top = min(pair["top"].y0 for pair in ends) - M1_GAP
+    bottom = max(pair["bottom"].y1 for pair in ends) + M1_GAP
+    if top - bottom < STRAP_M1:
+        raise FloorplanError(f"{name}: the shortest bar leaves no room for the shield over the bodies")
+    shield = Box(ends[0]["top"].x0, bottom, ends[-1]["top"].x1, top)
+    layout.paint("m1", shield)
+    layout.terminal("shield", "m1", shield)
+    return layout
+
+
 # Floorplan
 
 def size(block):
@@ -625,8 +725,19 @@ def pack_band(blocks, budget):
     return shelves
 
 
-def order_shelves(bands, ports=PORTS):
-    """Order the shelves of each band to shorten the vertical spans of the nets, one band at a time."""
+def order_shelves(bands, ports=PORTS, sequence=()):
+    """Order the shelves of each band to shorten the vertical spans of the nets, one band at a time. Each pair of
+    neighbours in the sequence whose shelves do not stand next to each other in that order costs as much as a
+    reflected pair on an outer shelf."""
+    def broken(orders):
+        where = {block.name: (band, index) for band, order in enumerate(orders) for index, shelf in enumerate(order)
+                 for block in shelf_blocks(shelf)}
+        count = 0
+        for below, above in zip(sequence, sequence[1:]):
+            (band, index), (other_band, other_index) = where[below], where[above]
+            count += band != other_band or other_index != index + 1
+        return count
+
     def cost(orders):
         y, places = 0, {}
         for order in orders:
@@ -638,8 +749,8 @@ def order_shelves(bands, ports=PORTS):
                 y += height + SHELF_GAP
             y += 2 * BAND_GAP
         spans = sum(max(values) - min(values) for net, values in places.items() if net not in SUPPLIES)
-        return spans + OUTER_PENALTY * sum(any(reflected(block, ports) for block in shelf_blocks(shelf))
-                                           for shelf in orders[0][:1] + orders[-1][-1:])
+        return spans + OUTER_PENALTY * (sum(any(reflected(block, ports) for block in shelf_blocks(shelf))
+                                            for shelf in orders[0][:1] + orders[-1][-1:]) + broken(orders))
 
     # Swap and move shelves while that shortens the nets
     orders = [list(band) for band in bands]
@@ -681,9 +792,10 @@ def cell_height(shelves):
     return 2 * (STRAP - RING) + band_height(shelves["nmos"]) + BAND_GAP + band_height(shelves["pmos"])
 
 
-def choose(devices, circuit=GM_CELL, budgets=BUDGETS):
+def choose(devices, circuit=GM_CELL, budgets=None):
     """Every shelf width that fits the blocks, smallest cell first: (area, budget), blocks, placed, shelves, width."""
     found = []
+    budgets = BUDGETS if budgets is None else budgets
     for budget in budgets:
         blocks, placed = build_blocks(devices, budget, circuit)
         if max(size(block)[0] for block in blocks) > budget:
@@ -692,7 +804,7 @@ def choose(devices, circuit=GM_CELL, budgets=BUDGETS):
         # Order the matched shelves, then set each single-ended block near the blocks it joins
         bands = {name: [block for block in blocks if band_of(block) == name] for name in ("nmos", "pmos")}
         shelves = {name: pack_band(items, budget) for name, items in bands.items()}
-        nmos, pmos = order_shelves([shelves["nmos"], shelves["pmos"]], circuit.ports)
+        nmos, pmos = order_shelves([shelves["nmos"], shelves["pmos"]], circuit.ports, circuit.sequence)
         shelves = place_frees({"nmos": nmos, "pmos": pmos}, bands, budget)
         content = 2 * max(shelf_half(shelf) for shelf in shelves["nmos"] + shelves["pmos"])
         width = -(-(content + 2 * (EDGE + RING + RING_CLEARANCE)) // (2 * GRID_NM)) * 2 * GRID_NM
@@ -825,10 +937,11 @@ def place(top, shelves, width):
 def orient_twins(blocks, nets, circuit=GM_CELL):
     """Put on the left the twin whose nets also sit on the left of the pair rows (side A); returns the nets
     that lie on the left."""
+    partner = circuit.partner
     left_nets = set()
     for group, (side_a, side_b, _) in circuit.pairs.items():
         for net_a, net_b in zip(circuit.mos_nets[side_a], circuit.mos_nets[side_b]):
-            if net_a != net_b and circuit.partner(net_a, nets) == net_b:
+            if net_a != net_b and partner(net_a, nets) == net_b:
                 left_nets.add(net_a)
     by_name = {block.name: block for block in blocks}
     pairs = [(block, by_name[block.twin]) for block in blocks if block.twin and block.name < block.twin]
@@ -844,15 +957,15 @@ def orient_twins(blocks, nets, circuit=GM_CELL):
         block, other = pair
         block.left, other.left = lean(pair) >= 0, lean(pair) < 0
         chosen = block if block.left else other
-        left_nets |= {net for net in chosen.roles.values() if circuit.partner(net, nets)}
+        left_nets |= {net for net in chosen.roles.values() if partner(net, nets)}
     return left_nets
 
 
 # Drawing
 
-def draw(devices=None, circuit=GM_CELL, budgets=BUDGETS):
-    """Layout of gm_cell, or of another circuit, from its sizing table (for gm_cell by default the one that
-    mesta.sizing gives)."""
+def draw(devices=None, circuit=GM_CELL, budgets=None):
+    """Layout of a cell of the circuit from its sizing table (by default gm_cell and the table that mesta.sizing
+    gives), trying the shelf widths of budgets (by default BUDGETS)."""
     devices = sizing.gm_cell().devices if devices is None else devices
     check_nets(circuit)
     check_table(devices, circuit)
@@ -909,6 +1022,7 @@ def draw_floorplan(devices, budget, blocks, placed, shelves, width, circuit=GM_C
 
 
 def route(top, wiring, devices, blocks, bands, straps, axis, left_nets, circuit=GM_CELL):
+    partner = circuit.partner
     nets = all_nets(circuit)
     ports = circuit.ports
 
@@ -934,7 +1048,7 @@ def route(top, wiring, devices, blocks, bands, straps, axis, left_nets, circuit=
                 points.setdefault(net, []).append((block, role, terminal, kind))
 
     # Place the lead capacitor over the block that holds both its nets' tracks
-    mim_stacks(top, wiring, devices, blocks, axis, nets, circuit)
+    mim_stacks(top, wiring, devices, blocks, axis, nets, circuit.passives)
 
     def point(entry, prefer=None):
         block, role, terminal, kind = entry
@@ -994,7 +1108,7 @@ def route(top, wiring, devices, blocks, bands, straps, axis, left_nets, circuit=
     # least room that a terminal leaves
     tasks = []
     for net in sorted(points):
-        other = circuit.partner(net, nets)
+        other = partner(net, nets)
         if net in SUPPLIES or any(net in task[1] for task in tasks):
             continue
         if other in points:
@@ -1069,10 +1183,10 @@ def overlap(a, b):
     return max(0, min(a.x1, b.x1) - max(a.x0, b.x0))
 
 
-def mim_stacks(top, wiring, devices, blocks, axis, nets, circuit=GM_CELL):
+def mim_stacks(top, wiring, devices, blocks, axis, nets, passives=PASSIVES):
     """Place each MIM centred over a symmetric block that carries both its nets on tracks, and drop its plates
     onto those tracks at mirror-image places."""
-    for name, (model, top_net, bottom_net) in circuit.passives.items():
+    for name, (model, top_net, bottom_net) in passives.items():
         if model != "cap_cmim":
             continue
         device = devices[name]

@@ -239,7 +239,7 @@ def floorplanner():
     module = importlib.util.module_from_spec(spec)
     sys.modules[name] = module
     spec.loader.exec_module(module)
-    module.CELL, module.PORTS, module.MOS_NETS, module.PASSIVES, module.PAIRS = CELL, PORTS, MOS_NETS, PASSIVES, PAIRS
+    module.PORTS, module.MOS_NETS, module.PASSIVES, module.PAIRS = PORTS, MOS_NETS, PASSIVES, PAIRS
     module.partner = partner
     module.mirror_units = table_units(module, module.mirror_units)
     module.resistor_row = spaced_resistors(module.resistor_row)

@@ -1,0 +1,753 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Device sizes are written by make sizes (python3 -m mesta.schematic sizes) from mesta/sizing.py} -20 -680 0 0 0.4 0.4 {}
+T {Bias mirrors} -20 -560 0 0 0.6 0.6 {}
+T {Input pair and degeneration} 1000 -560 0 0 0.6 0.6 {}
+T {Switched degeneration, MSB outside, LSB at the centre} 1000 420 0 0 0.6 0.6 {}
+T {Top sources and cascodes} 2100 -560 0 0 0.6 0.6 {}
+T {Cascoded sinks} 2100 -50 0 0 0.6 0.6 {}
+T {Common-mode feedback} 3500 -560 0 0 0.6 0.6 {}
+T {Ports} -560 -560 0 0 0.6 0.6 {}
+N -20 -400 -60 -400 {lab=vbp}
+N 20 -430 20 -460 {lab=vdd}
+N 20 -370 20 -340 {lab=vbp}
+N 20 -400 100 -400 {lab=vdd}
+N -20 -100 -60 -100 {lab=nb}
+N 20 -130 20 -160 {lab=xbp}
+N 20 -70 20 -40 {lab=vss}
+N 20 -100 100 -100 {lab=vss}
+N -20 200 -60 200 {lab=nb}
+N 20 170 20 140 {lab=nb}
+N 20 230 20 260 {lab=vss}
+N 20 200 100 200 {lab=vss}
+N 1080 -100 1040 -100 {lab=inp}
+N 1120 -130 1120 -160 {lab=f1}
+N 1120 -70 1120 -40 {lab=s1}
+N 1120 -100 1200 -100 {lab=vss}
+N 1680 -100 1640 -100 {lab=inn}
+N 1720 -130 1720 -160 {lab=f2}
+N 1720 -70 1720 -40 {lab=s2}
+N 1720 -100 1800 -100 {lab=vss}
+N 1320 50 1320 20 {lab=s1}
+N 1320 110 1320 140 {lab=s2}
+N 1080 250 1040 250 {lab=nb}
+N 1120 220 1120 190 {lab=s1}
+N 1120 280 1120 310 {lab=vss}
+N 1120 250 1200 250 {lab=vss}
+N 1680 250 1640 250 {lab=nb}
+N 1720 220 1720 190 {lab=s2}
+N 1720 280 1720 310 {lab=vss}
+N 1720 250 1800 250 {lab=vss}
+N 2180 -400 2140 -400 {lab=vbp}
+N 2220 -430 2220 -460 {lab=vdd}
+N 2220 -370 2220 -340 {lab=f1}
+N 2220 -400 2300 -400 {lab=vdd}
+N 2480 -400 2440 -400 {lab=vcmfb}
+N 2520 -430 2520 -460 {lab=vdd}
+N 2520 -370 2520 -340 {lab=f1}
+N 2520 -400 2600 -400 {lab=vdd}
+N 2780 -400 2740 -400 {lab=vcmfb}
+N 2820 -430 2820 -460 {lab=vdd}
+N 2820 -370 2820 -340 {lab=f2}
+N 2820 -400 2900 -400 {lab=vdd}
+N 3080 -400 3040 -400 {lab=vbp}
+N 3120 -430 3120 -460 {lab=vdd}
+N 3120 -370 3120 -340 {lab=f2}
+N 3120 -400 3200 -400 {lab=vdd}
+N 2180 -180 2140 -180 {lab=vbc}
+N 2220 -210 2220 -240 {lab=f1}
+N 2220 -150 2220 -120 {lab=outn}
+N 2220 -180 2300 -180 {lab=vdd}
+N 3080 -180 3040 -180 {lab=vbc}
+N 3120 -210 3120 -240 {lab=f2}
+N 3120 -150 3120 -120 {lab=outp}
+N 3120 -180 3200 -180 {lab=vdd}
+N 2180 80 2140 80 {lab=ibias}
+N 2220 50 2220 20 {lab=outn}
+N 2220 110 2220 140 {lab=g1}
+N 2220 80 2300 80 {lab=vss}
+N 3080 80 3040 80 {lab=ibias}
+N 3120 50 3120 20 {lab=outp}
+N 3120 110 3120 140 {lab=g2}
+N 3120 80 3200 80 {lab=vss}
+N 2180 280 2140 280 {lab=nb}
+N 2220 250 2220 220 {lab=g1}
+N 2220 310 2220 340 {lab=vss}
+N 2220 280 2300 280 {lab=vss}
+N 3080 280 3040 280 {lab=nb}
+N 3120 250 3120 220 {lab=g2}
+N 3120 310 3120 340 {lab=vss}
+N 3120 280 3200 280 {lab=vss}
+N 3880 -400 3840 -400 {lab=vcmfb}
+N 3920 -430 3920 -460 {lab=vdd}
+N 3920 -370 3920 -340 {lab=vcmfb}
+N 3920 -400 4000 -400 {lab=vdd}
+N 3580 -100 3540 -100 {lab=outp}
+N 3620 -130 3620 -160 {lab=vcms}
+N 3620 -70 3620 -40 {lab=t1}
+N 3620 -100 3700 -100 {lab=vss}
+N 3880 -100 3840 -100 {lab=vcm}
+N 3920 -130 3920 -160 {lab=vcmfb}
+N 3920 -70 3920 -40 {lab=t1}
+N 3920 -100 4000 -100 {lab=vss}
+N 4180 -100 4140 -100 {lab=vcm}
+N 4220 -130 4220 -160 {lab=vcmfb}
+N 4220 -70 4220 -40 {lab=t2}
+N 4220 -100 4300 -100 {lab=vss}
+N 4480 -100 4440 -100 {lab=outn}
+N 4520 -130 4520 -160 {lab=vcms}
+N 4520 -70 4520 -40 {lab=t2}
+N 4520 -100 4600 -100 {lab=vss}
+N 3730 200 3690 200 {lab=nb}
+N 3770 170 3770 140 {lab=t1}
+N 3770 230 3770 260 {lab=vss}
+N 3770 200 3850 200 {lab=vss}
+N 4330 200 4290 200 {lab=nb}
+N 4370 170 4370 140 {lab=t2}
+N 4370 230 4370 260 {lab=vss}
+N 4370 200 4450 200 {lab=vss}
+N 280 -400 240 -400 {lab=ibias}
+N 320 -430 320 -460 {lab=vbc}
+N 320 -370 320 -340 {lab=xbp}
+N 320 -400 400 -400 {lab=vss}
+N 320 -130 320 -160 {lab=ibias}
+N 320 -70 320 -40 {lab=nb}
+N 620 -130 620 -160 {lab=vbp}
+N 620 -70 620 -40 {lab=vbc}
+N 4180 -400 4140 -400 {lab=vcms}
+N 4220 -430 4220 -460 {lab=vdd}
+N 4220 -370 4220 -340 {lab=vcmfb}
+N 4220 -400 4300 -400 {lab=vdd}
+N 4480 -400 4440 -400 {lab=vcms}
+N 4520 -430 4520 -460 {lab=vdd}
+N 4520 -370 4520 -340 {lab=vcms}
+N 4520 -400 4600 -400 {lab=vdd}
+N 1000 570 1000 540 {lab=s1}
+N 1000 630 1000 660 {lab=ra1}
+N 1150 570 1150 540 {lab=ra1}
+N 1150 630 1150 660 {lab=rb1}
+N 1250 600 1210 600 {lab=trim3}
+N 1290 570 1290 540 {lab=ra1}
+N 1290 630 1290 660 {lab=rb1}
+N 1290 600 1370 600 {lab=vss}
+N 1450 570 1450 540 {lab=rb1}
+N 1450 630 1450 660 {lab=rc1}
+N 1550 600 1510 600 {lab=trim2}
+N 1590 570 1590 540 {lab=rb1}
+N 1590 630 1590 660 {lab=rc1}
+N 1590 600 1670 600 {lab=vss}
+N 1750 570 1750 540 {lab=rc1}
+N 1750 630 1750 660 {lab=rd1}
+N 1850 600 1810 600 {lab=trim1}
+N 1890 570 1890 540 {lab=rc1}
+N 1890 630 1890 660 {lab=rd1}
+N 1890 600 1970 600 {lab=vss}
+N 2050 570 2050 540 {lab=rd1}
+N 2050 630 2050 660 {lab=rm}
+N 2150 600 2110 600 {lab=trim0}
+N 2190 570 2190 540 {lab=rd1}
+N 2190 630 2190 660 {lab=rm}
+N 2190 600 2270 600 {lab=vss}
+N 1000 870 1000 840 {lab=s2}
+N 1000 930 1000 960 {lab=ra2}
+N 1150 870 1150 840 {lab=ra2}
+N 1150 930 1150 960 {lab=rb2}
+N 1250 900 1210 900 {lab=trim3}
+N 1290 870 1290 840 {lab=ra2}
+N 1290 930 1290 960 {lab=rb2}
+N 1290 900 1370 900 {lab=vss}
+N 1450 870 1450 840 {lab=rb2}
+N 1450 930 1450 960 {lab=rc2}
+N 1550 900 1510 900 {lab=trim2}
+N 1590 870 1590 840 {lab=rb2}
+N 1590 930 1590 960 {lab=rc2}
+N 1590 900 1670 900 {lab=vss}
+N 1750 870 1750 840 {lab=rc2}
+N 1750 930 1750 960 {lab=rd2}
+N 1850 900 1810 900 {lab=trim1}
+N 1890 870 1890 840 {lab=rc2}
+N 1890 930 1890 960 {lab=rd2}
+N 1890 900 1970 900 {lab=vss}
+N 2050 870 2050 840 {lab=rd2}
+N 2050 930 2050 960 {lab=rm}
+N 2150 900 2110 900 {lab=trim0}
+N 2190 870 2190 840 {lab=rd2}
+N 2190 930 2190 960 {lab=rm}
+N 2190 900 2270 900 {lab=vss}
+C {devices/lab_pin.sym} -60 -400 0 0 {name=l1 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 20 -460 0 1 {name=l2 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 -340 0 1 {name=l3 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 100 -400 0 1 {name=l4 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=XMPD
+w=10u
+l=0.35u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+C {devices/lab_pin.sym} -60 -100 0 0 {name=l13 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 20 -160 0 1 {name=l14 sig_type=std_logic lab=xbp}
+C {devices/lab_pin.sym} 20 -40 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 100 -100 0 1 {name=l16 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=XMBP
+w=7.5u
+l=0.75u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+C {devices/lab_pin.sym} -60 200 0 0 {name=l25 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 20 140 0 1 {name=l26 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 20 260 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 100 200 0 1 {name=l28 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=XMB
+w=7.5u
+l=0.75u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+C {devices/lab_pin.sym} 1040 -100 0 0 {name=l29 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 1120 -160 0 1 {name=l30 sig_type=std_logic lab=f1}
+C {devices/lab_pin.sym} 1120 -40 0 1 {name=l31 sig_type=std_logic lab=s1}
+C {devices/lab_pin.sym} 1200 -100 0 1 {name=l32 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -100 0 0 {name=XM1
+w=36u
+l=0.35u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+C {devices/lab_pin.sym} 1640 -100 0 0 {name=l33 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 1720 -160 0 1 {name=l34 sig_type=std_logic lab=f2}
+C {devices/lab_pin.sym} 1720 -40 0 1 {name=l35 sig_type=std_logic lab=s2}
+C {devices/lab_pin.sym} 1800 -100 0 1 {name=l36 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -100 0 0 {name=XM2
+w=36u
+l=0.35u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+C {devices/lab_pin.sym} 1320 20 0 1 {name=l37 sig_type=std_logic lab=s1}
+C {devices/lab_pin.sym} 1320 140 0 1 {name=l38 sig_type=std_logic lab=s2}
+C {sg13g2_pr/cap_cmim.sym} 1320 80 0 0 {name=XCD
+model=cap_cmim
+w=2.1u
+l=2.1u
+m=1
+spiceprefix=""
+}
+C {devices/lab_pin.sym} 1040 250 0 0 {name=l41 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 1120 190 0 1 {name=l42 sig_type=std_logic lab=s1}
+C {devices/lab_pin.sym} 1120 310 0 1 {name=l43 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1200 250 0 1 {name=l44 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 250 0 0 {name=XMT1
+w=7.5u
+l=0.75u
+ng=2
+m=6
+model=sg13_lv_nmos
+spiceprefix=""
+}
+C {devices/lab_pin.sym} 1640 250 0 0 {name=l45 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 1720 190 0 1 {name=l46 sig_type=std_logic lab=s2}
+C {devices/lab_pin.sym} 1720 310 0 1 {name=l47 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1800 250 0 1 {name=l48 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 250 0 0 {name=XMT2
+w=7.5u
+l=0.75u
+ng=2
+m=6
+model=sg13_lv_nmos
+spiceprefix=""
+}
+C {devices/lab_pin.sym} 2140 -400 0 0 {name=l49 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 2220 -460 0 1 {name=l50 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2220 -340 0 1 {name=l51 sig_type=std_logic lab=f1}
+C {devices/lab_pin.sym} 2300 -400 0 1 {name=l52 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -400 0 0 {name=XMP1
+w=10u
+l=0.35u
+ng=2
+m=10
+model=sg13_lv_pmos
+spiceprefix=""
+}
+C {devices/lab_pin.sym} 2440 -400 0 0 {name=l53 sig_type=std_logic lab=vcmfb}
+C {devices/lab_pin.sym} 2520 -460 0 1 {name=l54 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2520 -340 0 1 {name=l55 sig_type=std_logic lab=f1}
+C {devices/lab_pin.sym} 2600 -400 0 1 {name=l56 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -400 0 0 {name=XMQ1
+w=10u
+l=0.35u
+ng=2
+m=2
+model=sg13_lv_pmos
+spiceprefix=""
+}
+C {devices/lab_pin.sym} 2740 -400 0 0 {name=l57 sig_type=std_logic lab=vcmfb}
+C {devices/lab_pin.sym} 2820 -460 0 1 {name=l58 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2820 -340 0 1 {name=l59 sig_type=std_logic lab=f2}
+C {devices/lab_pin.sym} 2900 -400 0 1 {name=l60 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -400 0 0 {name=XMQ2
+w=10u
+l=0.35u
+ng=2
+m=2
+model=sg13_lv_pmos
+spiceprefix=""
+}
+C {devices/lab_pin.sym} 3040 -400 0 0 {name=l61 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 3120 -460 0 1 {name=l62 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3120 -340 0 1 {name=l63 sig_type=std_logic lab=f2}
+C {devices/lab_pin.sym} 3200 -400 0 1 {name=l64 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -400 0 0 {name=XMP2
+w=10u
+l=0.35u
+ng=2
+m=10
+model=sg13_lv_pmos
+spiceprefix=""
+}
+C {devices/lab_pin.sym} 2140 -180 0 0 {name=l65 sig_type=std_logic lab=vbc}
+C {devices/lab_pin.sym} 2220 -240 0 1 {name=l66 sig_type=std_logic lab=f1}
+C {devices/lab_pin.sym} 2220 -120 0 1 {name=l67 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 2300 -180 0 1 {name=l68 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -180 0 0 {name=XMC1
+w=60u
+l=0.25u
+ng=8
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+C {devices/lab_pin.sym} 3040 -180 0 0 {name=l69 sig_type=std_logic lab=vbc}
+C {devices/lab_pin.sym} 3120 -240 0 1 {name=l70 sig_type=std_logic lab=f2}
+C {devices/lab_pin.sym} 3120 -120 0 1 {name=l71 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 3200 -180 0 1 {name=l72 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -180 0 0 {name=XMC2
+w=60u
+l=0.25u
+ng=8
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+C {devices/lab_pin.sym} 2140 80 0 0 {name=l73 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 2220 20 0 1 {name=l74 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 2220 140 0 1 {name=l75 sig_type=std_logic lab=g1}
+C {devices/lab_pin.sym} 2300 80 0 1 {name=l76 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 80 0 0 {name=XMK1
+w=60u
+l=0.5u
+ng=12
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+C {devices/lab_pin.sym} 3040 80 0 0 {name=l77 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 3120 20 0 1 {name=l78 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 3120 140 0 1 {name=l79 sig_type=std_logic lab=g2}
+C {devices/lab_pin.sym} 3200 80 0 1 {name=l80 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 80 0 0 {name=XMK2
+w=60u
+l=0.5u
+ng=12
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+C {devices/lab_pin.sym} 2140 280 0 0 {name=l81 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 2220 220 0 1 {name=l82 sig_type=std_logic lab=g1}
+C {devices/lab_pin.sym} 2220 340 0 1 {name=l83 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2300 280 0 1 {name=l84 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 280 0 0 {name=XMN1
+w=7.5u
+l=0.75u
+ng=2
+m=5
+model=sg13_lv_nmos
+spiceprefix=""
+}
+C {devices/lab_pin.sym} 3040 280 0 0 {name=l85 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 3120 220 0 1 {name=l86 sig_type=std_logic lab=g2}
+C {devices/lab_pin.sym} 3120 340 0 1 {name=l87 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3200 280 0 1 {name=l88 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 280 0 0 {name=XMN2
+w=7.5u
+l=0.75u
+ng=2
+m=5
+model=sg13_lv_nmos
+spiceprefix=""
+}
+C {devices/lab_pin.sym} 3840 -400 0 0 {name=l89 sig_type=std_logic lab=vcmfb}
+C {devices/lab_pin.sym} 3920 -460 0 1 {name=l90 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3920 -340 0 1 {name=l91 sig_type=std_logic lab=vcmfb}
+C {devices/lab_pin.sym} 4000 -400 0 1 {name=l92 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3900 -400 0 0 {name=XMD
+w=10u
+l=0.35u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+C {devices/lab_pin.sym} 3540 -100 0 0 {name=l93 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 3620 -160 0 1 {name=l94 sig_type=std_logic lab=vcms}
+C {devices/lab_pin.sym} 3620 -40 0 1 {name=l95 sig_type=std_logic lab=t1}
+C {devices/lab_pin.sym} 3700 -100 0 1 {name=l96 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -100 0 0 {name=XMS1
+w=7.5u
+l=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+C {devices/lab_pin.sym} 3840 -100 0 0 {name=l97 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 3920 -160 0 1 {name=l98 sig_type=std_logic lab=vcmfb}
+C {devices/lab_pin.sym} 3920 -40 0 1 {name=l99 sig_type=std_logic lab=t1}
+C {devices/lab_pin.sym} 4000 -100 0 1 {name=l100 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 -100 0 0 {name=XMR1
+w=6u
+l=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+C {devices/lab_pin.sym} 4140 -100 0 0 {name=l101 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 4220 -160 0 1 {name=l102 sig_type=std_logic lab=vcmfb}
+C {devices/lab_pin.sym} 4220 -40 0 1 {name=l103 sig_type=std_logic lab=t2}
+C {devices/lab_pin.sym} 4300 -100 0 1 {name=l104 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 -100 0 0 {name=XMR2
+w=6u
+l=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+C {devices/lab_pin.sym} 4440 -100 0 0 {name=l105 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 4520 -160 0 1 {name=l106 sig_type=std_logic lab=vcms}
+C {devices/lab_pin.sym} 4520 -40 0 1 {name=l107 sig_type=std_logic lab=t2}
+C {devices/lab_pin.sym} 4600 -100 0 1 {name=l108 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4500 -100 0 0 {name=XMS2
+w=7.5u
+l=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+C {devices/lab_pin.sym} 3690 200 0 0 {name=l109 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 3770 140 0 1 {name=l110 sig_type=std_logic lab=t1}
+C {devices/lab_pin.sym} 3770 260 0 1 {name=l111 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3850 200 0 1 {name=l112 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3750 200 0 0 {name=XMCT1
+w=7.5u
+l=0.75u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+C {devices/lab_pin.sym} 4290 200 0 0 {name=l113 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 4370 140 0 1 {name=l114 sig_type=std_logic lab=t2}
+C {devices/lab_pin.sym} 4370 260 0 1 {name=l115 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4450 200 0 1 {name=l116 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4350 200 0 0 {name=XMCT2
+w=7.5u
+l=0.75u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+C {devices/lab_pin.sym} 240 -400 0 0 {name=l117 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 320 -460 0 1 {name=l118 sig_type=std_logic lab=vbc}
+C {devices/lab_pin.sym} 320 -340 0 1 {name=l119 sig_type=std_logic lab=xbp}
+C {devices/lab_pin.sym} 400 -400 0 1 {name=l120 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -400 0 0 {name=XMKB
+w=12u
+l=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+C {devices/lab_pin.sym} 320 -160 0 1 {name=l121 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 320 -40 0 1 {name=l122 sig_type=std_logic lab=nb}
+C {sg13g2_pr/rppd.sym} 320 -100 0 0 {name=XRN
+w=0.5u
+l=41u
+model=rppd
+body=vss
+spiceprefix=""
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 620 -160 0 1 {name=l123 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 620 -40 0 1 {name=l124 sig_type=std_logic lab=vbc}
+C {sg13g2_pr/rppd.sym} 620 -100 0 0 {name=XRC
+w=0.5u
+l=49u
+model=rppd
+body=vss
+spiceprefix=""
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 4140 -400 0 0 {name=l125 sig_type=std_logic lab=vcms}
+C {devices/lab_pin.sym} 4220 -460 0 1 {name=l126 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 4220 -340 0 1 {name=l127 sig_type=std_logic lab=vcmfb}
+C {devices/lab_pin.sym} 4300 -400 0 1 {name=l128 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -400 0 0 {name=XMDL
+w=3u
+l=0.35u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+C {devices/lab_pin.sym} 4440 -400 0 0 {name=l129 sig_type=std_logic lab=vcms}
+C {devices/lab_pin.sym} 4520 -460 0 1 {name=l130 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 4520 -340 0 1 {name=l131 sig_type=std_logic lab=vcms}
+C {devices/lab_pin.sym} 4600 -400 0 1 {name=l132 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 -400 0 0 {name=XMDS
+w=3u
+l=0.35u
+ng=2
+m=4
+model=sg13_lv_pmos
+spiceprefix=""
+}
+C {devices/ipin.sym} -400 -420 0 0 {name=p1 lab=inp}
+C {devices/ipin.sym} -400 -370 0 0 {name=p2 lab=inn}
+C {devices/opin.sym} -480 -320 0 0 {name=p3 lab=outp}
+C {devices/opin.sym} -480 -270 0 0 {name=p4 lab=outn}
+C {devices/ipin.sym} -400 -220 0 0 {name=p5 lab=vcm}
+C {devices/ipin.sym} -400 -170 0 0 {name=p6 lab=ibias}
+C {devices/ipin.sym} -400 -120 0 0 {name=p7 lab=trim0}
+C {devices/ipin.sym} -400 -70 0 0 {name=p8 lab=trim1}
+C {devices/ipin.sym} -400 -20 0 0 {name=p9 lab=trim2}
+C {devices/ipin.sym} -400 30 0 0 {name=p10 lab=trim3}
+C {devices/iopin.sym} -400 80 0 0 {name=p11 lab=vdd}
+C {devices/iopin.sym} -400 130 0 0 {name=p12 lab=vss}
+C {devices/lab_pin.sym} 1000 540 0 1 {name=l201 sig_type=std_logic lab=s1}
+C {devices/lab_pin.sym} 1000 660 0 1 {name=l202 sig_type=std_logic lab=ra1}
+C {sg13g2_pr/rppd.sym} 1000 600 0 0 {name=XRF1
+w=0.5u
+l=5.9u
+model=rppd
+body=vss
+spiceprefix=""
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 1150 540 0 1 {name=l203 sig_type=std_logic lab=ra1}
+C {devices/lab_pin.sym} 1150 660 0 1 {name=l204 sig_type=std_logic lab=rb1}
+C {sg13g2_pr/rppd.sym} 1150 600 0 0 {name=XRT31
+w=1u
+l=7.24u
+model=rppd
+body=vss
+spiceprefix=""
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 1210 600 0 0 {name=l205 sig_type=std_logic lab=trim3}
+C {devices/lab_pin.sym} 1290 540 0 1 {name=l206 sig_type=std_logic lab=ra1}
+C {devices/lab_pin.sym} 1290 660 0 1 {name=l207 sig_type=std_logic lab=rb1}
+C {devices/lab_pin.sym} 1370 600 0 1 {name=l208 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1270 600 0 0 {name=XMW31
+w=4u
+l=0.13u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+C {devices/lab_pin.sym} 1450 540 0 1 {name=l209 sig_type=std_logic lab=rb1}
+C {devices/lab_pin.sym} 1450 660 0 1 {name=l210 sig_type=std_logic lab=rc1}
+C {sg13g2_pr/rppd.sym} 1450 600 0 0 {name=XRT21
+w=1u
+l=3.95u
+model=rppd
+body=vss
+spiceprefix=""
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 1510 600 0 0 {name=l211 sig_type=std_logic lab=trim2}
+C {devices/lab_pin.sym} 1590 540 0 1 {name=l212 sig_type=std_logic lab=rb1}
+C {devices/lab_pin.sym} 1590 660 0 1 {name=l213 sig_type=std_logic lab=rc1}
+C {devices/lab_pin.sym} 1670 600 0 1 {name=l214 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1570 600 0 0 {name=XMW21
+w=4u
+l=0.13u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+C {devices/lab_pin.sym} 1750 540 0 1 {name=l215 sig_type=std_logic lab=rc1}
+C {devices/lab_pin.sym} 1750 660 0 1 {name=l216 sig_type=std_logic lab=rd1}
+C {sg13g2_pr/rppd.sym} 1750 600 0 0 {name=XRT11
+w=1u
+l=2.22u
+model=rppd
+body=vss
+spiceprefix=""
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 1810 600 0 0 {name=l217 sig_type=std_logic lab=trim1}
+C {devices/lab_pin.sym} 1890 540 0 1 {name=l218 sig_type=std_logic lab=rc1}
+C {devices/lab_pin.sym} 1890 660 0 1 {name=l219 sig_type=std_logic lab=rd1}
+C {devices/lab_pin.sym} 1970 600 0 1 {name=l220 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1870 600 0 0 {name=XMW11
+w=4u
+l=0.13u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+C {devices/lab_pin.sym} 2050 540 0 1 {name=l221 sig_type=std_logic lab=rd1}
+C {devices/lab_pin.sym} 2050 660 0 1 {name=l222 sig_type=std_logic lab=rm}
+C {sg13g2_pr/rppd.sym} 2050 600 0 0 {name=XRT01
+w=1u
+l=1.26u
+model=rppd
+body=vss
+spiceprefix=""
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 2110 600 0 0 {name=l223 sig_type=std_logic lab=trim0}
+C {devices/lab_pin.sym} 2190 540 0 1 {name=l224 sig_type=std_logic lab=rd1}
+C {devices/lab_pin.sym} 2190 660 0 1 {name=l225 sig_type=std_logic lab=rm}
+C {devices/lab_pin.sym} 2270 600 0 1 {name=l226 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2170 600 0 0 {name=XMW01
+w=4u
+l=0.13u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+C {devices/lab_pin.sym} 1000 840 0 1 {name=l227 sig_type=std_logic lab=s2}
+C {devices/lab_pin.sym} 1000 960 0 1 {name=l228 sig_type=std_logic lab=ra2}
+C {sg13g2_pr/rppd.sym} 1000 900 0 0 {name=XRF2
+w=0.5u
+l=5.9u
+model=rppd
+body=vss
+spiceprefix=""
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 1150 840 0 1 {name=l229 sig_type=std_logic lab=ra2}
+C {devices/lab_pin.sym} 1150 960 0 1 {name=l230 sig_type=std_logic lab=rb2}
+C {sg13g2_pr/rppd.sym} 1150 900 0 0 {name=XRT32
+w=1u
+l=7.24u
+model=rppd
+body=vss
+spiceprefix=""
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 1210 900 0 0 {name=l231 sig_type=std_logic lab=trim3}
+C {devices/lab_pin.sym} 1290 840 0 1 {name=l232 sig_type=std_logic lab=ra2}
+C {devices/lab_pin.sym} 1290 960 0 1 {name=l233 sig_type=std_logic lab=rb2}
+C {devices/lab_pin.sym} 1370 900 0 1 {name=l234 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1270 900 0 0 {name=XMW32
+w=4u
+l=0.13u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+C {devices/lab_pin.sym} 1450 840 0 1 {name=l235 sig_type=std_logic lab=rb2}
+C {devices/lab_pin.sym} 1450 960 0 1 {name=l236 sig_type=std_logic lab=rc2}
+C {sg13g2_pr/rppd.sym} 1450 900 0 0 {name=XRT22
+w=1u
+l=3.95u
+model=rppd
+body=vss
+spiceprefix=""
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 1510 900 0 0 {name=l237 sig_type=std_logic lab=trim2}
+C {devices/lab_pin.sym} 1590 840 0 1 {name=l238 sig_type=std_logic lab=rb2}
+C {devices/lab_pin.sym} 1590 960 0 1 {name=l239 sig_type=std_logic lab=rc2}
+C {devices/lab_pin.sym} 1670 900 0 1 {name=l240 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1570 900 0 0 {name=XMW22
+w=4u
+l=0.13u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+C {devices/lab_pin.sym} 1750 840 0 1 {name=l241 sig_type=std_logic lab=rc2}
+C {devices/lab_pin.sym} 1750 960 0 1 {name=l242 sig_type=std_logic lab=rd2}
+C {sg13g2_pr/rppd.sym} 1750 900 0 0 {name=XRT12
+w=1u
+l=2.22u
+model=rppd
+body=vss
+spiceprefix=""
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 1810 900 0 0 {name=l243 sig_type=std_logic lab=trim1}
+C {devices/lab_pin.sym} 1890 840 0 1 {name=l244 sig_type=std_logic lab=rc2}
+C {devices/lab_pin.sym} 1890 960 0 1 {name=l245 sig_type=std_logic lab=rd2}
+C {devices/lab_pin.sym} 1970 900 0 1 {name=l246 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1870 900 0 0 {name=XMW12
+w=4u
+l=0.13u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+C {devices/lab_pin.sym} 2050 840 0 1 {name=l247 sig_type=std_logic lab=rd2}
+C {devices/lab_pin.sym} 2050 960 0 1 {name=l248 sig_type=std_logic lab=rm}
+C {sg13g2_pr/rppd.sym} 2050 900 0 0 {name=XRT02
+w=1u
+l=1.26u
+model=rppd
+body=vss
+spiceprefix=""
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 2110 900 0 0 {name=l249 sig_type=std_logic lab=trim0}
+C {devices/lab_pin.sym} 2190 840 0 1 {name=l250 sig_type=std_logic lab=rd2}
+C {devices/lab_pin.sym} 2190 960 0 1 {name=l251 sig_type=std_logic lab=rm}
+C {devices/lab_pin.sym} 2270 900 0 1 {name=l252 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2170 900 0 0 {name=XMW02
+w=4u
+l=0.13u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}

@@ -120,6 +120,88 @@ The real part of gQ at 25 MHz is 20 to 30 % above its value at balance on the ex
 
 You print the headroom of every biased device with `python3 -m mesta.measure.gm_q_bench --headroom --corner CORNER`, which runs the schematic netlist at balance and with +/-0.15 V per side on the joined inputs and outputs and fails below 50 mV. The slice switches and the trim inverters are not judged, as they carry no bias current. On the schematic in the same work tree the smallest margin is 56.9 mV (XMK1 at ff_hot, W at -0.15/+0.15 V). `--widths 2` doubles every device width of the cell first, as the planted fault `q_cell_doubled` will. On the schematic that gives gQ at code 0 of 7.9 to 8.1 % of Gm at balance at every corner, above the node loss at tt, ff_hot and ss_hot but short of the 9.5 % that would exceed it at every corner. On the extracted netlist with its widths doubled and its wiring kept, the real part at 25 MHz reads 8.7 % at tt and ff_hot. The hand sizing is printed by `python3 -m mesta.sizing gm_q`, and `tests/test_gm_q_sizing.py` compares its gQ, output conductance, input capacitance and supply current with the bench on the schematic at tt. The layout reuses the floorplanner and router of `gm_cell` with the Q cell's net tables (`mesta/layout/blocks/gm_q.py`). The slices, their switches and the inverters are joined into wider blocks there, so that the router finds room for their columns.
 
+## The feed-in transconductor
+
+`gm_feed` is the feed-in cell of the loop filter (gmb0 and gmb1). It is the circuit of `gm_cell` at half its Gm, 39.27 uS, drawn by the same generator from the table that `python3 -m mesta.sizing gm_feed` prints. Its tail carries 30 uA and its sinks 20 uA per side, so it has about half the currents and output conductance of `gm_cell`. The top sources are drawn in 5 uA units (seven per side), so that they carry exactly the tail and sink current less the 15 uA of the common-mode diodes. Because the outputs then settle about 6 mV lower than those of `gm_cell` at 125 C, XRN is 40.5 um instead of 41 um, which splits the saturation window between XMK and XMN again. The ports are those of `gm_cell`.
+
+| port | direction | description |
+|---|---|---|
+| `inp`, `inn` | input | differential input, common mode 0.6 V, full scale +/-0.158 V (V_FS = 0.3 V/1.9) |
+| `outp`, `outn` | output | differential output current; positive for inp > inn |
+| `vcm` | input | common-mode reference of the outputs, 0.6 V |
+| `ibias` | input | 10 uA bias current |
+| `vdd`, `vss` | supply | 1.2 V and ground |
+
+The figures were measured on the extracted cell (R and C) with a fixed 10 uA bias by the `gm_feed` bench (`benches/gm_feed.sp`, the `gm` bench with the linearity taken over the full scale) and the `symmetry_feed` command, with `signoff sim signoff/bpdsm.toml gm_feed symmetry_feed` in the work tree at commit cf6fa8f with the changes that add the cell.
+
+| figure | tt | ff_cold | ff_hot | ss_cold | ss_hot | row |
+|---|---|---|---|---|---|---|
+| Gm (uS) | 40.41 | 42.57 | 37.53 | 41.91 | 37.26 | 37.3 to 41.2 at tt |
+| Gm over that of `gm_cell` | 0.521 | 0.520 | 0.520 | 0.521 | 0.522 | |
+| largest incremental Gm deviation over +/-0.158 V (%) | 1.83 | 2.32 | 1.06 | 2.26 | 1.17 | at most 10 |
+| output conductance at balance / at swing (uS) | 0.498 / 0.551 | 0.479 / 0.531 | 0.541 / 0.639 | 0.465 / 0.509 | 0.546 / 0.619 | |
+| output conductance at balance over the integrators' Gm of 78.54 uS (%) | 0.63 | 0.61 | 0.69 | 0.59 | 0.70 | |
+| Gm phase at 25 MHz (degrees) | +1.65 | +1.88 | +1.29 | +2.09 | +1.33 | |
+| output common mode (V) | 0.571 | 0.574 | 0.571 | 0.571 | 0.567 | 0.55 to 0.65 |
+| supply current with the bias (uA) | 121.4 | 120.6 | 139.9 | 105.8 | 125.8 | at most 160 |
+
+| pair | imbalance (%) | row |
+|---|---|---|
+| outp / outn | 0.33 | at most 3 |
+| inp / inn | 0.73 | at most 3 |
+| f1 / f2 | 0.87 | at most 3 |
+| g1 / g2 | 2.23 | at most 3 |
+| s1 / s2 | 1.87 | at most 3 |
+
+The Gm of `gm_feed` follows that of `gm_cell` within 0.2 % over the corners, so the signal gain of the loop holds without a trim of its own. The layout is 1733 um2 as signoff measures it. `python3 -m mesta.headroom --cell gm_feed` runs the headroom table on its schematic, where the smallest margin is 50.2 mV (XMK1 at ff_hot, outputs at -0.15/+0.15 V). LVS compares 27 merged MOS devices, as for `gm_cell`. The extracted netlist holds 194 MOS instances, one a finger with the dummies, against 216 for `gm_cell`.
+
+## The trimmed transconductor
+
+`gm_trim` is the cell of the integrators gmx and gmf, whose Gm sets f0. It is `gm_cell` with XRD replaced by switched degeneration, as the trim study chose (design review, row V7). Each side holds a fixed rppd half and four binary rppd halves in series from its source node to the centre node `rm`, the most significant bit outside. Each switched half is shorted by its own NMOS switch (4 um, L = 0.13 um, 8 fingers) whose gate is the trim bit, so a set bit raises Gm. The code is trim0 + 2 trim1 + 4 trim2 + 8 trim3, and the bits are driven at CMOS levels. The tail carries 60 uA and the sinks 50 uA per side, sized for the highest Gm that a corner needs, which keeps the Gm error at the needed codes within 4.7 %. All eight switches are the same size, and each half is sized so that its bit takes exactly its binary share off the chain with the switch's on-resistance in parallel.
+
+| port | direction | description |
+|---|---|---|
+| `inp`, `inn`, `outp`, `outn`, `vcm`, `ibias` | | as for `gm_cell` |
+| `trim0` to `trim3` | input | trim code, least significant bit first, 1.2 V or 0 V; a set bit raises Gm |
+| `vdd`, `vss` | supply | 1.2 V and ground |
+
+`python3 -m mesta.sizing gm_trim` prints the table and the hand Gm of every code, and it refuses a table whose largest step passes 4 %, whose tt code is not 6 or 7, or that leaves a corner without a code within 1.5 % of its aim. The hand model, Gm = 1.377 / (chain + 5.75 kohm) with a switch of 1062 ohm um / (W - 0.21 um), is a fit of 1/Gm over the 16 codes of two chains on the schematic at tt. The drawn cell adds 150 ohm in series with the chain and 92 ohm to each switch, from a fit to the first layout. The aim of each corner comes from the Gm of the extracted `gm_cell` at that corner and the MIM factor of the kit's cornerCAP sections (0.9 at the ff corners, 1.1 at the ss corners).
+
+The generator draws the chain as one mirror-symmetric block of ten rppd bars in series, with a Metal2 bar on every node, and each bit's two switches as one pair row on the axis. The rows of bits 1 and 0 stand below the chain and those of bits 3 and 2 above it.
+
+The `gm_trim` bench (`python3 -m mesta.measure.gm_trim_bench`) takes the Gm of every code from a DC sweep of the code with the outputs held, picks the code that brings Gm/(2 pi C) nearest 25 MHz with C = 0.5 pF times the corner's MIM factor, and measures the largest incremental Gm deviation over +/-0.3 V and the free-integrator loss (the node load of the `gm_int` bench) at that code. With `--every-loss` it measures the loss at every code, one run each. The figures below were measured on the extracted cell by `signoff sim signoff/bpdsm.toml gm_trim symmetry_trim` in the work tree at commit cf6fa8f with the changes that add the cell.
+
+| figure | tt | ff_cold | ff_hot | ss_cold | ss_hot | row |
+|---|---|---|---|---|---|---|
+| Gm at codes 0 / 15 (uS) | 67.91 / 97.54 | 71.45 / 104.80 | 62.97 / 88.80 | 70.46 / 102.49 | 62.74 / 86.87 | |
+| aim, 2 pi 25 MHz 0.5 pF times the MIM factor (uS) | 78.54 | 70.69 | 70.69 | 86.39 | 86.39 | |
+| code nearest the aim | 7 | 0 | 6 | 9 | 15 | 6 or 7 at tt |
+| error of f0 at that code (%) | -0.27 | +1.08 | -0.25 | -1.12 | +0.55 | -2 to 2 |
+| largest step over all 16 codes (%) | 3.45 | 3.91 | 2.98 | 3.77 | 2.81 | 0 to 4 |
+| largest incremental Gm deviation over +/-0.3 V at that code (%) | 3.09 | 2.65 | 1.91 | 3.25 | 4.63 | at most 10 |
+| free-integrator loss at that code (%) | 3.45 | 5.09 | 3.23 | 3.63 | 1.48 | 2.489 to 3.868, stretch |
+
+Steps above 3 % occur only into codes 11 to 15 at tt and the cold corners, which use codes 0 to 9. The loss of the free integrator falls with the code, because the lead of the source-node capacitance grows with the degeneration it sees. `python3 -m mesta.measure.gm_trim_bench --every-loss` on the extracted netlists of the same run gave, in percent:
+
+| code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 4.78 | 4.59 | 4.41 | 4.20 | 4.05 | 3.85 | 3.66 | 3.45 | 3.38 | 3.16 | 2.95 | 2.72 | 2.54 | 2.31 | 2.09 | 1.85 |
+| ff_cold | 5.09 | 4.90 | 4.73 | 4.52 | 4.40 | 4.19 | 4.00 | 3.79 | 3.77 | 3.55 | 3.35 | 3.11 | 2.95 | 2.72 | 2.50 | 2.26 |
+| ss_hot | 4.42 | 4.24 | 4.06 | 3.87 | 3.69 | 3.50 | 3.30 | 3.10 | 2.95 | 2.75 | 2.54 | 2.33 | 2.12 | 1.91 | 1.69 | 1.48 |
+
+The corners that need the end codes therefore move away from `gm_cell`: ff_cold, which needs code 0, has 5.09 % against 3.60 %, and ss_hot, which needs code 15, has 1.48 % against 2.62 %. The spread of the loss over the corners is 3.6 points against 1.14 for `gm_cell`, wider than the Q trim of the loop filter allows (about 4 to 9.5 % of Gm for twice the node loss), so the row stands as a stretch row.
+
+| pair | extracted capacitance imbalance (%) | row |
+|---|---|---|
+| outp / outn | 2.25 | at most 3 |
+| inp / inn | 0.21 | at most 3 |
+| f1 / f2 | 0.93 | at most 3 |
+| g1 / g2 | 0.93 | at most 3 |
+| s1 / s2 | 0.80 | at most 3 |
+| ra1 / ra2, rb1 / rb2, rc1 / rc2, rd1 / rd2 | 0.11, 1.48, 1.30, 2.29 | at most 3 (the largest of all pairs) |
+
+The layout is 2726 um2 as signoff measures it (34.69 um by 78.57 um). LVS compares 35 merged MOS devices, 8 more than `gm_cell`, and the extracted netlist holds 318 MOS instances, one a finger with the dummies, against 216 for `gm_cell`.
+
 ## Loop design in z and s
 
 The loop is designed in z and mapped to s by the pulse-invariant transform of Shoaie and Snelgrove (Section II). `mesta/loop/transform.py` maps a discrete loop H(z) to the continuous filter H(s) for NRZ, RZ and HZ DAC pulses and for any rectangular pulse within the clock period, with single and repeated poles. The clock period is normalised to T = 1. Every result is checked by sampling its pulse response at t = nT against h(n) of H(z) for n up to 64, to 1e-9. `mesta/loop/biquad.py` holds the node equations of the biquad with the sign convention of the transconductor table, and its tests show that the NRZ-sampled response at W is 0, 1, 0, -1 and that the damping changes sign where gQ reaches g1 + g2.
@@ -179,7 +261,7 @@ Every Python package of `requirements.txt` is served by the package registry, so
 | `mesta/gmid.py` | gm/Id table generator and lookup |
 | `mesta/loop` | pulse-invariant transform, biquad node equations, behavioural modulator, generators of the loop pages |
 | `mesta/measure` | coherent FFT and SNR, capacitance symmetry of extracted netlists, resonance fit and trim search of the loop filter, the reading of the bias bench, the `loop` bench command (`python3 -m mesta.measure.loop_bench`), tested on an ideal biquad until the filter is built, and the Q cell's bench (`python3 -m mesta.measure.gm_q_bench`) |
-| `mesta/headroom.py`, `mesta/cm_loop.py`, `mesta/spice.py` | headroom table, common-mode loop gain on the schematic, shared ngspice runner |
+| `mesta/headroom.py`, `mesta/cm_loop.py`, `mesta/spice.py` | headroom table (`--cell` for a variant of gm_cell), common-mode loop gain on the schematic, shared ngspice runner |
 | `mesta/extracted.py` | writer of `data/gm_cell_extracted_tt.csv`, the extracted figures that the sizing tests read |
 | `mesta/layout` | Tcl writer, primitives, cell floorplans, router, own layout checks (floating metal, lone cuts, shorts), Magic runner |
 | `mesta/netlist` | schematics of the primitive test cells, written from their parameters |
