@@ -13,7 +13,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 LAYOUT_CELLS := diffpair_cc_a diffpair_cc_b diffpair_cc_c mirror_ratio_a mirror_ratio_b mirror_ratio_c \
 	guard_ring_a guard_ring_b guard_ring_c via_strap_a via_strap_b via_strap_c \
-	mim_array_cc_a mim_array_cc_b mim_array_cc_c gm_cell bias mim_int gm_q gm_feed gm_trim
+	mim_array_cc_a mim_array_cc_b mim_array_cc_c gm_cell bias mim_int gm_q gm_feed gm_trim biquad
 
 .PHONY: all install kit layouts netlists signoff test gmid sizes check-sizes loop-docs pending clean
 
@@ -43,6 +43,7 @@ netlists: install kit
 	$(PYTHON) -m mesta.schematic netlist gm_q
 	$(PYTHON) -m mesta.schematic netlist gm_feed
 	$(PYTHON) -m mesta.schematic netlist gm_trim
+	$(PYTHON) -m mesta.schematic netlist biquad
 
 signoff: install kit layouts netlists
 	signoff run signoff/bpdsm.toml

@@ -110,6 +110,13 @@ C_NODE_OTHER = 20e-15
 # schematic (signoff sim signoff/bpdsm.toml gm --corner tt --schematic --samples 20)
 GM_SIGMA = 0.0072
 
+# node capacitance of the drawn loop filter other than its MIM, differential: the cells' inputs and outputs
+# and the wiring of X and W. The loop bench on the extracted biquad with 397 fF MIMs (signoff run in the work
+# tree at commit bdbbb8f with the loop filter's first layout) read f0 of 15.78 and 23.12 MHz at codes 0 and 15 at ss_cold and 19.85 MHz at code
+# 15 at ss_hot, where the gm_trim bench gives 70.46, 102.49 and 86.87 uS, so C was 0.711, 0.706 and 0.697 pF
+# with the MIM 1.1 times its size; the rest is 0.26 to 0.27 pF.
+C_NODE_DRAWN = 0.266e-12
+
 # units of each integrating capacitor; a multiple of 4, so that each plate orientation has its centroid
 # at the centre of the array
 MIM_UNITS = 8
@@ -686,12 +693,11 @@ class Block:
 def mim_int(units=MIM_UNITS):
     """The integrating capacitors of X and W, each units of cap_cmim, half with the top plate on each side.
 
-    Each capacitor is the node MIM of the transconductor's sizing, the effective 0.5 pF less the cells and
-    wiring on the node.
+    Each capacitor is the effective 0.5 pF less the node capacitance that the drawn filter adds.
     """
     if isinstance(units, bool) or not isinstance(units, int) or units < 4 or units % 4:
         raise SizingError(f"an integrating capacitor needs a multiple of 4 units, not {units!r}")
-    target = gm_cell().hand["c_mim"]
+    target = C_INT - C_NODE_DRAWN
     unit_target = target / units
     side = snap(cmim_side(unit_target), 0.05)
     unit = cmim_capacitance(side, side)

@@ -72,7 +72,7 @@ def ideal(tmp_path_factory):
     print("loop bench on the ideal biquad at tt")
     header = bench.header_file(spice.corner_named("tt"), folder)
     pairs = [(code, q_code) for code in range(16) for q_code in (0, 5)]
-    points = bench.run(header, IDEAL, folder, pairs)
+    points = bench.run(header, IDEAL, folder, pairs, dc=True)
     return points, folder
 
 
@@ -267,21 +267,21 @@ def test_a_garbled_ac_result_fails_the_fit(ideal, tmp_path):
     lines[40] = " 1.50000000e+07  nan  0.0"
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(bench.BenchError, match="no fit at trim code 4, Q code 0: .*not finite"):
-        bench.collect(tmp_path, found, PAIRS)
+        bench.collect(tmp_path, found, PAIRS, dc=True)
 
 
 def test_a_missing_ac_result_fails(ideal, tmp_path):
     found = copy_run(ideal, tmp_path)
     (tmp_path / bench.result_name(9, 0)).unlink()
     with pytest.raises(bench.BenchError, match="no AC result ac_t09_q0.txt"):
-        bench.collect(tmp_path, found, PAIRS)
+        bench.collect(tmp_path, found, PAIRS, dc=True)
 
 
 def test_a_missing_dc_figure_fails(ideal, tmp_path):
     found = copy_run(ideal, tmp_path)
     del found["dc_w_t12_q0"]
     with pytest.raises(spice.SpiceError, match="dc_w_t12_q0 not printed at trim code 12, Q code 0"):
-        bench.collect(tmp_path, found, PAIRS)
+        bench.collect(tmp_path, found, PAIRS, dc=True)
 
 
 def test_old_results_are_cleared_before_a_run(tmp_path, capsys):
@@ -307,3 +307,33 @@ def test_signoff_environment_sets_the_header_netlist_and_folder(tmp_path, capsys
     deck = (tmp_path / "f0_search.sp").read_text()
     assert f'.include "{header.resolve()}"' in deck and f'.include "{IDEAL.resolve()}"' in deck
     assert "at ss_hot" in output and spice.figures(output)["trim_code"] == 7
+
+
+# warm start of the operating points
+
+def test_nodeset_keeps_the_cells_own_nodes_but_those_a_source_drives(tmp_path):
+    warm = tmp_path / "warm.txt"
+    warm.write_text("* Intermediate Transient Solution\n.ic v(vdd) = 1.2\n.ic v(xloop.n1) = 0.42\n"
+                    ".ic v(xloop.code) = 7\n.ic v(xloop.xm1.d) = 3.1e-01\n")
+    path = bench.nodeset(warm, tmp_path / "nodeset.spice", {"xloop.code"})
+    assert path.read_text().splitlines() == [".nodeset v(xloop.n1)=0.42", ".nodeset v(xloop.xm1.d)=3.1e-01"]
+
+
+def test_the_ideal_cells_sources_are_found_as_forced_nodes():
+    assert bench.forced_nodes(IDEAL) == {"xloop.code", "xloop.gm", "xloop.qcode"}
+
+
+@pytest.mark.parametrize("text", [None, "", "* Intermediate Transient Solution\nv(xloop.n1) 0.42\n"])
+def test_a_missing_or_garbled_operating_point_fails(tmp_path, text):
+    warm = tmp_path / "warm.txt"
+    if text is not None:
+        warm.write_text(text)
+    with pytest.raises(bench.BenchError):
+        bench.nodeset(warm, tmp_path / "nodeset.spice")
+
+
+def test_search_checks_dc_once_at_the_chosen_pair(tmp_path, capsys):
+    assert bench_run(IDEAL, tmp_path, capsys)[0] == 0
+    for name, ops in (("f0_search", 0), ("q_search", 0), ("chosen", 1)):
+        assert (tmp_path / f"{name}.sp").read_text().count("\nop\n") == ops
+    assert '.include "' + str((tmp_path / "nodeset.spice").resolve()) in (tmp_path / "f0_search.sp").read_text()

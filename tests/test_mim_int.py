@@ -7,9 +7,9 @@ from mesta import schematic, sizing
 from mesta.layout.blocks import mim_int
 
 
-def test_each_capacitor_is_the_node_mim_of_the_transconductor():
+def test_each_capacitor_is_the_effective_capacitance_less_the_drawn_node():
     block = sizing.mim_int()
-    target = sizing.gm_cell().hand["c_mim"]
+    target = sizing.C_INT - sizing.C_NODE_DRAWN
     print(f"target {target * 1e15:.1f} fF, drawn {block.hand['capacitance'] * 1e15:.1f} fF")
     assert block.hand["capacitance"] == pytest.approx(target, rel=0.01)
     assert block.hand["units"] == 8

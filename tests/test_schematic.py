@@ -545,3 +545,12 @@ def test_block_symbol_lists_the_ports_in_order():
     text = schematic.block_symbol("pair", BLOCK_PORTS)
     path_pins = [line.split("name=")[1].split()[0] for line in text.splitlines() if line.startswith("B 5")]
     assert path_pins == list(BLOCK_PORTS)
+
+
+def test_committed_block_schematics_equal_their_connection_tables():
+    from mesta.blocks import BLOCKS
+    for cell, (ports, instances) in BLOCKS.items():
+        print(f"{cell}: {len(instances)} instances")
+        folder = schematic.SCHEMATIC_FOLDER
+        assert (folder / f"{cell}.sch").read_text() == schematic.block_schematic(cell, ports, instances, folder)
+        assert (folder / f"{cell}.sym").read_text() == schematic.block_symbol(cell, ports)

@@ -10,8 +10,8 @@ N 0 -30 0 -60 {lab=xp}
 N 0 30 0 60 {lab=xn}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=XCX1
 model=cap_cmim
-w=5.7u
-l=5.7u
+w=4.35u
+l=4.35u
 m=4
 spiceprefix=""
 }
@@ -21,8 +21,8 @@ N 200 -30 200 -60 {lab=xn}
 N 200 30 200 60 {lab=xp}
 C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=XCX2
 model=cap_cmim
-w=5.7u
-l=5.7u
+w=4.35u
+l=4.35u
 m=4
 spiceprefix=""
 }
@@ -32,8 +32,8 @@ N 400 -30 400 -60 {lab=wp}
 N 400 30 400 60 {lab=wn}
 C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=XCW1
 model=cap_cmim
-w=5.7u
-l=5.7u
+w=4.35u
+l=4.35u
 m=4
 spiceprefix=""
 }
@@ -43,8 +43,8 @@ N 600 -30 600 -60 {lab=wn}
 N 600 30 600 60 {lab=wp}
 C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=XCW2
 model=cap_cmim
-w=5.7u
-l=5.7u
+w=4.35u
+l=4.35u
 m=4
 spiceprefix=""
 }

@@ -23,11 +23,21 @@ CODES = tuple(range(2 ** BITS))
 Q_CODES = tuple(range(2 ** Q_BITS))
 CM_V = 0.6
 DC_LIMIT_MV = 5.0
-SWEEP = "dec 200 8meg 80meg"
+SWEEP = "dec 100 12meg 60meg"
 
 # The f0 search runs with the Q cell at its lowest code, where the damping is positive at every corner,
 # and the Q search then runs at the chosen f0 code.
 F0_SEARCH_Q_CODE = 0
+
+# The first operating point of the extracted filter takes about a minute from zero, and one started from
+# it a few seconds; its node voltages start every later one.
+WARM_FILE = "warm.txt"
+NODESET_FILE = "nodeset.spice"
+VOLTAGE_SOURCE = re.compile(r"^b\S*\s+\S+\s+\S+\s+v\s*=", re.I)
+NODE_VOLTAGE = re.compile(r"^\.ic v\(([^)]+)\)\s*=\s*(\S+)\s*$")
+
+# a guard against a hung ngspice, far above the 16 codes of the extracted filter
+RUN_TIMEOUT_S = 3600
 
 # The DAC's bias output ends on a diode's voltage, as the DAC replica will load it.
 IBDAC_V = 0.65
@@ -82,13 +92,16 @@ def result_name(code, q_code):
 RESULTS = "ac_t*_q*.txt"
 
 
-def deck(header, netlist, order, pairs, title=f"loop bench of {CELL}"):
-    """The bench deck: every (trim code, Q code) pair in turn, an operating point with the holds open, then the AC run"""
+def deck(header, netlist, order, pairs, dc=False, nodeset=None, title=f"loop bench of {CELL}"):
+    """The bench deck: every (trim code, Q code) pair in turn, an AC run, and with dc an operating point with
+    the holds open before it. A nodeset file of an earlier solution starts every operating point near it."""
     nets = {port: "0" if port == "vss" else port for port in PORTS}
     # KLU solves the extracted filter's operating point and AC run about six times as fast as the default
     lines = [title, f'.include "{header}"', f'.include "{netlist}"', ".options klu",
              "vsup vdd 0 {vdd}", f"vdac ibdac 0 {IBDAC_V:g}",
              f"vcmi cmi 0 {CM_V:g}", "vup up cmi dc 0 ac 0.5", "vun un cmi dc 0 ac 0.5 180"]
+    if nodeset is not None:
+        lines.append(f'.include "{nodeset}"')
 
     # drive each trim input to 0 or vdd from a 0/1 source
     for prefix, bits in (("trim", BITS), ("qtrim", Q_BITS)):
@@ -100,20 +113,56 @@ def deck(header, netlist, order, pairs, title=f"loop bench of {CELL}"):
         lines += [f"rhold{name} {positive} hold{name} {HOLD_CLOSED_OHM:g}", f"lhold{name} hold{name} {negative} {HOLD_H:g}"]
     lines += [f"xloop {' '.join(nets[port] for port in order)} {CELL}"]
 
-    # run an operating point and an AC sweep per pair
+    # run each pair
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
     for code, q_code in pairs:
         lines += [f"alter vtrimbit{bit} dc={code >> bit & 1}" for bit in range(BITS)]
         lines += [f"alter vqtrimbit{bit} dc={q_code >> bit & 1}" for bit in range(Q_BITS)]
-        lines += [f"alter rhold{name} = {HOLD_OPEN_OHM:g}" for name in HOLDS]
-        lines += ["op"]
-        for name, (positive, negative) in HOLDS.items():
-            lines += [f"let dc_{name}_{tag(code, q_code)} = v({positive}) - v({negative})",
-                      f"print dc_{name}_{tag(code, q_code)}"]
-        lines += [f"alter rhold{name} = {HOLD_CLOSED_OHM:g}" for name in HOLDS]
+        if dc:
+            lines += [f"alter rhold{name} = {HOLD_OPEN_OHM:g}" for name in HOLDS]
+            lines += ["op"]
+            for name, (positive, negative) in HOLDS.items():
+                lines += [f"let dc_{name}_{tag(code, q_code)} = v({positive}) - v({negative})",
+                          f"print dc_{name}_{tag(code, q_code)}"]
+            lines += [f"alter rhold{name} = {HOLD_CLOSED_OHM:g}" for name in HOLDS]
         lines += [f"ac {SWEEP}", "let h = (v(wp) - v(wn))/(v(up) - v(un))", f"wrdata {result_name(code, q_code)} h"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def warm_deck(header, netlist, order, pair, title=f"operating point of {CELL}"):
+    """An operating point at one pair, holds closed, whose node voltages start the bench's later runs"""
+    text = deck(header, netlist, order, [], title=title)
+    steps = [f"alter vtrimbit{bit} dc={pair[0] >> bit & 1}" for bit in range(BITS)]
+    steps += [f"alter vqtrimbit{bit} dc={pair[1] >> bit & 1}" for bit in range(Q_BITS)]
+    steps += ["op", f"wrnodev {WARM_FILE}"]
+    return text.replace(".endc\n", "\n".join(steps) + "\n.endc\n")
+
+
+def forced_nodes(netlist):
+    """Nodes of the cell that a voltage source of its own drives; KLU takes no nodeset on them"""
+    forced = set()
+    for line in spice.subcircuit_text(netlist, CELL)[1:-1]:
+        words = line.split()
+        if len(words) > 2 and (words[0][0].lower() in "ve" or VOLTAGE_SOURCE.match(line)):
+            forced.add(f"xloop.{words[1].lower()}")
+    return forced
+
+
+def nodeset(path, target, forced=()):
+    """The filter's own node voltages of a wrnodev file as .nodeset lines, but for the nodes that a source
+    drives, the bench's or the cell's own"""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"ngspice wrote no operating point {path.name}")
+    voltages = [NODE_VOLTAGE.match(line) for line in path.read_text().splitlines()]
+    voltages = [match for match in voltages if match]
+    if not voltages:
+        raise BenchError(f"{path.name} holds no node voltage")
+    lines = [f".nodeset v({match[1]})={match[2]}" for match in voltages
+             if match[1].startswith("xloop.") and match[1].lower() not in forced]
+    Path(target).write_text("".join(line + "\n" for line in lines) or "* no node of the cell to start\n")
+    return Path(target)
 
 
 def read_response(path):
@@ -124,13 +173,13 @@ def read_response(path):
         raise BenchError(str(error)) from None
 
 
-def collect(folder, found, pairs):
-    """Fit and DC differentials of every pair from one run's printed figures and AC files"""
+def collect(folder, found, pairs, dc=False):
+    """Fit, and with dc the DC differentials, of every pair from one run's printed figures and AC files"""
     points = {}
     for code, q_code in pairs:
         where = f" at trim code {code}, Q code {q_code}"
-        dc_x = spice.need(found, f"dc_x_{tag(code, q_code)}", where)
-        dc_w = spice.need(found, f"dc_w_{tag(code, q_code)}", where)
+        dc_x = spice.need(found, f"dc_x_{tag(code, q_code)}", where) if dc else None
+        dc_w = spice.need(found, f"dc_w_{tag(code, q_code)}", where) if dc else None
         frequency, response = read_response(Path(folder) / result_name(code, q_code))
         try:
             fitted = resonance.fit(frequency, response)
@@ -165,30 +214,61 @@ def log_failure(log):
     return failed.group(0).strip() if failed else None
 
 
-def run(header, netlist, folder, pairs, name="run"):
+def ngspice(text, folder, name):
+    found, log = spice.run(text, folder, timeout=RUN_TIMEOUT_S, name=name)
+    failed = log_failure(log)
+    if failed:
+        raise BenchError(f"ngspice reported in {folder}: {failed}")
+    return found
+
+
+def clear(folder):
+    """Remove the results of an earlier run, so that a missing file is noticed"""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in [*folder.glob(RESULTS), folder / WARM_FILE, folder / NODESET_FILE]:
+        old.unlink(missing_ok=True)
+    return folder
+
+
+def warm(header, netlist, folder, pair):
+    """The nodeset file of an operating point at one pair, solved from zero"""
+    folder = clear(folder)
+    ngspice(warm_deck(Path(header).resolve(), Path(netlist).resolve(), ports(netlist), pair), folder, "warm")
+    return nodeset(folder / WARM_FILE, folder / NODESET_FILE, forced_nodes(netlist))
+
+
+def run(header, netlist, folder, pairs, name="run", dc=False, start=None):
     """Points of every (trim code, Q code) pair from one ngspice run in folder"""
     folder = Path(folder)
     order = ports(netlist)
-
-    # clear old results so that a missing file is noticed
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob(RESULTS):
         old.unlink()
 
-    found, log = spice.run(deck(Path(header).resolve(), Path(netlist).resolve(), order, pairs), folder, name=name)
-    failed = log_failure(log)
-    if failed:
-        raise BenchError(f"ngspice reported in {folder}: {failed}")
-    return collect(folder, found, pairs)
+    text = deck(Path(header).resolve(), Path(netlist).resolve(), order, pairs, dc=dc,
+                nodeset=None if start is None else Path(start).resolve())
+    return collect(folder, ngspice(text, folder, name), pairs, dc=dc)
 
 
 def search(header, netlist, folder):
-    """The f0 search over the trim codes, then the Q search at the chosen code: both tables and the chosen point"""
-    f0_points = run(header, netlist, folder, [(code, F0_SEARCH_Q_CODE) for code in CODES], name="f0_search")
+    """The f0 search over the trim codes, then the Q search at the chosen code, then the DC check there: the
+    tables of both searches and the chosen point"""
+    start = warm(header, netlist, folder, (CODES[len(CODES) // 2], F0_SEARCH_Q_CODE))
+    f0_points = run(header, netlist, folder, [(code, F0_SEARCH_Q_CODE) for code in CODES], name="f0_search",
+                    start=start)
     code = search_f0(f0_points)
-    q_points = run(header, netlist, folder, [(code, q_code) for q_code in Q_CODES], name="q_search")
+    q_points = run(header, netlist, folder, [(code, q_code) for q_code in Q_CODES], name="q_search", start=start)
     q_code = search_q(q_points)
-    return f0_points, q_points, q_points[(code, q_code)]
+    chosen = run(header, netlist, folder, [(code, q_code)], name="chosen", dc=True, start=start)
+    return f0_points, q_points, chosen[(code, q_code)]
+
+
+def fixed(header, netlist, folder, pair):
+    """The point of one pair of codes, with its DC check"""
+    start = warm(header, netlist, folder, pair)
+    points = run(header, netlist, folder, [pair], name="fixed", dc=True, start=start)
+    return points
 
 
 def header_file(corner, folder):
@@ -210,8 +290,8 @@ def table(points, chosen):
     lines = ["loop: trim  Q code   f0 (MHz)          Q   X (mV)   W (mV)"]
     for point in points.values():
         mark = "   chosen" if (point.code, point.q_code) in chosen else ""
-        lines.append(f"loop: {point.code:4d} {point.q_code:7d} {point.fit.f0_hz / 1e6:10.4f} {point.fit.q:10.3f} "
-                     f"{point.dc_x_v * 1e3:8.3f} {point.dc_w_v * 1e3:8.3f}{mark}")
+        dc = "" if point.dc_x_v is None else f" {point.dc_x_v * 1e3:8.3f} {point.dc_w_v * 1e3:8.3f}"
+        lines.append(f"loop: {point.code:4d} {point.q_code:7d} {point.fit.f0_hz / 1e6:10.4f} {point.fit.q:10.3f}{dc}{mark}")
     return lines
 
 
@@ -250,7 +330,7 @@ def main(arguments=None):
         netlist = options.netlist or Path(os.environ.get("SIGNOFF_NETLIST") or NETLIST)
 
         if options.fixed:
-            tables = [run(header, netlist, folder, [options.fixed], name="fixed")]
+            tables = [fixed(header, netlist, folder, options.fixed)]
             chosen = tables[0][options.fixed]
         else:
             *tables, chosen = search(header, netlist, folder)
