@@ -337,3 +337,14 @@ def test_search_checks_dc_once_at_the_chosen_pair(tmp_path, capsys):
     for name, ops in (("f0_search", 0), ("q_search", 0), ("chosen", 1)):
         assert (tmp_path / f"{name}.sp").read_text().count("\nop\n") == ops
     assert '.include "' + str((tmp_path / "nodeset.spice").resolve()) in (tmp_path / "f0_search.sp").read_text()
+
+
+def test_every_run_starts_from_the_seed_corners_operating_point(tmp_path, capsys):
+    assert bench_run(IDEAL, tmp_path, capsys, corner="ff_cold")[0] == 0
+    first, last = bench.SEED_CORNERS[0], bench.SEED_CORNERS[-1]
+    assert (tmp_path / f"seed_{first}" / "header.spice").read_text().startswith(f"* {first}:")
+    assert "nodeset" not in (tmp_path / f"seed_{first}" / "warm.sp").read_text()
+    assert str((tmp_path / f"seed_{first}" / "nodeset.spice").resolve()) in (tmp_path / f"seed_{last}" / "warm.sp").read_text()
+    warm = (tmp_path / "warm.sp").read_text()
+    assert str((tmp_path / f"seed_{last}" / "nodeset.spice").resolve()) in warm
+    assert (tmp_path / "header.spice").read_text().startswith("* ff_cold:")

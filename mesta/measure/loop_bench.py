@@ -32,6 +32,11 @@ F0_SEARCH_Q_CODE = 0
 # The first operating point of the extracted filter takes about a minute from zero, and one started from
 # it a few seconds; its node voltages start every later one.
 WARM_FILE = "warm.txt"
+
+# The operating point of the extracted filter converges from zero at ss_hot in about a minute, while at tt
+# and at the cold corners gmin stepping, source stepping and the transient start fail after ten minutes.
+# Started from ss_hot, tt converges in seconds, and started from tt, so do the cold corners.
+SEED_CORNERS = ("ss_hot", "tt")
 NODESET_FILE = "nodeset.spice"
 VOLTAGE_SOURCE = re.compile(r"^b\S*\s+\S+\s+\S+\s+v\s*=", re.I)
 NODE_VOLTAGE = re.compile(r"^\.ic v\(([^)]+)\)\s*=\s*(\S+)\s*$")
@@ -130,9 +135,9 @@ def deck(header, netlist, order, pairs, dc=False, nodeset=None, title=f"loop ben
     return "\n".join(lines)
 
 
-def warm_deck(header, netlist, order, pair, title=f"operating point of {CELL}"):
+def warm_deck(header, netlist, order, pair, start=None, title=f"operating point of {CELL}"):
     """An operating point at one pair, holds closed, whose node voltages start the bench's later runs"""
-    text = deck(header, netlist, order, [], title=title)
+    text = deck(header, netlist, order, [], nodeset=None if start is None else Path(start).resolve(), title=title)
     steps = [f"alter vtrimbit{bit} dc={pair[0] >> bit & 1}" for bit in range(BITS)]
     steps += [f"alter vqtrimbit{bit} dc={pair[1] >> bit & 1}" for bit in range(Q_BITS)]
     steps += ["op", f"wrnodev {WARM_FILE}"]
@@ -232,10 +237,19 @@ def clear(folder):
 
 
 def warm(header, netlist, folder, pair):
-    """The nodeset file of an operating point at one pair, solved from zero"""
+    """The nodeset file of an operating point at one pair, reached through the seed corners: the first solved
+    from zero, each later one started from the one before"""
     folder = clear(folder)
-    ngspice(warm_deck(Path(header).resolve(), Path(netlist).resolve(), ports(netlist), pair), folder, "warm")
-    return nodeset(folder / WARM_FILE, folder / NODESET_FILE, forced_nodes(netlist))
+    order, forced = ports(netlist), forced_nodes(netlist)
+    start = None
+    for corner in SEED_CORNERS:
+        seed = clear(folder / f"seed_{corner}")
+        seed_header = seed / "header.spice"
+        seed_header.write_text(spice.header(spice.corner_named(corner)))
+        ngspice(warm_deck(seed_header.resolve(), Path(netlist).resolve(), order, pair, start), seed, "warm")
+        start = nodeset(seed / WARM_FILE, seed / NODESET_FILE, forced)
+    ngspice(warm_deck(Path(header).resolve(), Path(netlist).resolve(), order, pair, start), folder, "warm")
+    return nodeset(folder / WARM_FILE, folder / NODESET_FILE, forced)
 
 
 def run(header, netlist, folder, pairs, name="run", dc=False, start=None):

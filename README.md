@@ -202,6 +202,34 @@ The corners that need the end codes therefore move away from `gm_cell`: ff_cold,
 
 The layout is 2726 um2 as signoff measures it (34.69 um by 78.57 um). LVS compares 35 merged MOS devices, 8 more than `gm_cell`, and the extracted netlist holds 318 MOS instances, one a finger with the dummies, against 216 for `gm_cell`.
 
+## The loop filter
+
+`biquad` is the loop filter, the five-transconductor biquad of the plan: gmx and gmf are `gm_trim` cells, gmb0 and gmb1 are `gm_feed` cells, gmQ is `gm_q`, and `bias` feeds all five and makes vcm. The two integrating capacitors float across X and across W in one common-centroid array, `mim_int`, eight units of cap_cmim each with half of them turned over, inside a ring of dummy units on vss. Its connections are one table, `mesta/blocks.py`, from which `python3 -m mesta.schematic block biquad` writes the committed schematic and symbol (`xschem/biquad.sch`, `xschem/biquad.sym`) and the floorplan (`mesta/layout/blocks/biquad.py`) places the cells. The transconductors and the bias stand in a lower row and the capacitors and the Q cell in an upper one. Every net runs on a Metal4 bus in the band between the rows, reached from each port by a stub on the port's own metal and a Metal3 track in the channel beside its cell, and the two sides of X and of W lie on neighbouring buses of equal length between quiet nets.
+
+| port | direction | description |
+|---|---|---|
+| `up`, `un` | input | differential input of the feed-in cells, common mode 0.6 V |
+| `xp`, `xn` | inout | node X, the first integrator |
+| `wp`, `wn` | inout | node W, the second integrator, which the comparator reads |
+| `trim0` to `trim3` | input | Gm trim code of gmx and gmf, CMOS levels |
+| `qtrim0` to `qtrim2` | input | Q trim code of the Q cell, CMOS levels |
+| `ibdac` | output | the bias cell's sixth 10 uA output, for the DAC |
+| `vdd`, `vss` | supply | 1.2 V and ground |
+
+The cell is 274.98 by 154.05 um and clean in DRC, LVS and extraction (`signoff run signoff/bpdsm.toml --only drc,lvs,pex` at commit e5259e8). The symmetry command on its extracted netlist reads 0.71 % between xp and xn (238.7 and 237.0 fF) and 1.36 % between wp and wn (325.1 and 320.7 fF). The cells and wiring add 0.26 to 0.27 pF to the effective capacitance of each node, far more than planned, so each MIM is 233 fF (`python3 -m mesta.sizing mim_int`, from `C_NODE_DRAWN`).
+
+`python3 -m mesta.measure.loop_bench` searches the trim code whose f0 lies nearest 25 MHz with the Q cell at code 0, then the lowest Q code whose Q reaches 60 at that trim code, and checks the DC differential at X and W there with the hold inductors open (at most 5 mV). `--fixed TRIM,QTRIM` runs one pair of codes. The operating point of the extracted filter does not converge from zero at tt or at the cold corners, so the bench solves ss_hot from zero, then tt from there, then its own corner, and starts every AC run from that point. On the extracted netlist of commit e5259e8 it gave:
+
+| corner | trim code | f0 (MHz) | Q code | Q | DC at X / W (mV) |
+|---|---|---|---|---|---|
+| tt | 6 | 24.98 | 0, 1, 2 | 32.2, 42.9, 64.9 | stalled at Q code 3 |
+| ff_cold | 1 | 24.87 | 0, 1 | 20.1, 24.4 | stalled at Q code 2 |
+| ff_hot | 7 | 24.81 | 1 | 60.8 | 0.26 / 0.29 |
+| ss_cold | | | | | stalled before the first code |
+| ss_hot | 12 | 25.17 | 0 | 113.3 | 0.19 / 0.21 |
+
+At ss_hot the filter oscillates at trim codes 14 and 15 with the Q cell at code 0, because the integrator loss of `gm_trim` falls with its code. The bench is therefore not part of the sign-off yet, and the rows of the loop filter stay in `signoff/pending` (design review, rows W1 to W15). `python3 -m mesta.sizing biquad` prints the hand sigma of f0 from the cells' and the bias cell's mismatch, 0.52 %.
+
 ## Loop design in z and s
 
 The loop is designed in z and mapped to s by the pulse-invariant transform of Shoaie and Snelgrove (Section II). `mesta/loop/transform.py` maps a discrete loop H(z) to the continuous filter H(s) for NRZ, RZ and HZ DAC pulses and for any rectangular pulse within the clock period, with single and repeated poles. The clock period is normalised to T = 1. Every result is checked by sampling its pulse response at t = nT against h(n) of H(z) for n up to 64, to 1e-9. `mesta/loop/biquad.py` holds the node equations of the biquad with the sign convention of the transconductor table, and its tests show that the NRZ-sampled response at W is 0, 1, 0, -1 and that the damping changes sign where gQ reaches g1 + g2.
@@ -260,12 +288,13 @@ Every Python package of `requirements.txt` is served by the package registry, so
 | `mesta/sizing.py` | hand equations |
 | `mesta/gmid.py` | gm/Id table generator and lookup |
 | `mesta/loop` | pulse-invariant transform, biquad node equations, behavioural modulator, generators of the loop pages |
-| `mesta/measure` | coherent FFT and SNR, capacitance symmetry of extracted netlists, resonance fit and trim search of the loop filter, the reading of the bias bench, the `loop` bench command (`python3 -m mesta.measure.loop_bench`), tested on an ideal biquad until the filter is built, and the Q cell's bench (`python3 -m mesta.measure.gm_q_bench`) |
+| `mesta/measure` | coherent FFT and SNR, capacitance symmetry of extracted netlists, resonance fit and trim search of the loop filter, the reading of the bias bench, the `loop` bench command (`python3 -m mesta.measure.loop_bench`), and the Q cell's bench (`python3 -m mesta.measure.gm_q_bench`) |
 | `mesta/headroom.py`, `mesta/cm_loop.py`, `mesta/spice.py` | headroom table (`--cell` for a variant of gm_cell), common-mode loop gain on the schematic, shared ngspice runner |
 | `mesta/extracted.py` | writer of `data/gm_cell_extracted_tt.csv`, the extracted figures that the sizing tests read |
 | `mesta/layout` | Tcl writer, primitives, cell floorplans, router, own layout checks (floating metal, lone cuts, shorts), Magic runner |
 | `mesta/netlist` | schematics of the primitive test cells, written from their parameters |
-| `mesta/schematic.py` | sizes into xschem, netlisting |
+| `mesta/schematic.py` | sizes into xschem, block schematics from a connection table, netlisting |
+| `mesta/blocks.py` | connection table of the loop filter, which its schematic and its layout both read |
 | `xschem/` | schematics and symbols |
 | `benches/` | ngspice testbenches; `benches/studies` holds the studies of the design review (idle lock, constant-gm tempco, cascode windows, Gm trim options, flat bias, resonator Q) |
 | `signoff/` | configuration, locked limits, pending list |
