@@ -64,3 +64,20 @@ The run of `.ci/run` on a clean clone at commit fea6415 (8 cores, empty HOME) to
 | faults, `primitive_unit_dropped` | 5 s |
 
 The unit tests grew by the real runs of the new studies' tests (one trim candidate at tt, the plain bias reference at tt) and of the `loop` bench on its ideal biquad. The studies themselves are not part of CI: `gm_trim_options` takes about 3 minutes, `flat_bias` about 10 s, `cascode_window` about 4 minutes on one core, and the dither page (`make loop-docs`) about 10 s.
+
+## After the loop filter's cells
+
+The run of `.ci/run` on a clean clone at commit 81bdbfc (8 cores, empty HOME) took about 16 minutes of wall time in all. These are the wall times of its steps, read from its own output.
+
+| step | wall time |
+|---|---|
+| unit tests, 1425 passed and 11 listed misses | 199 s |
+| drc, 22 cells (`mim_int`, `bias`, `gm_q`, `gm_feed`, `gm_trim` and `biquad` added) | 20 s |
+| lvs, 22 cells | 9 s |
+| pex, 22 cells | 27 s |
+| spec, the benches of gm_cell, bias, gm_q, gm_feed and gm_trim at five corners, their mismatch rows and the symmetry commands | 361 s |
+| faults, `primitive_unit_dropped` | 11 s |
+
+A whole `signoff run signoff/bpdsm.toml` in the work tree at the same commit took 6 min 19 s of wall time and 44.5 core-minutes. Drawing `biquad` draws each of its cells again, which takes about 30 s.
+
+The `loop` bench is not in the sign-off yet. Run from the command line on the extracted loop filter at commit e5259e8 (five corners at once on 8 cores), it took 572 s at ss_hot for its 24 AC runs, the operating point from zero included, and about 60 s for the first operating point at ss_hot. From a solved point, an operating point takes 8 to 10 s. At tt and the cold corners some operating points stalled for more than ten minutes (design review, row W14). Its 40-sample `loop_mc` run needs the seed chain for every sample, about 90 s of one core each, so about 60 core-minutes.
