@@ -556,10 +556,8 @@ def pair_sigma(model, gm_id, area_um2):
     return math.hypot(gm_id * AVT[model], ABETA[model]) * math.sqrt(2 / area_um2)
 
 
-@dataclass
-class Bias:
-    devices: dict
-    hand: dict = field(default_factory=dict)
+# a table of devices with its hand figures, whatever the cell
+Bias = GmCell
 
 
 def bias(current=I_UNIT, ratio=BIAS_RATIO, outputs=BIAS_OUTPUTS):
@@ -684,10 +682,7 @@ def report_bias(cell):
     return "\n".join(lines)
 
 
-@dataclass
-class Block:
-    devices: dict
-    hand: dict = field(default_factory=dict)
+Block = GmCell
 
 
 def mim_int(units=MIM_UNITS):
