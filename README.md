@@ -218,7 +218,7 @@ The layout is 2726 um2 as signoff measures it (34.69 um by 78.57 um). LVS compar
 
 The cell is 274.98 by 154.05 um and clean in DRC, LVS and extraction (`signoff run signoff/bpdsm.toml --only drc,lvs,pex` at commit e5259e8). The symmetry command on its extracted netlist reads 0.71 % between xp and xn (238.7 and 237.0 fF) and 1.36 % between wp and wn (325.1 and 320.7 fF). The cells and wiring add 0.26 to 0.27 pF to the effective capacitance of each node, far more than planned, so each MIM is 233 fF (`python3 -m mesta.sizing mim_int`, from `C_NODE_DRAWN`).
 
-`python3 -m mesta.measure.loop_bench` searches the trim code whose f0 lies nearest 25 MHz with the Q cell at code 0, then the lowest Q code whose Q reaches 60 at that trim code, and checks the DC differential at X and W there with the hold inductors open (at most 5 mV). `--fixed TRIM,QTRIM` runs one pair of codes. The operating point of the extracted filter does not converge from zero at tt or at the cold corners, so the bench solves ss_hot from zero, then tt from there, then its own corner, and starts every AC run from that point. On the extracted netlist of commit e5259e8 it gave:
+`python3 -m mesta.measure.loop_bench` searches the trim code whose f0 lies nearest 25 MHz with the Q cell at code 0, then the lowest Q code whose Q reaches 60 at that trim code, and checks the DC differential at X and W there with the hold inductors open (at most 5 mV). `--fixed TRIM,QTRIM` runs one pair of codes. The operating point of the extracted filter does not converge from zero at tt or at the cold corners, so the bench solves ss_hot from zero, then tt from there, then its own corner, and starts every AC run from that point. The codes hold only at the temperature at which they were searched. At a held pair of codes f0 leaves 25 MHz +/-2 % between -40 and 125 C and the damping can turn negative (design review, row W1), so you search both codes again at the operating temperature. On the extracted netlist of commit e5259e8 it gave:
 
 | corner | trim code | f0 (MHz) | Q code | Q | DC at X / W (mV) |
 |---|---|---|---|---|---|
@@ -228,7 +228,7 @@ The cell is 274.98 by 154.05 um and clean in DRC, LVS and extraction (`signoff r
 | ss_cold | | | | | stalled before the first code |
 | ss_hot | 12 | 25.17 | 0 | 113.3 | 0.19 / 0.21 |
 
-At ss_hot the filter oscillates at trim codes 14 and 15 with the Q cell at code 0, because the integrator loss of `gm_trim` falls with its code. The bench is therefore not part of the sign-off yet, and the rows of the loop filter stay in `signoff/pending` (design review, rows W1 to W15). `python3 -m mesta.sizing biquad` prints the hand sigma of f0 from the cells' and the bias cell's mismatch, 0.52 %.
+With the Q cell at code 0 the top trim codes oscillate at every corner, because the integrator loss of `gm_trim` falls with its code. At tt, twice the free-integrator loss of `gm_trim` at code 15 (1.85 %) plus the output conductance of the two feed-in cells (0.63 % of Gm each) is less than the 5.40 % of Gm that the Q cell cancels at code 0, and gQ only rises with the Q code, so no Q code makes those trim codes stable. The trim codes that the search picked in the table are stable. The stalls keep the `loop` and `loop_mc` benches out of the sign-off, so the rows of the loop filter stay in `signoff/pending` (design review, rows W1 to W15). `python3 -m mesta.sizing biquad` prints the hand sigma of f0 from the cells' and the bias cell's mismatch, 0.52 %.
 
 ## Loop design in z and s
 
