@@ -228,7 +228,7 @@ The cell is 274.98 by 154.05 um and clean in DRC, LVS and extraction (`signoff r
 | ss_cold | | | | | stalled before the first code |
 | ss_hot | 12 | 25.17 | 0 | 113.3 | 0.19 / 0.21 |
 
-With the Q cell at code 0 the top trim codes oscillate at every corner, because the integrator loss of `gm_trim` falls with its code. At tt, twice the free-integrator loss of `gm_trim` at code 15 (1.85 %) plus the output conductance of the two feed-in cells (0.63 % of Gm each) is less than the 5.40 % of Gm that the Q cell cancels at code 0, and gQ only rises with the Q code, so no Q code makes those trim codes stable. The trim codes that the search picked in the table are stable. The stalls keep the `loop` and `loop_mc` benches out of the sign-off, so the rows of the loop filter stay in `signoff/pending` (design review, rows W1 to W15). `python3 -m mesta.sizing biquad` prints the hand sigma of f0 from the cells' and the bias cell's mismatch, 0.52 %.
+With the Q cell at code 0 the top trim codes oscillate at every corner, because the integrator loss of `gm_trim` falls with its code and gQ only rises with the Q code, so no Q code makes them stable (design review, row W13). The trim codes that the search picked in the table are stable. The stalls keep the `loop` and `loop_mc` benches out of the sign-off, so the rows of the loop filter stay in `signoff/pending` (design review, rows W1 to W15). `python3 -m mesta.sizing biquad` prints the hand sigma of f0 from the cells' and the bias cell's mismatch, 0.52 %.
 
 ## Loop design in z and s
 
